@@ -17,8 +17,8 @@ PINS = ["vss", "unit_emitter", "ptat_top", "ctat_top", "vref",
 UNIT_WIDTH = "2p85"
 UNIT_LENGTH = 3.4
 R1_UNITS = 11
-R2_UNITS = 56
-RFIX_UNITS = 81
+R2_UNITS = 54
+RFIX_UNITS = 79
 
 
 def string(prefix, top, bottom, count, note):
@@ -45,7 +45,7 @@ def devices():
     parts += string("R1_", "ptat_top", "q2_emitter", R1_UNITS,
                     f"R1, {R1_UNITS} units, dVBE / R1 = 2.0 uA")
     parts += string("R2_", "ctat_top", "vss", R2_UNITS,
-                    f"R2, {R2_UNITS} units, zero-TC ratio from the tc bench")
+                    f"R2, {R2_UNITS} units, zero TC with the kit's body TC restored")
     parts += string("RF_", "vref", "rfix_half", RFIX_UNITS,
                     f"ROUT fixed part, {RFIX_UNITS} units plus half a unit")
     parts.append(xhigh("RF_HA", "rfix_half", "rout_b4", "vss", UNIT_WIDTH,

@@ -32,6 +32,10 @@ def devices():
         parts.append(mim(f"CC{index + 1}", "out", "comp", 30, 30,
                          "Miller capacitor, 4 x 1.9 pF, local loop gain gm3 R2 near 7"
                          if index == 0 else ""))
+    for index in range(4):
+        parts.append(mim(f"CF{index + 1}", "drain_n", "vdd", 30, 30,
+                         "supply feed-forward, equal to the Miller capacitance"
+                         if index == 0 else ""))
     parts += [
         wire("CW_comp", "comp", "20f"),
         wire("CW_out", "out", "20f"),
