@@ -37,13 +37,18 @@ Iinj1 0 ptat_drive DC 0 AC 0
 Vinj2 ctat_drive ctat_gate DC 0 AC 0
 Iinj2 0 ctat_drive DC 0 AC 0
 
-* The res_xhigh_po voltage coefficient can overflow during gmin stepping
-* and void the operating point. A 1 TOhm shunt on every node keeps the
-* matrix regular and moves no figure by more than a few microvolts.
+* The op starts near the working point and steps the sources, not gmin.
+* Gmin stepping lands on false solutions of the res_xhigh_po strings
+* (ctat_top at -5 kV, vref at 1.5 V). The 1 TOhm shunt on every node keeps
+* the matrix regular and moves no figure by more than a few microvolts.
 .option rshunt=1e12
+.nodeset v(vref)=0.50 v(ptat_top)=0.76 v(xcore.q2_emitter)=0.71
++ v(unit_emitter)=0.76 v(ctat_top)=0.76 v(ptat_gate)=0.48
++ v(ctat_gate)=0.42
 
 .control
 set num_threads=1
+option gminsteps=0
 save v(vref) v(ptat_top) v(xcore.q2_emitter) v(unit_emitter) v(ctat_top) v(ptat_gate)
 + v(ctat_gate) v(ptat_drive) v(ctat_drive) i(vinj1) i(vinj2)
 op

@@ -18,13 +18,18 @@ Rtrim0 drive0 trim0 1k
 Xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 pheref
 Cload vref 0 2p
 
-* The res_xhigh_po voltage coefficient can overflow during gmin stepping
-* and void the operating point. A 1 TOhm shunt on every node keeps the
-* matrix regular and moves no figure by more than a few microvolts.
+* The op starts near the working point and steps the sources, not gmin.
+* Gmin stepping lands on false solutions of the res_xhigh_po strings
+* (ctat_top at -5 kV, vref at 1.5 V). The 1 TOhm shunt on every node keeps
+* the matrix regular and moves no figure by more than a few microvolts.
 .option rshunt=1e12
+.nodeset v(vref)=0.50 v(xdut.ptat_top)=0.76 v(xdut.xcore.q2_emitter)=0.71
++ v(xdut.unit_emitter)=0.76 v(xdut.ctat_top)=0.76 v(xdut.ptat_gate)=0.48
++ v(xdut.ctat_gate)=0.42
 
 .control
 set num_threads=1
+option gminsteps=0
 save v(vref) v(vdd) v(xdut.ptat_top) v(xdut.xcore.q2_emitter) v(xdut.unit_emitter)
 + v(xdut.ctat_top) v(xdut.ptat_gate) v(xdut.ctat_gate)
 op
