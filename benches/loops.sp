@@ -41,35 +41,51 @@ Iinj2 0 ctat_drive DC 0 AC 0
 * Gmin stepping lands on false solutions of the res_xhigh_po strings
 * (ctat_top at -5 kV, vref at 1.5 V). The 1 TOhm shunt on every node keeps
 * the matrix regular and moves no figure by more than a few microvolts.
-.option rshunt=1e12
+* A second op in the same run fails its source stepping and ends on a
+* transient op far from the first, so the circuit is reset before the ac
+* analysis, and both branch currents are written after each op to show
+* that the ac ran at the op that was checked.
+.option rshunt=1e12 gminsteps=0
 .nodeset v(vref)=0.50 v(ptat_top)=0.76 v(xcore.q2_emitter)=0.71
 + v(unit_emitter)=0.76 v(ctat_top)=0.76 v(ptat_gate)=0.48
 + v(ctat_gate)=0.42
 
 .control
 set num_threads=1
-option gminsteps=0
 save v(vref) v(ptat_top) v(xcore.q2_emitter) v(unit_emitter) v(ctat_top) v(ptat_gate)
 + v(ctat_gate) v(ptat_drive) v(ctat_drive) i(vinj1) i(vinj2)
 op
 wrdata op.dat v(vref) v(ptat_top) v(xcore.q2_emitter) v(unit_emitter) v(ctat_top)
 + v(ptat_gate) v(ctat_gate)
+print @m.xmirror.xmp2a.msky130_fd_pr__pfet_01v8[id]
++ @m.xmirror.xmp3a.msky130_fd_pr__pfet_01v8[id] > branches.txt
 
+reset
 alter vinj1 acmag=1
 ac dec 20 10 100meg
 wrdata a1_vinj.dat v(ptat_drive) i(vinj1)
-alter vinj1 acmag=0
+print @m.xmirror.xmp2a.msky130_fd_pr__pfet_01v8[id]
++ @m.xmirror.xmp3a.msky130_fd_pr__pfet_01v8[id] >> branches.txt
+
+reset
 alter iinj1 acmag=1
 ac dec 20 10 100meg
 wrdata a1_iinj.dat v(ptat_drive) i(vinj1)
-alter iinj1 acmag=0
+print @m.xmirror.xmp2a.msky130_fd_pr__pfet_01v8[id]
++ @m.xmirror.xmp3a.msky130_fd_pr__pfet_01v8[id] >> branches.txt
 
+reset
 alter vinj2 acmag=1
 ac dec 20 10 100meg
 wrdata a2_vinj.dat v(ctat_drive) i(vinj2)
-alter vinj2 acmag=0
+print @m.xmirror.xmp2a.msky130_fd_pr__pfet_01v8[id]
++ @m.xmirror.xmp3a.msky130_fd_pr__pfet_01v8[id] >> branches.txt
+
+reset
 alter iinj2 acmag=1
 ac dec 20 10 100meg
 wrdata a2_iinj.dat v(ctat_drive) i(vinj2)
+print @m.xmirror.xmp2a.msky130_fd_pr__pfet_01v8[id]
++ @m.xmirror.xmp3a.msky130_fd_pr__pfet_01v8[id] >> branches.txt
 .endc
 .end

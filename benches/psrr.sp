@@ -22,20 +22,29 @@ Cload vref 0 2p
 * Gmin stepping lands on false solutions of the res_xhigh_po strings
 * (ctat_top at -5 kV, vref at 1.5 V). The 1 TOhm shunt on every node keeps
 * the matrix regular and moves no figure by more than a few microvolts.
-.option rshunt=1e12
+* A second op in the same run fails its source stepping and ends on a
+* transient op far from the first, so the circuit is reset before the ac
+* analysis, and both branch currents are written after each op to show
+* that the ac ran at the op that was checked.
+.option rshunt=1e12 gminsteps=0
 .nodeset v(vref)=0.50 v(xdut.ptat_top)=0.76 v(xdut.xcore.q2_emitter)=0.71
 + v(xdut.unit_emitter)=0.76 v(xdut.ctat_top)=0.76 v(xdut.ptat_gate)=0.48
 + v(xdut.ctat_gate)=0.42
 
 .control
 set num_threads=1
-option gminsteps=0
 save v(vref) v(vdd) v(xdut.ptat_top) v(xdut.xcore.q2_emitter) v(xdut.unit_emitter)
 + v(xdut.ctat_top) v(xdut.ptat_gate) v(xdut.ctat_gate)
 op
 wrdata op.dat v(vref) v(xdut.ptat_top) v(xdut.xcore.q2_emitter) v(xdut.unit_emitter)
 + v(xdut.ctat_top) v(xdut.ptat_gate) v(xdut.ctat_gate)
+print @m.xdut.xmirror.xmp2a.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xmirror.xmp3a.msky130_fd_pr__pfet_01v8[id] > branches.txt
+
+reset
 ac dec 10 10 10meg
+print @m.xdut.xmirror.xmp2a.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xmirror.xmp3a.msky130_fd_pr__pfet_01v8[id] >> branches.txt
 wrdata psrr.dat v(vref) v(vdd)
 .endc
 .end

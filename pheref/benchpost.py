@@ -6,6 +6,7 @@ project root with SIGNOFF_DIR set. A figure is printed only once the
 operating point it comes from has passed its checks."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -25,6 +26,7 @@ NODE_MARGIN_V   = 0.1
 STEADY_WINDOW_S = (150e-6, 200e-6)
 SETTLE_BAND     = 0.01
 PSRR_FREQ_HZ    = 1e3
+BRANCH_REL      = 1e-6       # branch currents of a repeated op
 
 TRAN_NODES = ["vref", "vdd", "ptat_top", "unit_emitter", "q2_emitter",
               "ctat_top", "ptat_gate", "ctat_gate"]
@@ -190,8 +192,42 @@ def _op_checks(folder, vdd):
     check_operating_point(data["vref"], current, {n: data[n] for n in names}, vdd)
 
 
+def check_branches(folder, analyses):
+    """The ac analyses rerun the op; each must land on the op that was checked,
+    so the branch currents written after every analysis must repeat the first."""
+    path = Path(folder) / "branches.txt"
+    if not path.exists():
+        raise BenchError("branches.txt is missing, the simulation did not finish")
+    values = []
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*(@\S+)\s*=\s*(\S+)\s*", line)
+        try:
+            value = float(match[2]) if match else float("nan")
+        except ValueError:
+            value = float("nan")
+        if not np.isfinite(value):
+            raise BenchError(f"branches.txt: garbled line {line.strip()!r}")
+        values.append((match[1], value))
+    if not values or len(values) % analyses:
+        raise BenchError(f"branches.txt holds {len(values)} currents for {analyses} analyses")
+    count = len(values) // analyses
+    first = values[:count]
+    if any(value <= 0 for _, value in first):
+        raise BenchError("branches.txt: a branch carries no current at the op")
+    for analysis in range(1, analyses):
+        for (name, value), (reference, expected) in zip(values[analysis * count:], first):
+            if name != reference:
+                raise BenchError(f"branches.txt: {name} where {reference} was expected")
+            if abs(value - expected) > BRANCH_REL * expected:
+                raise BenchError(f"analysis {analysis + 1} ran at another op: {name} = "
+                                 f"{value:.6g} A against {expected:.6g} A at the checked op")
+
+
 def psrr(folder, vdd):
     _op_checks(folder, vdd)
+    check_branches(folder, 2)
     data = read_wrdata(folder / "psrr.dat", ["vref", "vdd"], complex_values=True)
     freq = data["scale"]
     if freq[0] > PSRR_FREQ_HZ or freq[-1] < PSRR_FREQ_HZ:
@@ -216,11 +252,13 @@ def startup(folder, vdd):
     if not 0 <= time[0] < 10e-9:
         raise BenchError(f"the transient starts at {time[0] * 1e9:.1f} ns, not at the ramp")
     settle = time[0] + measure.settle_time(time, data["vref"], time[0], final, SETTLE_BAND)
-    return {"settle_us": settle * 1e6, "vout_final_mv": final * 1e3}
+    return {"settle_us": settle * 1e6, "vout_final_mv": final * 1e3,
+            "vref_peak_mv": float(data["vref"].max()) * 1e3}
 
 
 def loops(folder, vdd):
     _op_checks(folder, vdd)
+    check_branches(folder, 5)
     figures = {}
     for loop in ("a1", "a2"):
         voltage = read_wrdata(folder / f"{loop}_vinj.dat", ["vx", "iprobe"], True)

@@ -143,6 +143,7 @@ def falling_rejection(freq):
 
 def write_psrr(folder, op=NOMINAL, rejection=rising_rejection, freq=np.logspace(1, 7, 61)):
     write_op(folder, "psrr.sp", op)
+    write_branches(folder, "psrr.sp")
     vdd  = 0.9 * np.exp(-0.2j * np.ones_like(freq))
     vref = vdd * 10 ** (-rejection(freq) / 20) * np.exp(1j * np.arctan(freq / 1e4))
     write_deck_file(folder, "psrr.sp", "psrr.dat", freq, {"vref": vref, "vdd": vdd})
@@ -192,8 +193,30 @@ def probe_runs(gain, freq):
     return runs
 
 
+def deck_branches(deck):
+    """Device currents that a bench deck prints to branches.txt, and how often."""
+    text  = re.sub(r"\n\+", " ", (ROOT / "benches" / deck).read_text())
+    lines = [line.split() for line in text.splitlines()
+             if line.startswith("print ") and "branches.txt" in line]
+    assert lines, f"{deck} writes no branches.txt"
+    return lines[0][1:-2], len(lines)
+
+
+def write_branches(folder, deck, currents=(1.0e-6, 1.3e-6), moved=None):
+    """branches.txt as the deck prints it; moved = (analysis, scale) shifts one."""
+    names, analyses = deck_branches(deck)
+    lines = []
+    for analysis in range(analyses):
+        for index, (name, current) in enumerate(zip(names, currents)):
+            if moved is not None and moved == (analysis, index):
+                current *= 1.02
+            lines.append(f"{name} = {current:.10e}")
+    (folder / "branches.txt").write_text("\n".join(lines) + "\n")
+
+
 def write_loops(folder, op=NOMINAL, freq=LOOP_FREQ):
     write_op(folder, "loops.sp", op)
+    write_branches(folder, "loops.sp")
     for loop, (node, source) in PROBES.items():
         v_run1, i_run1, v_run2, i_run2 = probe_runs(loop_gain(loop, freq), freq)
         write_deck_file(folder, "loops.sp", f"{loop}_vinj.dat", freq, {node: v_run1, source: i_run1})
@@ -512,17 +535,28 @@ def test_op_needs_one_point(tmp_path):
 # startup
 # ----------------------------------------------------------------------
 # The final value is the mean of the last 10 us; the slow tail ends at 502 mV
-@pytest.mark.parametrize("knots, settle_us, final_mv", [
-    (OVERSHOOT,  39.0,    500.0),
-    (FROM_BELOW, 19.8,    500.0),
-    (UNDERSHOOT, 29.0,    500.0),
-    (SLOW_TAIL,  19.8792, 502.0),
+@pytest.mark.parametrize("knots, settle_us, final_mv, peak_mv", [
+    (OVERSHOOT,  39.0,    500.0, 600.0),
+    (FROM_BELOW, 19.8,    500.0, 500.0),
+    (UNDERSHOOT, 29.0,    500.0, 600.0),
+    (SLOW_TAIL,  19.8792, 502.0, 502.0),
 ], ids=["overshoot", "from_below", "undershoot", "slow_tail"])
-def test_startup_known_answer(tmp_path, knots, settle_us, final_mv):
+def test_startup_known_answer(tmp_path, knots, settle_us, final_mv, peak_mv):
     write_startup(tmp_path, knots=knots)
     figures = benchpost.startup(tmp_path, VDD)
     assert figures["settle_us"]     == pytest.approx(settle_us, abs=1e-6)
     assert figures["vout_final_mv"] == pytest.approx(final_mv, abs=1e-6)
+    assert figures["vref_peak_mv"]  == pytest.approx(peak_mv, abs=1e-6)
+
+
+# Two peaks of unequal height, in both orders
+@pytest.mark.parametrize("knots", [
+    ([0, 10e-6, 20e-6, 30e-6, 40e-6, 150e-6], [0, 1.5, 0.8, 1.2, 1.0, 1.0]),
+    ([0, 10e-6, 20e-6, 30e-6, 40e-6, 150e-6], [0, 1.2, 0.8, 1.5, 1.0, 1.0]),
+], ids=["high_first", "high_last"])
+def test_startup_peak_is_the_highest(tmp_path, knots):
+    write_startup(tmp_path, knots=knots)
+    assert benchpost.startup(tmp_path, VDD)["vref_peak_mv"] == pytest.approx(750.0, abs=1e-6)
 
 
 def test_startup_must_begin_at_the_ramp(tmp_path):
@@ -781,3 +815,53 @@ def test_code_on_another_bench_fails(good_folders, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_CODE", "0")
     assert benchpost.main(["trim"]) == 1
     assert capsys.readouterr().out == ""
+
+
+# ----------------------------------------------------------------------
+# branch currents of the ac analyses
+# ----------------------------------------------------------------------
+def test_decks_print_both_branches_after_every_analysis():
+    assert deck_branches("psrr.sp")[1] == 2
+    assert deck_branches("loops.sp")[1] == 5
+    for deck in ("psrr.sp", "loops.sp"):
+        names = deck_branches(deck)[0]
+        assert [name.split(".")[-2] for name in names] == ["xmp2a", "xmp3a"]
+
+
+# One current 2% off, in the first ac, the last ac and in either branch
+@pytest.mark.parametrize("bench, moved", [
+    ("psrr", (1, 0)), ("psrr", (1, 1)), ("loops", (1, 0)), ("loops", (4, 1)),
+])
+def test_ac_at_another_op_fails(copy_good, bench, moved):
+    folder = copy_good(bench)
+    write_branches(folder, f"{bench}.sp", moved=moved)
+    with pytest.raises(BenchError, match=f"analysis {moved[0] + 1} ran at another op"):
+        benchpost.BENCHES[bench](folder, VDD)
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "short", "dead", "renamed"])
+@pytest.mark.parametrize("bench", ["psrr", "loops"])
+def test_branches_file_rejected(copy_good, bench, case):
+    folder = copy_good(bench)
+    path   = folder / "branches.txt"
+    lines  = path.read_text().splitlines()
+    if case == "missing":
+        path.unlink()
+    elif case == "garbled":
+        lines[3] = lines[3].replace("e-06", "q-06")
+    elif case == "short":
+        lines = lines[:-1]
+    elif case == "dead":
+        lines = [line.replace("1.0000000000e-06", "0.0000000000e+00") for line in lines]
+    elif case == "renamed":
+        lines[2] = lines[2].replace("xmp2a", "xmp4a")
+    if case != "missing":
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(BenchError, match="branches.txt|another op"):
+        benchpost.BENCHES[bench](folder, VDD)
+
+
+def test_branches_small_drift_passes(copy_good):
+    folder = copy_good("loops")
+    write_branches(folder, "loops.sp", currents=(1.0e-6 * (1 + 1e-8), 1.3e-6))
+    assert benchpost.loops(folder, VDD)["pm_a1_deg"] > 0
