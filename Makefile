@@ -106,3 +106,23 @@ review-fault:
 
 review-res-tc: $(NETLISTS) $(VENV)/ready
 	$(PYTHON) review/res_tc.py
+
+# ---------------------------------------------------------------- crossings
+# Each block's shortest bench at the crossing corners of
+# review/crossings.toml, once. Every run is kept in the summary, failures
+# too, and the target fails if any bench printed no figure.
+CROSSINGS        := ss_cold_1v98 ff_hot_1v62 ff_cold_1v98 ss_passives_low ff_passives_high
+CROSSING_BENCHES := function trim psrr loops startup
+
+.PHONY: crossings
+
+crossings: all
+	@mkdir -p $(REVIEW_OUT)/crossings
+	@summary=$(REVIEW_OUT)/crossings/summary.txt; : > $$summary; failed=0; \
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    log=$(REVIEW_OUT)/crossings/$$bench.$$corner.log; \
+	    $(RUN) signoff sim review/crossings.toml $$bench --corner $$corner > $$log 2>&1 \
+	        || { echo "$$bench $$corner: no figure, see $$log" >> $$summary; failed=1; }; \
+	    grep -E "^$$bench |^row " $$log >> $$summary; \
+	done; done; \
+	cat $$summary; exit $$failed

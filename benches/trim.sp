@@ -26,19 +26,21 @@ Cload vref 0 2p
 
 * Every code is its own op from a guess near the working point. A dc sweep
 * of the code falls back to gmin stepping at the bit changes and lands on
-* false solutions of the res_xhigh_po strings (ctat_top at -5 kV).
+* false solutions of the res_xhigh_po strings (ctat_top at -5 kV). An op
+* that starts from the last code's solution can fail its source stepping
+* and end on a transient op (vref at 3 V at ss, -40 C, 1.98 V), so the
+* circuit is reset before every code and each op starts from the guess.
 .nodeset v(vref)=0.50 v(xdut.ptat_top)=0.76 v(xdut.xcore.q2_emitter)=0.71
 + v(xdut.unit_emitter)=0.76 v(xdut.ctat_top)=0.76 v(xdut.ptat_gate)=0.48
 + v(xdut.ctat_gate)=0.42
-.option rshunt=1e12
+.option rshunt=1e12 gminsteps=0 reltol=1e-6
 
 .control
 set num_threads=1
 set appendwrite
-option gminsteps=0
-option reltol=1e-6
 save v(vref) v(xdut.ptat_top) v(xdut.xcore.q2_emitter) v(xdut.unit_emitter) v(xdut.ctat_top)
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+reset
 alter vcode dc = $code
 op
 let trim_code = $code
