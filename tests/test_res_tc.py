@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_res_tc.py    Poly resistor temperature drift as ngspice reads it
+# test_res_tc.py    Poly resistor temperature drift, kit and copy
 # ----------------------------------------------------------------------
 import os
 import shutil
@@ -9,7 +9,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from pheref.restc import write_header
+
 CURRENT = 1e-6
+
+# body TC of the kit's .model resbody line at the tt sheet resistance
+SHEET_TT = 2000.0
+TC1      = -1.47e-3 - 5e-7 * SHEET_TT
+TC2      = 2.7e-6
+TNOM     = 25.0
 
 MODEL_FILES = [
     "continuous/parameters_fet_tt.spice",
@@ -66,14 +74,12 @@ def model_includes():
     return "".join(f".include {path}\n" for path in paths)
 
 
-@pytest.fixture(scope="module")
-def sweep(tmp_path_factory):
+def run_sweep(folder, models):
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         pytest.fail("ngspice is not on PATH; the resistor TC check cannot run")
 
-    folder = tmp_path_factory.mktemp("res_tc")
-    deck = "* res_xhigh_po_2p85 temperature sweep\n" + SWITCHES + model_includes() + BENCH
+    deck = "* res_xhigh_po_2p85 temperature sweep\n" + models + BENCH
     (folder / "res_tc.cir").write_text(deck)
     (folder / ".spiceinit").write_text(SPICEINIT)
 
@@ -91,6 +97,19 @@ def sweep(tmp_path_factory):
     assert data.shape == (166, 4), data.shape
     assert np.all(np.isfinite(data))
     return data
+
+
+@pytest.fixture(scope="module")
+def sweep(tmp_path_factory):
+    return run_sweep(tmp_path_factory.mktemp("res_tc"), SWITCHES + model_includes())
+
+
+@pytest.fixture(scope="module")
+def sweep_copy(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("res_tc_copy")
+    header = folder / "header.spice"
+    header.write_text(SWITCHES + model_includes())
+    return run_sweep(folder, f".include {write_header(header, folder)}\n")
 
 
 def resistance_at(data, column, temp, base=None):
@@ -121,6 +140,37 @@ def test_body_tc_dropped(sweep):
     # apply it, this fails and the design must be re-centred.
     assert body_hot == pytest.approx(1.0, abs=0.005)
     assert body_cold == pytest.approx(1.0, abs=0.005)
+
+
+def kit_ratio(temp):
+    """R(temp) / R(27 C) of the body by the kit's TC formula."""
+    def factor(value):
+        return 1 + TC1 * (value - TNOM) + TC2 * (value - TNOM) ** 2
+    return factor(temp) / factor(27.0)
+
+
+def test_kit_ratio_known_answers():
+    assert TC1 == pytest.approx(-2.47e-3)
+    assert kit_ratio(27.0) == 1.0
+    assert kit_ratio(125.0) == pytest.approx(0.78 / (1 - 2 * 2.47e-3 + 4 * 2.7e-6), rel=1e-12)
+
+
+def test_body_tc_of_the_copy(sweep_copy):
+    body = {temp: resistance_at(sweep_copy, 2, temp, base=3) for temp in (-40.0, 27.0, 125.0)}
+    hot  = body[125.0] / body[27.0]
+    cold = body[-40.0] / body[27.0]
+    print(f"copy body R(27 C) {body[27.0]:.2f} Ohm  R(125)/R(27) {hot:.6f}  R(-40)/R(27) {cold:.6f}")
+
+    assert 1.5e3 < body[27.0] < 3.5e3
+    assert hot  == pytest.approx(kit_ratio(125.0), abs=0.005)
+    assert cold == pytest.approx(kit_ratio(-40.0), abs=0.005)
+
+
+def test_copy_leaves_the_body_at_27c(sweep, sweep_copy):
+    # ngspice ignores tnom on the instance, so the TC is taken about 27 C
+    kit  = resistance_at(sweep, 2, 27.0, base=3)
+    copy = resistance_at(sweep_copy, 2, 27.0, base=3)
+    assert copy == pytest.approx(kit, rel=1e-6)
 
 
 def test_heads_follow_temperature(sweep):
