@@ -142,24 +142,38 @@ def vref_window(code_text, table=None):
     return (VREF_WINDOW_V[0] * scale, VREF_WINDOW_V[1] * scale)
 
 
+def check_tc_temps(temps, source="tc.dat"):
+    temps = np.asarray(temps, dtype=float)
+    if temps.size < 2 or np.any(np.diff(temps) <= 0) or np.diff(temps).max() > 5.0 + 1e-9:
+        raise BenchError(f"{source} temperatures {temps.tolist()} do not rise in steps "
+                         f"of at most 5 C")
+    if temps[0] > -40.0 or temps[-1] < 125.0 or 27.0 not in temps:
+        raise BenchError(f"{source} does not run from -40 to 125 C through 27 C")
+
+
+def scaled_current(current, temps):
+    """Core current referred to 27 C, since it is PTAT by design."""
+    return np.asarray(current) * 300.15 / (np.asarray(temps) + 273.15)
+
+
+def tc_figures(temps, vref):
+    temps, vref = np.asarray(temps, dtype=float), np.asarray(vref, dtype=float)
+    return {"tc_ppm": measure.box_tc_ppm(temps, vref),
+            "vout_cold_mv": vref[0] * 1e3, "vout_hot_mv": vref[-1] * 1e3,
+            "vout_27_mv": float(vref[temps == 27.0][0]) * 1e3}
+
+
 def tc(folder, vdd, window=VREF_WINDOW_V):
     # tc.dat holds one row per op, the temperature written as a vector
     names = ["temp", "vref", "ptat_top", "q2_emitter", "unit_emitter", "ctat_top",
              "ptat_gate", "ctat_gate"]
     data = read_wrdata(folder / "tc.dat", names)
     temps, vref = data["temp"], data["vref"]
-    if temps.size < 2 or np.any(np.diff(temps) <= 0) or np.diff(temps).max() > 5.0 + 1e-9:
-        raise BenchError(f"tc.dat temperatures {temps.tolist()} do not rise in steps "
-                         f"of at most 5 C")
-    if temps[0] > -40.0 or temps[-1] < 125.0 or 27.0 not in temps:
-        raise BenchError("tc.dat does not run from -40 to 125 C through 27 C")
-    current = core_current(data["ptat_top"], data["q2_emitter"])
-    scaled = current * 300.15 / (temps + 273.15)
+    check_tc_temps(temps)
+    current = scaled_current(core_current(data["ptat_top"], data["q2_emitter"]), temps)
     nodes = {n: data[n] for n in names[1:]}
-    check_operating_point(vref, scaled, nodes, vdd, window=window)
-    return {"tc_ppm": measure.box_tc_ppm(temps, vref),
-            "vout_cold_mv": vref[0] * 1e3, "vout_hot_mv": vref[-1] * 1e3,
-            "vout_27_mv": float(vref[temps == 27.0][0]) * 1e3}
+    check_operating_point(vref, current, nodes, vdd, window=window)
+    return tc_figures(temps, vref)
 
 
 def trim(folder, vdd):

@@ -6,10 +6,12 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
-from pheref.benchpost import CORE_CURRENT_A, NODE_MARGIN_V, R1_OHM
+from pheref.benchpost import CORE_CURRENT_A, NODE_MARGIN_V, R1_OHM, scaled_current
+from pheref.restc import CopyError, write_header
 from pheref.trim import CODES, MID_CODE, TrimError, choose_code, load_table
 from pheref.trimtable import ngspice_error
 
@@ -59,6 +61,14 @@ NODESET = {
 
 class BenchError(RuntimeError):
     """A simulation or check that fails the sample."""
+
+
+class Reference(NamedTuple):
+    """An op that passed its checks, repeated before the power-ups."""
+    temp_c:    float
+    supply:    float
+    window_mv: tuple
+    vref_v:    float
 
 
 # ----------------------------------------------------------------------
@@ -141,14 +151,19 @@ def core_current(points):
     return (points[:, PTAT] - points[:, EMITTER]) / R1_OHM * 1e6
 
 
-def check_points(points, supply, window_mv, labels):
-    """Fail on the first point with vref, core current or a node out of its window."""
+def check_points(points, supply, window_mv, labels, temps_c=None):
+    """Fail on the first point with vref, core current or a node out of its window.
+    Given the temperatures, the core current is referred to 27 C first."""
     points = np.atleast_2d(np.asarray(points, dtype=float))
     if points.shape != (len(labels), len(VECTORS)):
         raise BenchError(f"{points.shape[0]} points for {len(labels)} labels")
+    if temps_c is not None and len(temps_c) != len(labels):
+        raise BenchError(f"{len(temps_c)} temperatures for {len(labels)} points")
 
     low_mv, high_mv = window_mv
     currents = core_current(points)
+    if temps_c is not None:
+        currents = scaled_current(currents, temps_c)
     for values, current, label in zip(points, currents, labels):
         vref_mv = values[VREF] * 1e3
         if not low_mv <= vref_mv <= high_mv:
@@ -162,12 +177,13 @@ def check_points(points, supply, window_mv, labels):
                                  f"{-NODE_SLACK:g} to {supply + NODE_SLACK:g} V")
 
 
-def failed_points(points, supply, window_mv):
+def failed_points(points, supply, window_mv, temps_c=None):
     """Indices of the points that fail check_points."""
     failed = []
     for index, values in enumerate(np.atleast_2d(points)):
+        temps = None if temps_c is None else [temps_c[index]]
         try:
-            check_points(values, supply, window_mv, [f"point {index + 1}"])
+            check_points(values, supply, window_mv, [f"point {index + 1}"], temps)
         except BenchError:
             failed.append(index)
     return failed
@@ -267,7 +283,7 @@ def figures(reading_v, code, sweeps):
 def format_figures(values):
     lines = []
     for name, value in values.items():
-        text = str(value) if name == "code" else f"{value:.4f}"
+        text = str(value) if isinstance(value, (int, np.integer)) else f"{value:.4f}"
         lines.append(f"{name} = {text}")
     return "\n".join(lines)
 
@@ -316,21 +332,22 @@ def check_header(text, seed):
 # ----------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------
-def circuit_text(title, header, netlist, leaves, top):
-    """Circuit part, the same text in both runs so the mismatch draw repeats."""
+def circuit_text(title, header, netlist, leaves, top, supply=TRIM_SUPPLY, options=()):
+    """Circuit part, the same text in every run so the mismatch draw repeats."""
     cells   = "\n".join(f'.include "{leaf}"' for leaf in leaves)
-    levels  = trim_levels(MID_CODE, TRIM_SUPPLY)
+    levels  = trim_levels(MID_CODE, supply)
     sources = "\n".join(f"Vtrim{bit} drive{bit} 0 {levels[bit]:g}" for bit in range(BITS))
     loads   = "\n".join(f"Rtrim{bit} drive{bit} trim{bit} 1k" for bit in range(BITS))
     guesses = " ".join(f"v({node})={volts:g}" for node, volts in NODESET.items())
+    settings = "".join(f".option {option}\n" for option in options)
     return f"""{title}
 .include "{header}"
 .include "{netlist}"
 {cells}
 .include "{top}"
-
+{settings}
 * supply and trim pins through their source impedance
-Vsup  supply 0 {TRIM_SUPPLY:g}
+Vsup  supply 0 {supply:g}
 Rsup  supply vdd 10
 {sources}
 {loads}
@@ -345,8 +362,8 @@ Cload vref 0 2p
 """
 
 
-def control_start(data):
-    """Control lines up to the trim reading, the same in every run."""
+def control_start(data, temp_c=TRIM_TEMP_C):
+    """Control lines up to the first op, the same in every run."""
     # At the default reltol of 1e-3 the op stops up to 0.5 mV away from the
     # solution here, a sixth of a trim step. An op that needs help steps the
     # sources, since gmin stepping drives the res_xhigh_po strings to 1e158 V
@@ -359,7 +376,7 @@ def control_start(data):
         f"save {vectors}",
         f"option reltol={RELTOL:g}",
         "option gminsteps=0",
-        f"option temp={TRIM_TEMP_C}",
+        f"option temp={temp_c}",
         "op",
         f"wrdata {data} {vectors}",
     ]
@@ -457,8 +474,34 @@ def run_ngspice(folder, stem, text, outputs, timeout, overflow_ok=False):
     return log, texts
 
 
-def sample():
-    """One mismatch sample: reading, production code, trimmed sweep."""
+def power_up(folder, circuit, code, asked, reference, scaled=False):
+    """Settled node voltages of a power-up at each (supply, temperature) asked."""
+    # The reference op is repeated first, so a draw that differs from the
+    # earlier runs fails here.
+    if len(asked) > MAX_RETRIES:
+        raise BenchError(f"{len(asked)} points failed their checks, more than the "
+                         f"{MAX_RETRIES} that may be powered up again")
+    names   = [f"power_up_{number}.dat" for number in range(1, len(asked) + 1)]
+    control = (control_start("repeat_power_up.dat", reference.temp_c)
+               + control_power_up(code, asked))
+    log, texts = run_ngspice(folder, "power_up", deck_text(circuit, control),
+                             ["repeat_power_up.dat", *names], RUN_TIMEOUT, overflow_ok=True)
+    check_temperatures(log, [reference.temp_c] + [temp for _, temp in asked])
+
+    repeat = read_points(texts["repeat_power_up.dat"], 1)
+    check_points(repeat, reference.supply, reference.window_mv,
+                 [f"op repeated before the power-ups, {reference.temp_c} C"],
+                 [reference.temp_c] if scaled else None)
+    check_repeat(reference.vref_v, float(repeat[0, VREF]))
+
+    (folder / "power_up_points.txt").write_text(
+        "".join(f"{supply:g} V {temp} C\n" for supply, temp in asked))
+    return [read_power_up(texts[name], f"code {code}, {supply:g} V, {temp} C, power-up")
+            for (supply, temp), name in zip(asked, names)]
+
+
+def bench_setup():
+    """(folder, header with the resistor copy, netlist, other leaves, top level)."""
     if not os.environ.get("SPICE_USERINIT_DIR"):
         raise BenchError("SPICE_USERINIT_DIR is not set, so ngspice would miss "
                          "signoff's start-up file; run this bench through signoff")
@@ -471,9 +514,13 @@ def sample():
     top     = Path.cwd() / TOP_LEVEL
     if not top.is_file():
         raise BenchError(f"no top level {top}; start in the project root")
-
     check_header(header.read_text(), os.environ.get("SIGNOFF_SEED", ""))
-    ratios = load_table(Path.cwd() / TABLE)
+
+    # ngspice drops the kit's body TC of res_xhigh_po; the copy puts it back
+    try:
+        header = write_header(header, folder)
+    except CopyError as error:
+        raise BenchError(f"resistor copy: {error}") from None
 
     # signoff gives the bench's own cell; the other leaves are the schematics
     leaves = [Path.cwd() / LEAF_CELLS.format(cell=cell)
@@ -481,7 +528,13 @@ def sample():
     for leaf in leaves:
         if not leaf.is_file():
             raise BenchError(f"no netlist {leaf}; run make all")
+    return folder, header, netlist, leaves, top
 
+
+def sample():
+    """One mismatch sample: reading, production code, trimmed sweep."""
+    folder, header, netlist, leaves, top = bench_setup()
+    ratios  = load_table(Path.cwd() / TABLE)
     corner  = os.environ.get("SIGNOFF_CORNER", "unnamed corner")
     circuit = circuit_text(f"pheref trimmed at {corner}", header, netlist, leaves, top)
 
@@ -513,26 +566,12 @@ def sample():
                for index in failed_points(sweeps[supply], supply, SWEEP_MV)]
 
     # run 3: a power-up transient at each point whose op failed its checks
-    if len(retries) > MAX_RETRIES:
-        raise BenchError(f"{len(retries)} sweep points failed their checks, "
-                         f"more than the {MAX_RETRIES} that may be powered up again")
     if retries:
-        asked   = [(supply, TEMPS_C[index]) for supply, index in retries]
-        names   = [f"power_up_{number}.dat" for number in range(1, len(asked) + 1)]
-        control = control_start("repeat_power_up.dat") + control_power_up(code, asked)
-        log, texts = run_ngspice(folder, "power_up", deck_text(circuit, control),
-                                 ["repeat_power_up.dat", *names], RUN_TIMEOUT,
-                                 overflow_ok=True)
-        check_temperatures(log, [TRIM_TEMP_C] + [temp for _, temp in asked])
-        repeat = read_points(texts["repeat_power_up.dat"], 1)
-        check_points(repeat, TRIM_SUPPLY, READING_MV,
-                     [f"reading repeated before the power-ups, {TRIM_TEMP_C} C"])
-        check_repeat(reading_v, float(repeat[0, VREF]))
-        for (supply, index), name in zip(retries, names):
-            label = f"code {code}, {supply:g} V, {TEMPS_C[index]} C, power-up"
-            sweeps[supply][index] = read_power_up(texts[name], label)
-        (folder / "power_up_points.txt").write_text(
-            "".join(f"{supply:g} V {temp} C\n" for supply, temp in asked))
+        asked     = [(supply, TEMPS_C[index]) for supply, index in retries]
+        reference = Reference(TRIM_TEMP_C, TRIM_SUPPLY, READING_MV, reading_v)
+        settled   = power_up(folder, circuit, code, asked, reference)
+        for (supply, index), values in zip(retries, settled):
+            sweeps[supply][index] = values
 
     for supply in SUPPLIES:
         labels = [f"code {code}, {supply:g} V, {temp} C" for temp in TEMPS_C]
@@ -543,14 +582,19 @@ def sample():
 # ----------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------
-def main():
+def run_bench(name, bench, errors=()):
+    """Print the figures of one bench run, or its error with exit code 1."""
     try:
-        values = sample()
-    except (BenchError, TrimError) as error:
-        print(f"trimmed: error: {error}", file=sys.stderr)
+        values = bench()
+    except (BenchError, *errors) as error:
+        print(f"{name}: error: {error}", file=sys.stderr)
         return 1
     print(format_figures(values))
     return 0
+
+
+def main():
+    return run_bench("trimmed", sample, (TrimError,))
 
 
 if __name__ == "__main__":

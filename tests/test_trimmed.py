@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 from pheref import trimmed
-from pheref.trimmed import (POWER_UP_S, NODES, SUPPLIES, TEMPS_C, VECTORS, BenchError, check_header,
+from pheref.trimmed import (MAX_RETRIES, POWER_UP_S, NODES, SUPPLIES, TEMPS_C, VECTORS, BenchError,
+                            Reference, bench_setup, check_header, power_up,
                             check_points, check_repeat, check_temperatures, circuit_text,
                             control_start, control_sweep, core_current, deck_text, figures,
                             control_power_up, failed_points, format_figures, input_file,
@@ -384,6 +385,103 @@ def test_read_power_up_rejects(case):
         text = power_up_text(lambda time: 0.5).replace("v(vref)", "v(vout)")
     with pytest.raises(BenchError):
         read_power_up(text, "case")
+
+
+def fake_power_up_run(repeat_vref, settled_vref, calls):
+    def run_ngspice(folder, stem, text, outputs, timeout, overflow_ok=False):
+        calls.append(text)
+        temps = [line.split("=")[1] for line in text.splitlines()
+                 if line.startswith("option temp=")]
+        log = "".join(f"Doing analysis at TEMP = {temp} and TNOM = 27\n" for temp in temps)
+        texts = {outputs[0]: block(point(vref=repeat_vref))}
+        texts.update({name: power_up_text(lambda time: settled_vref) for name in outputs[1:]})
+        return log, texts
+    return run_ngspice
+
+
+def test_power_up_replaces_with_the_settled_end(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(trimmed, "run_ngspice", fake_power_up_run(0.5, 0.497, calls))
+    reference = Reference(27, 1.8, (460, 540), 0.5)
+    rows = power_up(tmp_path, "circuit\n", 14, [(1.62, -25), (1.98, 45)], reference)
+    assert len(rows) == 2 and all(row[0] == pytest.approx(0.497) for row in rows)
+    assert (tmp_path / "power_up_points.txt").read_text() == "1.62 V -25 C\n1.98 V 45 C\n"
+    assert calls[0].startswith("circuit\n")
+    assert "alter @vtrim1[pwl] = [ 0 0 10u 1.62 ]" in calls[0]
+
+
+def test_power_up_repeats_the_reference_at_its_temperature(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(trimmed, "run_ngspice", fake_power_up_run(0.5, 0.5, calls))
+    power_up(tmp_path, "c\n", 16, [(1.8, 125)], Reference(30, 1.8, (460, 540), 0.5))
+    temps = [line for line in calls[0].splitlines() if line.startswith("option temp=")]
+    assert temps == ["option temp=30", "option temp=125"]
+
+
+def test_power_up_fails_on_another_draw(tmp_path, monkeypatch):
+    monkeypatch.setattr(trimmed, "run_ngspice", fake_power_up_run(0.50002, 0.5, []))
+    with pytest.raises(BenchError, match="a later run"):
+        power_up(tmp_path, "c\n", 14, [(1.8, 0)], Reference(27, 1.8, (460, 540), 0.5))
+
+
+def test_power_up_limits_the_retries(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(trimmed, "run_ngspice", fake_power_up_run(0.5, 0.5, calls))
+    with pytest.raises(BenchError, match="more than"):
+        power_up(tmp_path, "c\n", 14, [(1.8, 0)] * (MAX_RETRIES + 1),
+                 Reference(27, 1.8, (460, 540), 0.5))
+    assert calls == []
+
+
+def test_check_points_refers_current_to_27c():
+    hot = point(xdut__xcore__q2_emitter=GOOD[2] - 4.5e-6 * 26.8e3)
+    check_points([hot], 1.8, (460, 540), ["hot"], [125])
+    with pytest.raises(BenchError, match="core current"):
+        check_points([hot], 1.8, (460, 540), ["hot"])
+    with pytest.raises(BenchError, match="core current"):
+        check_points([hot], 1.8, (460, 540), ["cold"], [-40])
+    with pytest.raises(BenchError, match="temperatures"):
+        check_points([hot], 1.8, (460, 540), ["hot"], [125, 27])
+
+
+# ----------------------------------------------------------------------
+# Resistor copy
+# ----------------------------------------------------------------------
+def test_bench_setup_fails_without_the_resistor_include(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER_CORNER)
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(header))
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(BenchError, match="resistor copy: .*found 0 times"):
+        bench_setup()
+
+
+def test_bench_setup_names_the_copy(tmp_path, monkeypatch):
+    kit = tmp_path / "kit/continuous"
+    kit.mkdir(parents=True)
+    (kit / "models_resistors.spice").write_text(
+        (ROOT / "tests/cases/restc_resistors.spice").read_text())
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER_CORNER + f".include {kit}/models_resistors.spice\n")
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(".subckt pheref_core a\n.ends\n")
+    for name, value in (("SPICE_USERINIT_DIR", tmp_path), ("SIGNOFF_DIR", tmp_path),
+                        ("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
+        monkeypatch.setenv(name, str(value))
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    monkeypatch.chdir(ROOT)
+    if not (ROOT / "build/netlist/pheref_trim.spice").is_file():
+        pytest.fail("build/netlist is missing; run make all")
+
+    folder, copied, core, leaves, top = bench_setup()
+    assert copied == tmp_path / "header_tc.spice" and core == netlist
+    assert f".include {(tmp_path / 'models_resistors_tc.spice').resolve()}\n" in copied.read_text()
+    assert [leaf.name for leaf in leaves] == [f"{cell}.spice" for cell in (
+        "pheref_ptat_amp", "pheref_ctat_amp", "pheref_mirror", "pheref_start", "pheref_trim")]
 
 
 # ----------------------------------------------------------------------
