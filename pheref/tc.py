@@ -1,0 +1,90 @@
+# ----------------------------------------------------------------------
+# tc.py    Output over temperature on the kit's resistor TC
+# ----------------------------------------------------------------------
+import os
+import sys
+
+from pheref.benchpost import VREF_WINDOW_V, tc_figures
+from pheref.measure import MeasureError
+from pheref.trim import MID_CODE
+from pheref.trimmed import (RUN_TIMEOUT, TEMPS_C as SWEEP_TEMPS_C, VECTORS, VREF, BenchError,
+                            Reference, bench_setup, check_points, check_temperatures,
+                            circuit_text, control_start, deck_text, failed_points, power_up,
+                            read_points, run_ngspice, run_bench)
+
+TEMPS_C   = tuple(sorted({*SWEEP_TEMPS_C, 27}))
+WINDOW_MV = tuple(volts * 1e3 for volts in VREF_WINDOW_V)
+POINTS    = "tc_points.dat"
+
+# The 1 TOhm shunt on every node keeps ctat_top off a false solution at
+# ff and 1.62 V, as in the plain deck of the kit comparison.
+OPTIONS = ("rshunt=1e12",)
+
+
+def corner_supply():
+    text = os.environ.get("SIGNOFF_VDD", "")
+    try:
+        supply = float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD {text!r} is not a supply voltage") from None
+    if not 0 < supply < 5:
+        raise BenchError(f"SIGNOFF_VDD {text!r} is not a supply voltage")
+    return supply
+
+
+def control_ops(temps):
+    """One op a temperature, each appended to the points file."""
+    vectors = " ".join(VECTORS)
+    lines   = ["set appendwrite", *control_start(POINTS, temps[0])]
+    for temp in temps[1:]:
+        lines += ["destroy all", f"option temp={temp}", "op", f"wrdata {POINTS} {vectors}"]
+    return lines
+
+
+def reference_point(points, failed, supply):
+    """The op nearest 27 C that passed its checks, to repeat before the power-ups."""
+    passed = [index for index in range(len(TEMPS_C)) if index not in failed]
+    if not passed:
+        raise BenchError("no op of the sweep passed its checks")
+    index = min(passed, key=lambda index: abs(TEMPS_C[index] - 27))
+    return Reference(TEMPS_C[index], supply, WINDOW_MV, float(points[index, VREF]))
+
+
+def point_labels(supply):
+    return [f"{supply:g} V, {temp} C" for temp in TEMPS_C]
+
+
+def figures(points, supply, power_ups):
+    """Figures of the sweep once every point has passed its checks."""
+    check_points(points, supply, WINDOW_MV, point_labels(supply), TEMPS_C)
+    values = tc_figures(TEMPS_C, points[:, VREF])
+    values["power_ups"] = power_ups
+    return values
+
+
+def sweep():
+    folder, header, netlist, leaves, top = bench_setup()
+    supply  = corner_supply()
+    corner  = os.environ.get("SIGNOFF_CORNER", "unnamed corner")
+    circuit = circuit_text(f"pheref tc at {corner}", header, netlist, leaves, top,
+                           supply, OPTIONS)
+
+    # one op a point
+    log, texts = run_ngspice(folder, "tc", deck_text(circuit, control_ops(TEMPS_C)),
+                             [POINTS], RUN_TIMEOUT, overflow_ok=True)
+    check_temperatures(log, TEMPS_C)
+    points = read_points(texts[POINTS], len(TEMPS_C))
+
+    # a power-up transient at each point whose op failed its checks
+    failed = failed_points(points, supply, WINDOW_MV, TEMPS_C)
+    if failed:
+        asked     = [(supply, TEMPS_C[index]) for index in failed]
+        reference = reference_point(points, failed, supply)
+        settled   = power_up(folder, circuit, MID_CODE, asked, reference, scaled=True)
+        for index, values in zip(failed, settled):
+            points[index] = values
+    return figures(points, supply, len(failed))
+
+
+if __name__ == "__main__":
+    sys.exit(run_bench("tc", sweep, (MeasureError,)))
