@@ -99,10 +99,10 @@ review-fault:
 	    { echo "the start-up fault is not in $(REVIEW_COPY)"; exit 1; }
 
 # ---------------------------------------------------------------- review of the resistor TC
-# One tc run at tt with the body TC of res_xhigh_po put back, since
-# ngspice drops it, beside one as ngspice reads the kit. Recorded in
-# build/review/res_tc/summary.txt.
+# The psrr, loops, startup and function decks at tt, 27, -40 and 125 C,
+# each as ngspice reads the kit and again with the body TC of res_xhigh_po
+# restored. Recorded in build/review/res_tc/summary.txt.
 .PHONY: review-res-tc
 
 review-res-tc: $(NETLISTS) $(VENV)/ready
-	$(PYTHON) review/res_tc.py
+	$(RUN) $(PYTHON) review/res_tc.py

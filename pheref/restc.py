@@ -83,25 +83,30 @@ def header_with_copy(header_text, copy):
     return header_text[:match.start()] + line + header_text[match.end():]
 
 
-def write_header(header, folder):
-    """Write the resistor copy and its header into folder; return the header."""
-    header, folder = Path(header), Path(folder)
-    try:
-        header_text = header.read_text()
-    except OSError as error:
-        raise CopyError(f"cannot read the header {header}: {error.strerror}") from None
+def with_copy(header_text, folder, base=Path(".")):
+    """Write the resistor copy into folder; return the header text naming it.
+    A relative include is taken from base."""
     _, kit = kit_include(header_text)
-    if not kit.is_absolute():
-        kit = header.parent / kit
+    kit = Path(base) / kit
     try:
         kit_text = kit.read_text()
     except OSError as error:
         raise CopyError(f"cannot read the kit file {kit}: {error.strerror}") from None
 
-    copy = folder / COPY_NAME
+    copy = Path(folder) / COPY_NAME
     copy.write_text(kit_with_tc(kit_text))
-    written = folder / HEADER_NAME
-    written.write_text(header_with_copy(header_text, copy.resolve()))
+    return header_with_copy(header_text, copy.resolve())
+
+
+def write_header(header, folder):
+    """Write the resistor copy and its header into folder; return the header."""
+    header = Path(header)
+    try:
+        header_text = header.read_text()
+    except OSError as error:
+        raise CopyError(f"cannot read the header {header}: {error.strerror}") from None
+    written = Path(folder) / HEADER_NAME
+    written.write_text(with_copy(header_text, folder, header.parent))
     return written
 
 

@@ -159,7 +159,8 @@ def test_body_tc_of_the_copy(sweep_copy):
     body = {temp: resistance_at(sweep_copy, 2, temp, base=3) for temp in (-40.0, 27.0, 125.0)}
     hot  = body[125.0] / body[27.0]
     cold = body[-40.0] / body[27.0]
-    print(f"copy body R(27 C) {body[27.0]:.2f} Ohm  R(125)/R(27) {hot:.6f}  R(-40)/R(27) {cold:.6f}")
+    print(f"copy body R(27 C) {body[27.0]:.2f} Ohm  R(125)/R(27) {hot:.6f}  "
+          f"R(-40)/R(27) {cold:.6f}")
 
     assert 1.5e3 < body[27.0] < 3.5e3
     assert hot  == pytest.approx(kit_ratio(125.0), abs=0.005)

@@ -14,7 +14,8 @@ CASES   = Path(__file__).resolve().parent / "cases"
 KIT     = (CASES / "restc_resistors.spice").read_text()
 COPY    = (CASES / "restc_resistors_tc.spice").read_text()
 HEADER  = (CASES / "restc_header.spice").read_text()
-CARD    = "rbody t1 t2 resbody r = {rbody*(1+0.1*abs(v(t1,t2)))*\n+ (1.2+0.04*tanh(v(sub,r1))) / 1.2 }"
+CARD    = ("rbody t1 t2 resbody r = {rbody*(1+0.1*abs(v(t1,t2)))*\n"
+           "+ (1.2+0.04*tanh(v(sub,r1))) / 1.2 }")
 MODEL   = ".model resbody r tc1 = {-1.0e-3-5e-7*sheet_rs} tc2 = 3e-6 tnom = 25"
 INCLUDE = ".include KIT/continuous/models_resistors.spice"
 
