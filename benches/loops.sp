@@ -47,8 +47,9 @@ Iinj2 0 ctat_drive DC 0 AC 0
 * that the ac ran at the op that was checked.
 .option rshunt=1e12 gminsteps=0
 .nodeset v(vref)=0.50 v(ptat_top)=0.76 v(xcore.q2_emitter)=0.71
-+ v(unit_emitter)=0.76 v(ctat_top)=0.76 v(ptat_gate)=0.48
-+ v(ctat_gate)=0.42
++ v(unit_emitter)=0.76 v(ctat_top)=0.76 v(ptat_gate)={vdd-1.32}
++ v(ctat_gate)={vdd-1.38} v(rout_b4)=0.04 v(rout_b3)=0.02
++ v(rout_b2)=0.01 v(rout_b1)=0.005 v(rout_b0)=0.003
 
 .control
 set num_threads=1

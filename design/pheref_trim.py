@@ -20,8 +20,10 @@ def devices():
             mos(f"MIP{bit}", "pfet_01v8", gate, f"trim{bit}", "vdd", "vdd", 1, 0.15, 1,
                 "inverter, a high bit opens the switch" if first else ""),
             mos(f"MIN{bit}", "nfet_01v8", gate, f"trim{bit}", "vss", "vss", 0.5, 0.15, 1),
-            mos(f"MSW{bit}", "nfet_01v8", top, gate, bottom, "vss", 80, 0.15, 16,
-                "switch, 12 Ohm at ss, -40 C, 1.62 V, 1% of the LSB" if first else ""),
+            mos(f"MSW{bit}", "nfet_01v8", top, gate, bottom, "vss", 160, 0.15, 32,
+                "switch, sized at ff, 125 C, 1.62 V with the kit's resistor TC, "
+                "where the LSB segment falls 22% and the 01111 to 10000 step "
+                "of an 80 um switch reaches 3.01 mV" if first else ""),
             wire(f"CW_{gate}", gate, "5f"),
         ]
     return parts
