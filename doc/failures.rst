@@ -10,8 +10,11 @@ Each failure below was met in simulation of the schematic. The cause and
 the fix are given with the run that showed them. Unless a make target is
 named, the figures come from single ngspice runs of the bench decks, or of
 the decks that the trimmed bench writes for one sample, made while the
-failure was traced on the trees of commits 622d071 and b3d319a with the
-change described. No make target repeats them.
+failure was traced on the trees of commits 622d071 and b3d319a (notes 1 to
+4) or 2897121 to a2a91ed (notes 5 to 10) with the change described. Such a
+run takes the deck that ``signoff sim`` leaves in build/signoff and reruns
+it with the netlist or the include line edited by hand. No make target
+repeats them.
 
 1. False operating points in the temperature sweep
 ===================================================
@@ -137,3 +140,125 @@ ramp, so the margin of the fault against the 50 us limit is about 8 us.
 A pull-up pfet_01v8 drawn at L = 40 um has no model bin, and ngspice stops
 with a binning error. The start-up pull-up is two 0.5/20 um devices in
 series, since 20 um is the longest binned length.
+
+5. Supply rejection at ss, -40 C and 1.62 V
+===========================================
+
+The first cut gave 39.1 dB at 1 kHz at ss_cold against at least 42 dB. The
+loops have their dominant poles near 140 Hz (A1) and 60 Hz (A2), so at
+1 kHz the Miller capacitor already ties ptat_gate and ctat_gate to the
+first-stage output, which is referred to ground. The ripple then lands on
+the source-gate voltage of every mirror PMOS, and only the loop gain at
+1 kHz rejects it, less the gain of about 14 dB from a mirror gate to vref.
+
+The tries below were psrr at ss_cold and loops at ff_hot, the corner with
+the least A1 margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Change
+     - psrr at ss_cold, dB
+     - pm_a1 at ff_hot, deg
+     - startup at ss_cold, -40 C, us
+   * - First cut
+     - 39.1
+     - 64.8
+     - 30.4
+   * - Half the A1 Miller capacitance
+     - 42.3
+     - 30.8
+     - not run
+   * - 3.8 pF from vdd to the A1 mirror diode (drain_n)
+     - 45.4
+     - 50.9
+     - not run
+   * - The same in A1 and 7.6 pF in A2
+     - 48.9
+     - 51.0
+     - not run
+   * - Both, A1 second stage 8 uA, A1 nulling resistor 53 kOhm
+     - 49.6
+     - 65.9
+     - 40.3
+   * - Both, A1 second stage 4 uA, A1 nulling resistor 53 kOhm
+     - 49.6
+     - 62.2
+     - 35.1
+
+The capacitor from vdd to the diode side of the mirror load injects
+CF dv/dt, which the mirror turns into the second-stage input and the
+Miller capacitor integrates, so the output follows vdd by CF/CC above the
+loop bandwidth. CF loads the diode node and puts a pole-zero pair near
+gm(ML1)/CF, about 1 MHz in A1, close to the crossover. The larger nulling
+resistor puts its zero near the crossover and wins most of that phase back.
+
+Fix: the last row. The doubled second stage gave 3.7 degrees more but
+slowed the power-up at ss, -40 C from 35.1 to 40.3 us, because its larger
+pull-up holds ptat_gate high for longer in each dip of the core current.
+
+6. Trim step with the kit's resistor TC
+=======================================
+
+With the body TC restored, the LSB segment falls 22% at 125 C while the
+switch resistance rises, so the 01111 to 10000 step, which carries three
+switch resistances, grew to 3.013 mV at ff, 125 C and 1.62 V against at
+most 3 mV. The plain trim bench reads 2.959 mV there and hides it.
+
+Fix: every switch is 160/0.15 um (nf = 32), which gives 2.928 mV in the
+same run. The plain trim bench now reads 2.889 mV there, and the case is
+the row trim_step_low_supply.
+
+7. Temperature coefficient with the kit's resistor TC
+=====================================================
+
+Centred on the kit as ngspice reads it (R2 = 56 units), the tc bench with
+the body TC restored gave 62.8 ppm/C at tt and 69.5 ppm/C at ff_hot,
+against at most 60. R1 falls with temperature, so the core current rises
+faster than PTAT and the VBE of Q1 falls less steeply. R2 = 54 units and
+79 fixed units of ROUT gave 12.5 ppm/C at tt and ss_cold, while 53 and 78
+tilted the other way (13.9 ppm/C). The design takes 54 and 79.
+
+8. ac analyses at another operating point
+=========================================
+
+The loops bench at ff, -40 C and 1.98 V gave pm_a1 = 42.8 degrees after the
+op was given a starting guess, against 60.2 degrees before. op.dat held the
+same checked op in both runs. Each ac analysis computes its own op, and in
+the same run the second op failed its source stepping and fell back to a
+transient op, which ended elsewhere (0.891 against 0.920 uA in MP2).
+
+Fix: psrr and loops reset the circuit before every ac analysis, so each op
+starts from the guess again, and print the drain currents of MP2 and MP3
+after each analysis into branches.txt. The post rejects a run in which
+they differ from those of the checked op by more than 1 ppm.
+
+9. Trim ops at the high supply
+==============================
+
+At ss, -40 C, 1.98 V the trim bench landed on vref = 2.97 V at one code,
+and at ff, -40 C, 1.98 V a transient op failed outright. The guess held
+ptat_gate at 0.48 V, set for 1.8 V, so the first Newton step saw the mirror
+far in strong inversion. Resetting the circuit before every code was not
+enough.
+
+Fix: the gate guesses follow the supply ({vdd} - 1.32 V and - 1.38 V) and
+the trim-string nodes get guesses of their own. Both crossings then pass
+without a failed source stepping, and the case is the row
+trim_step_fast_cold.
+
+10. False ops in the tc sweep with the kit's resistor TC
+========================================================
+
+With the body TC restored, single ops of the temperature sweep at tt landed
+near 195 mV at -30 and -25 C. The tc bench now reruns every point that fails
+its checks as a power-up, the same retry that the trimmed bench uses, and
+prints the number of powered-up points.
+
+In one earlier run of the plain deck with the copied model (R2 = 54, tt) a
+single op at -25 C landed at 497.5 mV, 6.5 mV below its neighbours but
+inside every window, and gave 84 ppm/C. The checks do not catch such a
+point, so a tc figure far above its neighbours in the corner table must
+be read with that in mind. No such point has been seen since the ops start
+from the vdd-relative guesses.
