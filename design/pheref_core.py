@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------
 # pheref_core.py    Matched devices: pnp array, resistors, input pairs
 # ----------------------------------------------------------------------
-from schgen import mos, pnp, wire, xhigh
+from schgen import mos, pnp, xhigh
 
 TITLE = "bandgap core, every matched device"
 
@@ -85,11 +85,4 @@ def devices():
     parts.append(mos("MA2D2", "pfet_01v8_lvt", "a2_tail", "a2_tail", "a2_tail",
                      "a2_tail", 10, 1, 1))
 
-    # wire loads
-    for net, value in (("unit_emitter", "40f"), ("ptat_top", "30f"),
-                       ("ctat_top", "40f"), ("q2_emitter", "20f"),
-                       ("vref", "30f"), ("a1_tail", "20f"), ("a2_tail", "10f"),
-                       ("a1_drain_p", "10f"), ("a1_drain_n", "10f"),
-                       ("a2_drain_p", "10f"), ("a2_drain_n", "10f")):
-        parts.append(wire(f"CW_{net}", net, value))
     return parts
