@@ -12,9 +12,9 @@ CONFIG   := signoff/pheref.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := function tc trim psrr startup loops trimmed
 
-.PHONY: all netlist schematics check-schematics typical test signoff check clean
+.PHONY: all netlist schematics check-schematics typical test signoff check clean layout layout-plot
 
-all: netlist build/trim_table.csv
+all: netlist build/trim_table.csv layout
 
 # ---------------------------------------------------------------- python
 # Benches, post-processing and tests run on the project's own environment.
@@ -41,6 +41,23 @@ schematics: $(VENV)/ready
 
 check-schematics: $(VENV)/ready
 	$(PYTHON) design/schgen.py --check
+
+# ---------------------------------------------------------------- layout
+# Magic draws the core with the kit's device generators. The script quits
+# Magic itself, so a missing GDS is the only sign of a failed run.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/pheref_core.gds
+
+build/layout/pheref_core.gds: layout/pheref_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pheref_core.tcl < /dev/null > build/layout/pheref_core.log 2>&1 || true
+	@grep -q '^pheref_core: ' build/layout/pheref_core.log || { cat build/layout/pheref_core.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; cat build/layout/pheref_core.log; exit 1; }
+
+layout-plot: build/layout/pheref_core.gds
+	$${PYTHON_EXE:-python3} layout/plot_core.py
 
 # ---------------------------------------------------------------- trim table
 build/trim_table.csv: build/netlist/pheref_core.spice build/netlist/pheref_trim.spice pheref/trimtable.py $(VENV)/ready
