@@ -101,19 +101,20 @@ proc pin {net layer x y} {
     }
 }
 
-# Tap ring of diffusion, contact, li and metal1, outer edge on the box given.
-proc tap_ring {diff cont x0 y0 x1 y1} {
+# Tap bar of diffusion, contact, li and metal1 on the box given, 0.8 um
+# across, and a ring of four such bars.
+proc tap_bar {diff cont x0 y0 x1 y1} {
     foreach {inset layer} [list 0 $diff 0.2 $cont 0.12 li 0.2 mcon 0.12 m1] {
-        set width [expr {0.8 - 2 * $inset}]
-        set ax0 [expr {$x0 + $inset}]
-        set ay0 [expr {$y0 + $inset}]
-        set ax1 [expr {$x1 - $inset}]
-        set ay1 [expr {$y1 - $inset}]
-        rect $layer $ax0 $ay0 $ax1 [expr {$ay0 + $width}]
-        rect $layer $ax0 [expr {$ay1 - $width}] $ax1 $ay1
-        rect $layer $ax0 $ay0 [expr {$ax0 + $width}] $ay1
-        rect $layer [expr {$ax1 - $width}] $ay0 $ax1 $ay1
+        rect $layer [expr {$x0 + $inset}] [expr {$y0 + $inset}] \
+            [expr {$x1 - $inset}] [expr {$y1 - $inset}]
     }
+}
+
+proc tap_ring {diff cont x0 y0 x1 y1} {
+    tap_bar $diff $cont $x0 $y0 $x1 [expr {$y0 + 0.8}]
+    tap_bar $diff $cont $x0 [expr {$y1 - 0.8}] $x1 $y1
+    tap_bar $diff $cont $x0 $y0 [expr {$x0 + 0.8}] $y1
+    tap_bar $diff $cont [expr {$x1 - 0.8}] $y0 $x1 $y1
 }
 
 # ---------------------------------------------------------------- resistor strings
@@ -394,16 +395,31 @@ proc pair {cell prefix pattern w l x0 y0 gate_a gate_b drain_a drain_b tail} {
     set w [expr {double($w)}]
     set l [expr {double($l)}]
     set pitch [expr {$l + 1.18}]
-    set count [string length $pattern]
     set sd [expr {$l / 2 + 0.145}]
     set yc [expr {$y0 + 3.8 + $w / 2}]
     # The generator centres the cell 0.18 um above the diffusion.
     set yd [expr {$yc - 0.18}]
     set ring_x0 $x0
-    set ring_x1 [expr {$x0 + 3.2 + ($count - 1) * $pitch + $l + 3.2}]
     set ring_y0 $y0
     set ring_y1 [expr {$yc + $w / 2 + 3.8}]
-    set xf0 [expr {$x0 + 1.6 + $l / 2 + 1.6}]
+
+    # finger and tap positions, a bar "|" is an n-tap column
+    set fingers {}
+    set taps {}
+    set x [expr {$x0 + 3.2 + $l / 2}]
+    foreach role [split $pattern ""] {
+        if {$role eq "|"} {
+            set x [expr {$x - $pitch + $l / 2 + 0.29 + 1.2}]
+            lappend taps $x
+            set x [expr {$x + 1.2 + 0.29 + $l / 2}]
+        } else {
+            lappend fingers [list $role $x]
+            set x [expr {$x + $pitch}]
+        }
+    }
+    set xf0 [lindex $fingers 0 1]
+    set xf1 [lindex $fingers end 1]
+    set ring_x1 [expr {$xf1 + $l / 2 + 3.2}]
 
     set bus_tail_b [expr {$yc - $w / 2 - 1.0}]
     set bus_drain_a [expr {$yc - $w / 2 - 1.7}]
@@ -414,7 +430,7 @@ proc pair {cell prefix pattern w l x0 y0 gate_a gate_b drain_a drain_b tail} {
     set bus_tail_t [expr {$yc + $w / 2 + 2.6}]
 
     set first [expr {$xf0 - $pitch / 2}]
-    set last [expr {$xf0 + ($count - 1) * $pitch + $pitch / 2}]
+    set last [expr {$xf1 + $pitch / 2}]
     foreach y [list $bus_drain_a $bus_drain_b $bus_gate_a $bus_gate_b] {
         hwire m2 $first $last $y 0.3
     }
@@ -424,10 +440,18 @@ proc pair {cell prefix pattern w l x0 y0 gate_a gate_b drain_a drain_b tail} {
         square via1 [expr {$ring_x1 - 0.4}] $y 0.4
     }
 
-    for {set f 0} {$f < $count} {incr f} {
-        set xf [expr {$xf0 + $f * $pitch}]
-        set role [string index $pattern $f]
+    foreach x $taps {
+        tap_bar nsd nsc [expr {$x - 0.4}] $ring_y0 [expr {$x + 0.4}] $ring_y1
+        foreach y [list $bus_tail_b $bus_tail_t] {
+            square via1 $x $y 0.4
+        }
+    }
+
+    set f 0
+    foreach finger $fingers {
+        lassign $finger role xf
         place $cell ${prefix}_$f $xf $yc
+        incr f
         switch $role {
             A {set gate $bus_gate_a; set drain $bus_drain_a}
             B {set gate $bus_gate_b; set drain $bus_drain_b}
@@ -464,7 +488,7 @@ proc pair {cell prefix pattern w l x0 y0 gate_a gate_b drain_a drain_b tail} {
 }
 
 set a1_x0 [expr {$pnp_x1 + 3.0}]
-lassign [pair $a1_cell ma1 DABBABAABD 27 2.7 $a1_x0 $pnp_y0 \
+lassign [pair $a1_cell ma1 DABBA|BAABD 27 2.7 $a1_x0 $pnp_y0 \
              ptat_top unit_emitter a1_drain_p a1_drain_n a1_tail] a1_x1 a1_y1
 set a2_x0 [expr {$a1_x1 + 3.0}]
 lassign [pair $a2_cell ma2 DABBAD 10 1 $a2_x0 $pnp_y0 \
