@@ -668,6 +668,8 @@ pin vss m1 [expr {$ring_x0 + 2.0}] $bar_top
 
 # ---------------------------------------------------------------- output
 select top cell
+puts "columns: [lmap column $columns {lindex $column 0}]"
+puts "channel joins: [lmap join $joins {lindex $join 0}]"
 puts "pheref_core: [format %.2f [expr {$ring_x1 - $ring_x0}]] x [format %.2f [expr {$ring_y1 - $ring_y0}]] um"
 file mkdir build/layout
 gds write build/layout/pheref_core.gds
