@@ -12,9 +12,9 @@ set rows        10
 # ---------------------------------------------------------------- pitches
 set unit_w      2.85
 set unit_l      3.4
-set col_pitch   4.1
+set col_pitch   3.5
 set slot_pitch  8.2
-set track_pitch 0.7
+set track_pitch 0.75
 set riser_pitch 0.55
 set riser_w     0.2
 
@@ -32,6 +32,8 @@ set a1_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt \
     w 27 l 2.7 nf 1 guard 0 topc 1 botc 0]
 set a2_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt \
     w 10 l 1 nf 1 guard 0 topc 1 botc 0]
+# The fixed pnp generator loads the kit's own cell, under this name, into
+# a scratch cell that is never written.
 cellname create pnp_scratch
 load pnp_scratch
 magic::gencell sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40 qprobe
@@ -68,9 +70,8 @@ proc vwire {layer x y0 y1 width} {
     rect $layer [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
 }
 
-# Contacts from one metal up to another, each cut 0.7 um above the one
-# below it, since Magic merges cuts of one cell drawn at one place.
-# Returns the height of the top cut.
+# Staggered contacts from one metal up to another, each cut 0.7 um above
+# the one below. Returns the height of the top cut.
 proc stack {x y from to} {
     set cuts {1 via1 2 via2 3 via3}
     for {set level $from} {$level < $to} {incr level} {
@@ -85,12 +86,10 @@ proc stack {x y from to} {
 }
 
 proc place {cell name x y} {
-    box values $x $y $x $y
     getcell $cell child 0 0 parent $x $y
     identify $name
 }
 
-set label_index 0
 proc pin {net layer x y} {
     global ports
     box values [grid $x] [grid $y] [grid $x] [grid $y]
@@ -220,7 +219,7 @@ foreach column $columns {
         continue
     }
     lassign $column name j
-    set list [lindex [dict get [concat {*}$strings] $name]]
+    set list [dict get [concat {*}$strings] $name]
     set taken [expr {[dict exists $used $name] ? [dict get $used $name] : 0}]
     dict set used $name [expr {$taken + 1}]
     lappend column_units [lindex $list $taken]
@@ -230,9 +229,8 @@ foreach column $columns {
 set col_count [llength $columns]
 set slot_count [expr {$rows + 2}]
 set array_x0 6.0
-set array_y0 60.0
+set array_y0 70.0
 set pad_y 2.6975
-set pad_x 1.405
 
 proc col_x {c} {
     global array_x0 col_pitch unit_w
@@ -317,7 +315,7 @@ for {set c 0} {$c < $col_count} {incr c} {
     }
 }
 
-# A group that shares its net with no other group and is no port stays.
+# groups by net
 set net_groups {}
 foreach group $groups {
     dict lappend net_groups [lindex $group 0] $group
@@ -374,7 +372,7 @@ for {set k 1} {$k < 5} {incr k} {
         square li $x $y 0.6
         square mcon $x $y 0.3
         vwire m1 $x [expr {$y - 0.3}] [expr {$y + 1.0}] 0.6
-        square via1 [expr {$x + 0.0}] [expr {$y + 0.7}] 0.4
+        square via1 $x [expr {$y + 0.7}] 0.4
         vwire m2 $x $y [expr {$y + 1.0}] 0.6
     }
 }
@@ -490,8 +488,9 @@ proc pair {cell prefix pattern w l x0 y0 gate_a gate_b drain_a drain_b tail} {
 set a1_x0 [expr {$pnp_x1 + 3.0}]
 lassign [pair $a1_cell ma1 DABBA|BAABD 27 2.7 $a1_x0 $pnp_y0 \
              ptat_top unit_emitter a1_drain_p a1_drain_n a1_tail] a1_x1 a1_y1
-set a2_x0 [expr {$a1_x1 + 3.0}]
-lassign [pair $a2_cell ma2 DABBAD 10 1 $a2_x0 $pnp_y0 \
+# A2 sits above the pnp array, which the Q1 and Q2 wires cross on metal4.
+set a2_x0 $pnp_x0
+lassign [pair $a2_cell ma2 DABBAD 10 1 $a2_x0 [expr {$pnp_y1 + 3.0}] \
              ctat_top unit_emitter a2_drain_p a2_drain_n a2_tail] a2_x1 a2_y1
 
 # ---------------------------------------------------------------- channels
@@ -500,6 +499,7 @@ lassign [pair $a2_cell ma2 DABBAD 10 1 $a2_x0 $pnp_y0 \
 set top_terms {}
 set bottom_terms {}
 set risers {}
+# A net held by one group alone needs no wire, unless it is to be labelled.
 dict for {net list} $net_groups {
     if {[llength $list] < 2 && [lsearch $ports $net] < 0 && $net ne "q2_emitter"} {
         continue
@@ -559,7 +559,7 @@ foreach net $top_nets {
     }
 }
 
-# Greedy track assignment, widest spans first apart, one net per track span.
+# Left-edge track assignment, one span per net.
 proc tracks {terms} {
     set spans {}
     foreach term $terms {
@@ -634,7 +634,6 @@ foreach pin $block_pins {
     lassign $pin net x y
     set ty [track_y bottom [lindex [dict get $bottom_tracks $net] 0]]
     vwire m4 $x $y $ty 0.4
-    square m3 $x $ty 0.5
     square via3 $x $ty 0.4
 }
 
@@ -658,7 +657,7 @@ if {$block_top > $lowest - 2.0} {
 # ---------------------------------------------------------------- substrate ring
 set ring_x0 [expr {min($array_x0 - [llength $joins] * 1.0, $pnp_x0) - 4.0}]
 set ring_y0 [expr {$pnp_y0 - 4.0}]
-set ring_x1 [expr {max($array_x1, $a2_x1) + 4.0}]
+set ring_x1 [expr {max($array_x1, $a1_x1, $a2_x1) + 4.0}]
 set ring_y1 [expr {[track_y top [expr {$top_count - 1}]] + 3.0}]
 tap_ring psd psc $ring_x0 $ring_y0 $ring_x1 $ring_y1
 foreach y [list $bar_top $bar_bottom] {
@@ -670,6 +669,7 @@ pin vss m1 [expr {$ring_x0 + 2.0}] $bar_top
 select top cell
 puts "columns: [lmap column $columns {lindex $column 0}]"
 puts "channel joins: [lmap join $joins {lindex $join 0}]"
+puts "tracks: $top_count top, $bottom_count bottom, blocks [format %.2f $block_top] um, lowest track [format %.2f $lowest] um"
 puts "pheref_core: [format %.2f [expr {$ring_x1 - $ring_x0}]] x [format %.2f [expr {$ring_y1 - $ring_y0}]] um"
 file mkdir build/layout
 gds write build/layout/pheref_core.gds
