@@ -4,6 +4,14 @@ pheref function: supply ramp, then steady state at mid-code
 * ----------------------------------------------------------------------
 .include $ROOT/spice/pheref.spice
 
+* Leaf cells that signoff provides are dropped from these includes, so
+* the deck also runs around the drawn core alone.
+.include $ROOT/build/netlist/pheref_ptat_amp.spice
+.include $ROOT/build/netlist/pheref_ctat_amp.spice
+.include $ROOT/build/netlist/pheref_mirror.spice
+.include $ROOT/build/netlist/pheref_start.spice
+.include $ROOT/build/netlist/pheref_trim.spice
+
 * supply and trim pins, 10 us ramp, mid-code 10000
 Vsup   supply 0 PWL(0 0 10u {vdd})
 Rsup   supply vdd 10
