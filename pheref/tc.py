@@ -8,9 +8,9 @@ from pheref.benchpost import VREF_WINDOW_V, tc_figures
 from pheref.measure import MeasureError
 from pheref.trim import MID_CODE
 from pheref.trimmed import (RUN_TIMEOUT, TEMPS_C as SWEEP_TEMPS_C, VECTORS, VREF, BenchError,
-                            Reference, bench_setup, check_points, check_temperatures,
-                            circuit_text, control_start, deck_text, failed_points, power_up,
-                            read_points, run_ngspice, run_bench)
+                            Reference, bench_setup, check_points, check_smooth,
+                            check_temperatures, circuit_text, control_start, deck_text,
+                            power_up, read_points, run_ngspice, run_bench, suspect_points)
 
 TEMPS_C   = tuple(sorted({*SWEEP_TEMPS_C, 27}))
 WINDOW_MV = tuple(volts * 1e3 for volts in VREF_WINDOW_V)
@@ -57,6 +57,7 @@ def point_labels(supply):
 def figures(points, supply, power_ups):
     """Figures of the sweep once every point has passed its checks."""
     check_points(points, supply, WINDOW_MV, point_labels(supply), TEMPS_C)
+    check_smooth(TEMPS_C, points[:, VREF], point_labels(supply))
     values = tc_figures(TEMPS_C, points[:, VREF])
     values["power_ups"] = power_ups
     return values
@@ -76,7 +77,7 @@ def sweep():
     points = read_points(texts[POINTS], len(TEMPS_C))
 
     # a power-up transient at each point whose op failed its checks
-    failed = failed_points(points, supply, WINDOW_MV, TEMPS_C)
+    failed = suspect_points(points, supply, WINDOW_MV, TEMPS_C, scaled=True)
     if failed:
         asked     = [(supply, TEMPS_C[index]) for index in failed]
         reference = reference_point(points, failed, supply)

@@ -32,6 +32,7 @@ SWEEP_MV     = (400.0, 600.0)
 CORE_UA      = CORE_CURRENT_A * 1e6
 NODE_SLACK   = NODE_MARGIN_V
 REPEAT_V     = 10e-6
+OUTLIER_V    = 0.5e-3
 RELTOL       = 1e-6
 TABLE        = "build/trim_table.csv"
 TOP_LEVEL    = "spice/pheref.spice"
@@ -187,6 +188,51 @@ def failed_points(points, supply, window_mv, temps_c=None):
         except BenchError:
             failed.append(index)
     return failed
+
+
+def curve_offsets(temps_c, vref_v, skip=()):
+    """{index: offset} of each kept point from the line through its nearest
+    kept neighbours, or through the next two at either end."""
+    temps = np.asarray(temps_c, dtype=float)
+    vref  = np.asarray(vref_v, dtype=float)
+    kept  = [index for index in range(len(temps)) if index not in set(skip)]
+    if len(kept) < 3:
+        raise BenchError(f"{len(kept)} points left to judge the sweep by, at least 3 needed")
+
+    offsets = {}
+    for position, index in enumerate(kept):
+        if position == 0:
+            first, second = kept[1], kept[2]
+        elif position == len(kept) - 1:
+            first, second = kept[-3], kept[-2]
+        else:
+            first, second = kept[position - 1], kept[position + 1]
+        slope = (vref[second] - vref[first]) / (temps[second] - temps[first])
+        offsets[index] = float(vref[index] - vref[first] - slope * (temps[index] - temps[first]))
+    return offsets
+
+
+def outlier_points(temps_c, vref_v, skip=()):
+    """Indices of the points more than OUTLIER_V off the curve of the rest."""
+    offsets = curve_offsets(temps_c, vref_v, skip)
+    return [index for index, offset in offsets.items() if abs(offset) > OUTLIER_V]
+
+
+def suspect_points(points, supply, window_mv, temps_c, scaled=False):
+    """Points that fail their checks, and then those that lie off the curve of
+    the rest. A false op can land inside every window."""
+    points = np.atleast_2d(points)
+    failed = failed_points(points, supply, window_mv, temps_c if scaled else None)
+    return sorted({*failed, *outlier_points(temps_c, points[:, VREF], failed)})
+
+
+def check_smooth(temps_c, vref_v, labels):
+    """Fail when a point still lies off the curve after its power-up."""
+    offsets = curve_offsets(temps_c, vref_v)
+    index   = max(offsets, key=lambda index: abs(offsets[index]))
+    if abs(offsets[index]) > OUTLIER_V:
+        raise BenchError(f"{labels[index]}: vref {vref_v[index] * 1e3:.3f} mV lies "
+                         f"{offsets[index] * 1e3:+.3f} mV off the curve of its neighbours")
 
 
 def control_power_up(code, retries):
@@ -563,7 +609,7 @@ def sample():
 
     sweeps  = {supply: join_legs(texts, files[supply]) for supply in SUPPLIES}
     retries = [(supply, index) for supply in SUPPLIES
-               for index in failed_points(sweeps[supply], supply, SWEEP_MV)]
+               for index in suspect_points(sweeps[supply], supply, SWEEP_MV, TEMPS_C)]
 
     # run 3: a power-up transient at each point whose op failed its checks
     if retries:
@@ -576,6 +622,7 @@ def sample():
     for supply in SUPPLIES:
         labels = [f"code {code}, {supply:g} V, {temp} C" for temp in TEMPS_C]
         check_points(sweeps[supply], supply, SWEEP_MV, labels)
+        check_smooth(TEMPS_C, sweeps[supply][:, VREF], labels)
     return figures(reading_v, code, sweeps)
 
 

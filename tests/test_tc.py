@@ -159,7 +159,7 @@ def analyses(temps):
 @pytest.fixture
 def canned(tmp_path, monkeypatch):
     """Runs the bench on fixed ngspice results: the sweep holds FALSE at
-    -30 C and 100 C, and every power-up settles at 501 mV."""
+    -30 C and 100 C, and every power-up settles 0.3 mV above the line."""
     points = sweep_points(lambda temp: 0.5 + 1e-6 * temp)
     failed = [TEMPS_C.index(-30), TEMPS_C.index(100)]
     for index in failed:
@@ -173,7 +173,8 @@ def canned(tmp_path, monkeypatch):
         asked = [float(line.split("=")[1]) for line in text.splitlines()
                  if line.startswith("option temp=")]
         texts = {"repeat_power_up.dat": point_block(points[TEMPS_C.index(27)])}
-        texts.update({name: settled_text(0.501) for name in outputs[1:]})
+        texts.update({name: settled_text(0.5 + 1e-6 * temp + 0.3e-3)
+                      for name, temp in zip(outputs[1:], asked[1:])})
         return analyses(asked), texts
 
     setup = (tmp_path, tmp_path / "header_tc.spice", tmp_path / "core.spice", [],
@@ -193,12 +194,42 @@ def test_failed_points_are_powered_up(canned, tmp_path):
     assert values["vout_cold_mv"] == pytest.approx(500 - 0.04)
     assert values["vout_27_mv"] == pytest.approx(500.027)
     assert (tmp_path / "power_up_points.txt").read_text() == "1.8 V -30 C\n1.8 V 100 C\n"
-    # the powered-up 501 mV points set the top of the box
-    assert values["tc_ppm"] == pytest.approx((501 - 499.96) / (500.027 * 165) * 1e6, rel=1e-6)
+    # the powered-up point at 100 C sets the top of the box
+    assert values["tc_ppm"] == pytest.approx((500.4 - 499.96) / (500.027 * 165) * 1e6, rel=1e-6)
 
     power_up = runs[1][1]
     assert "option temp=27" in power_up and "rshunt=1e12" in power_up
     assert "alter @vtrim4[pwl] = [ 0 0 10u 1.8 ]" in power_up
+
+
+# A false op 5 mV off inside every window, in the middle and at either end
+@pytest.mark.parametrize("temp, offset", [(-25, 5e-3), (-40, -5e-3), (125, 5e-3)])
+def test_point_off_the_curve_is_powered_up(canned, monkeypatch, temp, offset):
+    runs, failed = canned
+    points = sweep_points(lambda temp: 0.5 + 1e-6 * temp)
+    points[TEMPS_C.index(temp)][0] += offset
+    run_canned = tc.run_ngspice
+    monkeypatch.setattr(tc, "run_ngspice", lambda folder, stem, text, outputs, *args, **kwargs: (
+        analyses(TEMPS_C), {POINTS: "".join(point_block(row) for row in points)})
+        if stem == "tc" else run_canned(folder, stem, text, outputs, *args, **kwargs))
+    values = tc.sweep()
+    assert values["power_ups"] >= 1
+    assert values["tc_ppm"] < 10
+
+
+def test_point_still_off_after_its_power_up_fails(canned, monkeypatch):
+    runs, failed = canned
+    points = sweep_points(lambda temp: 0.5 + 1e-6 * temp)
+    points[TEMPS_C.index(-25)][0] += 5e-3
+    monkeypatch.setattr(trimmed, "run_ngspice", lambda folder, stem, text, outputs, *a, **k: (
+        analyses([27] + [float(line.split("=")[1]) for line in text.splitlines()
+                         if line.startswith("option temp=")][1:]),
+        {"repeat_power_up.dat": point_block(points[TEMPS_C.index(27)]),
+         **{name: settled_text(0.505) for name in outputs[1:]}}))
+    monkeypatch.setattr(tc, "run_ngspice", lambda folder, stem, text, outputs, *args, **kwargs: (
+        analyses(TEMPS_C), {POINTS: "".join(point_block(row) for row in points)}))
+    with pytest.raises(BenchError, match="off the curve"):
+        tc.sweep()
 
 
 def test_clean_sweep_needs_no_power_up(canned, monkeypatch):

@@ -508,3 +508,52 @@ def test_only_the_overflow_line_is_tolerated():
     assert ngspice_error(trimmed.OVERFLOW_LINE.sub("", other)) is not None
     shifted = "Error: 3.7e+179, 3 out of range for ^\n"
     assert ngspice_error(trimmed.OVERFLOW_LINE.sub("", shifted)) is not None
+
+
+# ----------------------------------------------------------------------
+# Points off the curve
+# ----------------------------------------------------------------------
+CURVE_TEMPS = list(range(-40, 126, 5))
+
+
+def bowed(temp):
+    return 0.5 - 4e-8 * (temp - 40) ** 2
+
+
+def test_smooth_bow_has_no_outlier():
+    vref = [bowed(temp) for temp in CURVE_TEMPS]
+    assert trimmed.outlier_points(CURVE_TEMPS, vref) == []
+
+
+@pytest.mark.parametrize("index", [0, 1, 13, len(CURVE_TEMPS) - 1])
+@pytest.mark.parametrize("offset", [0.8e-3, -0.8e-3])
+def test_outlier_found_in_either_sign(index, offset):
+    vref = [bowed(temp) for temp in CURVE_TEMPS]
+    vref[index] += offset
+    assert index in trimmed.outlier_points(CURVE_TEMPS, vref)
+
+
+def test_small_step_is_no_outlier():
+    vref = [bowed(temp) for temp in CURVE_TEMPS]
+    vref[13] += 0.3e-3
+    assert trimmed.outlier_points(CURVE_TEMPS, vref) == []
+
+
+def test_outlier_skips_failed_points():
+    vref = [bowed(temp) for temp in CURVE_TEMPS]
+    vref[13] = 0.195
+    assert trimmed.outlier_points(CURVE_TEMPS, vref, skip=[13]) == []
+    assert 12 in trimmed.outlier_points(CURVE_TEMPS, vref)
+
+
+def test_outlier_needs_three_points():
+    with pytest.raises(trimmed.BenchError, match="at least 3"):
+        trimmed.outlier_points([0, 5, 10], [0.5, 0.5, 0.5], skip=[1])
+
+
+def test_check_smooth_names_the_point():
+    vref = [bowed(temp) for temp in CURVE_TEMPS]
+    vref[5] += 2e-3
+    labels = [f"{temp} C" for temp in CURVE_TEMPS]
+    with pytest.raises(trimmed.BenchError, match="-15 C: vref"):
+        trimmed.check_smooth(CURVE_TEMPS, vref, labels)
