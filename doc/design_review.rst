@@ -31,17 +31,22 @@ were made once outside CI by the make target given.
      - serious
      - R2 = 56 units (about 139 kOhm), ROUT at mid-code 222 kOhm, the
        ratio taken from the tc bench at tt.
-     - tc bench at tt in ``signoff run``: 18.38 ppm/C at tt, 17.83 at ss_cold,
-       22.29 at ff_hot. ``make review`` at ff, 125 C, 1.62 V: see R8.
+     - tc bench in ``signoff run``, with the kit's resistor TC restored
+       and the core extracted: @TC_TT ppm/C at tt, @TC_SS at ss_cold,
+       @TC_FF at ff_hot. The ratio was taken again on that view (section
+       4, F6).
    * - R2
      - ngspice drops the res_xhigh_po body TC, which R1 turns into a tilt
        of VREF.
      - serious
-     - Centred on the kit as ngspice reads it. See section 3, case 1,
-       for the tilt with the TC restored.
+     - Centred on the kit's stated TC since section 3, case 1 was
+       closed. The tc and trimmed benches restore it through a copy of
+       the kit's resistor model written at run time. The kit as ngspice
+       reads it is kept as the stretch row tc_kit.
      - tests/test_res_tc.py sweeps one unit from -40 to 125 C and expects
-       body ratios of 1.000 within 0.005. ``make review-res-tc``: 18.38
-       ppm/C as ngspice reads the kit, 63.35 ppm/C with the TC restored.
+       body ratios of 1.000 within 0.005 as the kit is read, and 0.7839
+       and 1.1776 within 0.005 with the copy. tc_kit in ``signoff run``:
+       @TCKIT_TT ppm/C at tt.
    * - R3
      - Trim pins drove the switch gates directly, so the output fell with
        the code.
@@ -93,9 +98,9 @@ were made once outside CI by the make target given.
      - Switches at 2% of their own segment left the MSB switch at 0.32
        LSB.
      - serious
-     - Every switch is 80/0.15 um (nf = 16), noted as 12 Ohm at ss,
-       -40 C and 1.62 V, 1% of the LSB segment. The trim table includes
-       the switch resistance.
+     - Every switch is 160/0.15 um (nf = 32), sized at ff, 125 C and
+       1.62 V with the kit's resistor TC (section 4, F1). The trim table
+       includes the switch resistance.
      - ``make review``, tc bench at codes 0, 16 and 31 at ff, 125 C and
        1.62 V: 22.68, 23.76 and 24.46 ppm/C at codes 0, 16 and 31. An
        earlier run at code 16 landed on a false op at 15 C and printed no
@@ -169,13 +174,15 @@ The floor gated by the sense node gave these findings.
        plan's 2 MHz estimate of the ctat_top pole the margin falls from 70
        to 47 degrees.
      - serious
-     - Not shown in simulation so far. The floor should be cut to about
-       a fifth of the tail and the A2 Miller capacitance chosen for the
-       largest total tail.
-     - loops bench at ss, -40 C, 1.98 V: pm_a2 60.0 degrees with its
-       crossover at 2.06 MHz. At ff, -40 C, 1.98 V the op landed on a
-       false solution and printed no figure. Listed with the crossing runs
-       in signoff/pending.
+     - Not needed. The margin stays above 50 degrees at both cold,
+       high-supply crossings, so the floor and the A2 compensation were
+       left as they are. The case is the row pm_a2_fast_cold.
+     - loops bench at ff, -40 C, 1.98 V (``make crossings``, extracted
+       core): pm_a2 @G1_FF degrees, crossover @G1_UGF kHz. At ss, -40 C,
+       1.98 V: @G1_SS degrees. Row pm_a2_fast_cold in ``signoff run``:
+       @G1_CI degrees. The false op that hid the figure before was the ac
+       analysis falling back to a transient op (doc/failures.rst, note
+       8).
    * - G2
      - The floor puts the supply on the A1 tail, so the A1 offset moves
        0.18 mV from 1.62 to 1.98 V, 0.73 mV at vref against the budget
@@ -209,21 +216,151 @@ Two cases were raised later from the plan alone.
      - The design is centred on a resistor model without its TC, so both
        accuracy rows can miss in silicon.
      - serious
-     - Held. Restoring the body TC (tc1 = -2.47e-3 /K, tc2 = 2.7e-6 /K2)
-       through a run-time copy of the kit model with ``temper`` raises the
-       TC at tt from 18.38 to 63.35 ppm/C and leaves +3.45 mV at 125 C and
-       -0.85 mV at -40 C after a 27 C trim. Not fixed yet. Centring on the
-       restored model means running every bench on it.
-     - ``make review-res-tc`` (review/res_tc.py). Listed in
-       signoff/pending.
+     - Closed. The tc and trimmed benches replace the header's include of
+       the kit's resistor models by a copy written at run time, whose body
+       instance carries the kit's own tc1, tc2 and tnom (pheref/restc.py).
+       R2 went from 56 to 54 units and the fixed part of ROUT from 81 to
+       79 units. ngspice ignores tnom on the instance and takes the TC
+       about 27 C, which moves R at 27 C by 0.5% and no ratio.
+     - tc in ``signoff run``: @TC_TT, @TC_SS and @TC_FF ppm/C. trimmed,
+       20 samples at each corner: @TRIM_LO to @TRIM_HI mV. The trim step
+       with the TC is covered by F1 below.
    * - 2
      - No bench runs the extracted core, so rows specified on it pass on
        the schematic.
      - serious
-     - Not built yet. pheref_core is not drawn. The tc, psrr, loops and
-       model benches must run with the extracted core and fail when the
-       extraction is missing.
-     - Listed in signoff/pending until the extracted runs exist.
+     - Closed. pheref_core is drawn (layout/pheref_core.tcl) and has its
+       layout key in signoff/pheref.toml, so every bench of the models
+       configuration simulates the extracted core. signoff/pheref_core.toml
+       holds its DRC, LVS and the core's own function row.
+     - ``signoff run`` on both configurations: DRC zero in both decks,
+       LVS match, the open-via fault caught by LVS. A bench whose layout
+       or extraction is missing fails in signoff.
+
+4. Review of the supply feed-forward and the re-centring
+========================================================
+
+The supply feed-forward in both amplifiers, the larger A1 nulling
+resistor, a doubled A1 second stage (later reverted, see F3) and the
+re-centring on the kit's resistor TC were reviewed before they were kept.
+The reviewer had no part in the change and received the specification and
+the changed plan. The reviewer ran whole-circuit benches on the schematic
+with a resistor copy of its own, and single hand calculations. The findings
+below are followed by the cases that the corner runs raised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - F1
+     - With the kit's resistor TC, the 01111 to 10000 trim step at ff,
+       125 C, 1.62 V is 3.005 mV against at most 3 mV. The LSB segment
+       falls 22% while the switch resistance rises, and the plain trim
+       bench (2.959 mV) hides it.
+     - serious
+     - Every switch doubled to 160/0.15 um (nf = 32).
+     - trim deck with the resistor copy at ff, 125 C, 1.62 V: 3.013 mV
+       with the 80 um switches, 2.928 mV with 160 um (doc/failures.rst,
+       note 6). Row trim_step_low_supply in ``signoff run``: @TRIM_LOW
+       mV.
+   * - F2
+     - A supply step from 1.62 to 1.98 V in 1 us at ss, -40 C kicks vref
+       to 1.84 V (1.38 V without the feed-forward), back within 1% in
+       about 4.4 us. The feed-forward only holds for small signals.
+     - minor
+     - None. No row of the specification covers supply steps. The
+       datasheet will state the behaviour.
+     - The reviewer's transient runs. Not repeated in the project.
+   * - F3
+     - The feed-forward slows the power-up at ss, -40 C: 43.8 us with the
+       resistor TC against 38.3 us without the feed-forward, with the
+       doubled second stage.
+     - minor
+     - The A1 second stage went back to 4 uA, which gives 35.1 us on the
+       plain kit at ss_cold.
+     - startup in ``signoff run``: @SU_SS us at ss_cold, -40 C. With the
+       copy at tt, -40 C: @SU_TC us (section 6).
+   * - F4
+     - The supply current budget of the plan (22.0 uA) is out of date.
+     - minor
+     - Accepted. The A1 second stage stays at 4 uA, so the amplifiers draw
+       as planned. The feed-forward draws no current.
+     - supply_current in ``signoff run``: @IDD uA at tt.
+   * - F5
+     - The untrimmed sigma reads 6.2 mV of 20 samples against 5.2 mV
+       before, and 5 mV asked (stretch row).
+     - minor
+     - Not fixed. The A1 offset sigma moved only from 0.97 to 1.02 mV.
+       The 20 draws change whenever a device is added to the netlist,
+       and a sigma from 20 samples carries about 16% of its own spread.
+       A larger A1 pair is left for later.
+     - sigma_untrimmed in ``signoff run``: @SIGMA mV.
+   * - F6
+     - With the kit's resistor TC restored, the tc bench gave 62.8 ppm/C
+       at tt and 69.5 ppm/C at ff_hot against at most 60.
+     - serious
+     - R2 = 54 units and ROUT fixed part = 79 units (doc/failures.rst,
+       note 7).
+     - tc in ``signoff run``: see section 3, case 1.
+   * - F7
+     - Supply rejection fell from 50 to 53 dB below 200 Hz to 39 to
+       46 dB at 1 kHz, 39.1 dB at ss_cold against at least 42 dB.
+     - serious
+     - Supply feed-forward of CF = CC from vdd to each mirror diode, A1
+       nulling resistor 53 kOhm (doc/failures.rst, note 5).
+     - psrr in ``signoff run`` on the extracted core: @PSRR_TT,
+       @PSRR_SS and @PSRR_FF dB at tt, ss_cold and ff_hot.
+   * - F8
+     - During power-up at ss_cold vref rings between 0.2 and 0.9 V for
+       about 18 us, and ctat_top reaches 1.4 V. At tt vref overshoots to
+       about 1.5 V.
+     - minor
+     - Not changed. The ringing is a relaxation of the A1 loop, whose tail
+       follows the core current, and the start-up meets its row. The
+       startup bench prints the peak of vref.
+     - startup in ``signoff run``: vref_peak_mv @PEAKS.
+   * - F9
+     - trim_up (41.37 mV against 40) and trim_step (2.904 mV against 3)
+       had less than 4% margin.
+     - minor
+     - Kept from shrinking. The doubled switches of F1 lower the step.
+     - trim in ``signoff run``: trim_up at least @TRIM_UP mV, trim_step at
+       most @TRIM_STEP mV.
+   * - F10
+     - The ac analyses of psrr and loops compute their own op, which could
+       differ from the checked one (pm_a1 42.8 instead of 60.2 degrees at
+       ff, -40 C, 1.98 V).
+     - serious
+     - Reset before every ac, branch currents checked against the op
+       (doc/failures.rst, note 8).
+     - tests/test_benchpost.py rejects an ac at another op in either
+       branch, first or last. ``signoff run``.
+
+5. Crossings
+============
+
+Each block's shortest bench was run once at the crossings that the ranges
+of the specification allow, with ``make crossings`` (review/crossings.toml),
+on the extracted core. The startup bench runs at 1.62 V and both
+temperature ends at every corner, as its row does, so its corner supply does
+not enter. The table gives the worst figure of each bench.
+
+@CROSSINGS
+
+6. Resistor TC in the plain decks
+=================================
+
+psrr, loops, startup and function stay plain decks on the kit as ngspice
+reads it. ``make review-res-tc`` ran each once at tt with the resistor copy
+at -40 and 125 C, beside the same run on the kit as read. At 27 C the two
+agree, because ngspice takes the instance TC about 27 C.
+
+@RESTC
 
 4. Runs
 =======

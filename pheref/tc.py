@@ -7,9 +7,9 @@ import sys
 from pheref.benchpost import VREF_WINDOW_V, tc_figures
 from pheref.measure import MeasureError
 from pheref.trim import MID_CODE
-from pheref.trimmed import (RUN_TIMEOUT, TEMPS_C as SWEEP_TEMPS_C, VECTORS, VREF, BenchError,
+from pheref.trimmed import (RUN_TIMEOUT, TEMPS_C as SWEEP_TEMPS_C, VREF, BenchError,
                             Reference, bench_setup, check_points, check_smooth,
-                            check_temperatures, circuit_text, control_start, deck_text,
+                            check_temperatures, circuit_text, control_point, control_start, deck_text,
                             power_up, read_points, run_ngspice, run_bench, suspect_points)
 
 TEMPS_C   = tuple(sorted({*SWEEP_TEMPS_C, 27}))
@@ -32,12 +32,11 @@ def corner_supply():
     return supply
 
 
-def control_ops(temps):
-    """One op a temperature, each appended to the points file."""
-    vectors = " ".join(VECTORS)
-    lines   = ["set appendwrite", *control_start(POINTS, temps[0])]
+def control_ops(temps, supply):
+    """One op a temperature from the guess, each appended to the points file."""
+    lines = ["set appendwrite", *control_start(POINTS, temps[0]), "destroy all"]
     for temp in temps[1:]:
-        lines += ["destroy all", f"option temp={temp}", "op", f"wrdata {POINTS} {vectors}"]
+        lines += control_point(supply, temp, POINTS)
     return lines
 
 
@@ -71,7 +70,7 @@ def sweep():
                            supply, OPTIONS)
 
     # one op a point
-    log, texts = run_ngspice(folder, "tc", deck_text(circuit, control_ops(TEMPS_C)),
+    log, texts = run_ngspice(folder, "tc", deck_text(circuit, control_ops(TEMPS_C, supply)),
                              [POINTS], RUN_TIMEOUT, overflow_ok=True)
     check_temperatures(log, TEMPS_C)
     points = read_points(texts[POINTS], len(TEMPS_C))

@@ -19,7 +19,6 @@ TRIM_TEMP_C  = 27
 TRIM_SUPPLY  = 1.8
 SUPPLIES     = (1.62, 1.8, 1.98)
 TEMPS_C      = tuple(range(-40, 126, 5))
-START_C      = 25
 POWER_UP_S   = 150e-6
 RAMP_S       = 10e-6
 SETTLED_S    = 20e-6
@@ -48,15 +47,22 @@ PTAT    = NODES.index("xdut.ptat_top")
 EMITTER = NODES.index("xdut.xcore.q2_emitter")
 
 
-# starting guess for every op, between the ends of the sweep
+# Starting guess for every op, between the ends of the sweep. The gates
+# follow the supply; a guess set for 1.8 V leaves the first Newton step far
+# in strong inversion at 1.98 V.
 NODESET = {
-    "vref":                  0.50,
-    "xdut.ptat_top":         0.76,
-    "xdut.xcore.q2_emitter": 0.71,
-    "xdut.unit_emitter":     0.76,
-    "xdut.ctat_top":         0.76,
-    "xdut.ptat_gate":        0.48,
-    "xdut.ctat_gate":        0.42,
+    "vref":                  "0.50",
+    "xdut.ptat_top":         "0.76",
+    "xdut.xcore.q2_emitter": "0.71",
+    "xdut.unit_emitter":     "0.76",
+    "xdut.ctat_top":         "0.76",
+    "xdut.ptat_gate":        "{supply_v-1.32}",
+    "xdut.ctat_gate":        "{supply_v-1.38}",
+    "xdut.rout_b4":          "0.04",
+    "xdut.rout_b3":          "0.02",
+    "xdut.rout_b2":          "0.01",
+    "xdut.rout_b1":          "0.005",
+    "xdut.rout_b0":          "0.003",
 }
 
 
@@ -133,17 +139,6 @@ def read_table(text, label):
             raise BenchError(f"{label}, row {index + 1}: NaN or infinite value")
         rows.append(values)
     return np.array(rows)
-
-
-def read_sweep(text, temps):
-    """Node voltages from one wrdata of a dc temp sweep, one row a temperature."""
-    table = read_table(text, "sweep")
-    if len(table) != len(temps):
-        raise BenchError(f"{len(table)} sweep points written, expected {len(temps)}")
-    for index, (scale, temp) in enumerate(zip(table[:, 0], temps)):
-        if abs(scale - temp) > 1e-6:
-            raise BenchError(f"sweep point {index + 1} ran at {scale:g} C, not {temp:g} C")
-    return table[:, 1:]
 
 
 def core_current(points):
@@ -379,21 +374,26 @@ def check_header(text, seed):
 # Decks
 # ----------------------------------------------------------------------
 def circuit_text(title, header, netlist, leaves, top, supply=TRIM_SUPPLY, options=()):
-    """Circuit part, the same text in every run so the mismatch draw repeats."""
-    cells   = "\n".join(f'.include "{leaf}"' for leaf in leaves)
-    levels  = trim_levels(MID_CODE, supply)
-    sources = "\n".join(f"Vtrim{bit} drive{bit} 0 {levels[bit]:g}" for bit in range(BITS))
-    loads   = "\n".join(f"Rtrim{bit} drive{bit} trim{bit} 1k" for bit in range(BITS))
-    guesses = " ".join(f"v({node})={volts:g}" for node, volts in NODESET.items())
-    settings = "".join(f".option {option}\n" for option in options)
+    """Circuit part, the same text in every run so the mismatch draw repeats.
+    The supply and the trim bits are parameters, so a reset keeps them."""
+    cells    = "\n".join(f'.include "{leaf}"' for leaf in leaves)
+    levels   = trim_levels(MID_CODE, 1)
+    bits     = " ".join(f"trim_bit{bit}={levels[bit]:g}" for bit in range(BITS))
+    sources  = "\n".join(f"Vtrim{bit} drive{bit} 0 {{supply_v*trim_bit{bit}}}"
+                         for bit in range(BITS))
+    loads    = "\n".join(f"Rtrim{bit} drive{bit} trim{bit} 1k" for bit in range(BITS))
+    guesses  = " ".join(f"v({node})={volts}" for node, volts in NODESET.items())
+    settings = " ".join(("gminsteps=0", f"reltol={RELTOL:g}", *options))
     return f"""{title}
 .include "{header}"
 .include "{netlist}"
 {cells}
 .include "{top}"
-{settings}
+.option {settings}
+
 * supply and trim pins through their source impedance
-Vsup  supply 0 {supply:g}
+.param supply_v={supply:g} {bits}
+Vsup  supply 0 {{supply_v}}
 Rsup  supply vdd 10
 {sources}
 {loads}
@@ -406,6 +406,19 @@ Cload vref 0 2p
 * such as vref at -42 kV.
 .nodeset {guesses}
 """
+
+
+def control_point(supply, temp_c, data, code=None):
+    """Control lines of one op from the guess: supply, code, reset, temperature.
+    An op that starts from the last solution can fail its source stepping and
+    end on a transient op, or follow a false branch of the resistor strings."""
+    vectors = " ".join(VECTORS)
+    lines   = [f"alterparam supply_v={supply:g}"]
+    if code is not None:
+        levels = trim_levels(code, 1)
+        lines += [f"alterparam trim_bit{bit}={levels[bit]:g}" for bit in range(BITS)]
+    return lines + ["reset", f"option temp={temp_c}", "op", f"wrdata {data} {vectors}",
+                    "destroy all"]
 
 
 def control_start(data, temp_c=TRIM_TEMP_C):
@@ -428,48 +441,18 @@ def control_start(data, temp_c=TRIM_TEMP_C):
     ]
 
 
-def sweep_legs():
-    """(file tag, temperatures in sweep order) of the two legs at each supply."""
-    down = [temp for temp in reversed(TEMPS_C) if temp <= START_C]
-    up   = [temp for temp in TEMPS_C if temp >= START_C]
-    return [("down", down), ("up", up)]
-
-
 def control_sweep(code):
-    """Control lines that apply the code and sweep temperature at every supply."""
-    # Each supply gets two dc sweeps of temp that start at 25 C and run out to
-    # either end, so every point starts from its neighbour. A lone op at -40 C
-    # can land on an unstable state with A1 out of balance, and a sweep that
-    # starts at -40 C follows it. Source stepping replaces gmin stepping, which
-    # drives the res_xhigh_po strings to overflow.
-    vectors = " ".join(VECTORS)
-    lines   = ["destroy all", "option itl2=500"]
+    """Control lines that apply the code and run one op a point at every
+    supply, then repeat the reading, which shows that the resets kept the draw."""
+    lines = ["set appendwrite"]
     for supply in SUPPLIES:
-        lines.append(f"alter vsup dc = {supply:g}")
-        levels = trim_levels(code, supply)
-        lines += [f"alter vtrim{bit} dc = {levels[bit]:g}" for bit in range(BITS)]
-        for tag, temps in sweep_legs():
-            step = temps[1] - temps[0]
-            lines += [
-                f"dc temp {temps[0]} {temps[-1]} {step}",
-                f"wrdata sweep_{supply_tag(supply)}_{tag}.dat {vectors}",
-                "destroy all",
-            ]
-    return lines
+        for temp in TEMPS_C:
+            lines += control_point(supply, temp, sweep_file(supply), code)
+    return lines + control_point(TRIM_SUPPLY, TRIM_TEMP_C, "repeat_end.dat", MID_CODE)
 
 
-def sweep_files():
-    """{supply: {leg tag: file name}} of run 2."""
-    return {supply: {tag: f"sweep_{supply_tag(supply)}_{tag}.dat" for tag, _ in sweep_legs()}
-            for supply in SUPPLIES}
-
-
-def join_legs(texts, files):
-    """One supply's points over TEMPS_C from its two legs; 25 C from the up leg."""
-    (_, down_temps), (_, up_temps) = sweep_legs()
-    down = read_sweep(texts[files["down"]], down_temps)
-    up   = read_sweep(texts[files["up"]], up_temps)
-    return np.vstack([down[::-1][:-1], up])
+def sweep_file(supply):
+    return f"sweep_{supply_tag(supply)}.dat"
 
 
 def deck_text(circuit, control):
@@ -594,20 +577,20 @@ def sample():
     reading_v = float(reading[0, VREF])
     code      = choose_code(reading_v * 1e3, ratios)
 
-    # run 2: the reading repeated, then the trimmed sweep
-    files      = sweep_files()
-    outputs    = [name for legs in files.values() for name in legs.values()]
+    # run 2: the reading repeated, the trimmed sweep, the reading once more
+    outputs    = ["repeat.dat", *[sweep_file(supply) for supply in SUPPLIES], "repeat_end.dat"]
     control    = control_start("repeat.dat") + control_sweep(code)
     log, texts = run_ngspice(folder, "sweep", deck_text(circuit, control),
-                             ["repeat.dat", *outputs], RUN_TIMEOUT, overflow_ok=True)
-    # the dc sweeps report the circuit temperature; their scale is checked
-    check_temperatures(log, [TRIM_TEMP_C] * (1 + len(outputs)))
-    repeat = read_points(texts["repeat.dat"], 1)
-    check_points(repeat, TRIM_SUPPLY, READING_MV,
-                 [f"repeated reading at {TRIM_TEMP_C} C, {TRIM_SUPPLY:g} V"])
-    check_repeat(reading_v, float(repeat[0, VREF]))
+                             outputs, RUN_TIMEOUT, overflow_ok=True)
+    check_temperatures(log, [TRIM_TEMP_C, *TEMPS_C * len(SUPPLIES), TRIM_TEMP_C])
+    for name, when in (("repeat.dat", "before"), ("repeat_end.dat", "after")):
+        repeat = read_points(texts[name], 1)
+        check_points(repeat, TRIM_SUPPLY, READING_MV,
+                     [f"reading repeated {when} the sweep, {TRIM_TEMP_C} C, {TRIM_SUPPLY:g} V"])
+        check_repeat(reading_v, float(repeat[0, VREF]))
 
-    sweeps  = {supply: join_legs(texts, files[supply]) for supply in SUPPLIES}
+    sweeps  = {supply: read_points(texts[sweep_file(supply)], len(TEMPS_C))
+               for supply in SUPPLIES}
     retries = [(supply, index) for supply in SUPPLIES
                for index in suspect_points(sweeps[supply], supply, SWEEP_MV, TEMPS_C)]
 

@@ -41,12 +41,15 @@ def test_temperatures_of_the_plain_deck():
 
 
 def test_one_op_a_temperature():
-    lines = control_ops(TEMPS_C)
+    lines = control_ops(TEMPS_C, 1.62)
     assert lines.index("set appendwrite") < lines.index(next(line for line in lines
                                                              if line.startswith("wrdata")))
     temps = [float(line.split("=")[1]) for line in lines if line.startswith("option temp=")]
     assert temps == list(TEMPS_C)
     assert lines.count("op") == len(TEMPS_C)
+    assert lines.count("reset") == len(TEMPS_C) - 1
+    assert lines.count("alterparam supply_v=1.62") == len(TEMPS_C) - 1
+    assert not any(line.startswith("alterparam trim_bit") for line in lines)
     assert [line for line in lines if line.startswith("wrdata")] == \
         [f"wrdata {POINTS} {' '.join(VECTORS)}"] * len(TEMPS_C)
     assert "set num_threads=1" in lines and "option gminsteps=0" in lines
@@ -55,8 +58,9 @@ def test_one_op_a_temperature():
 def test_circuit_follows_the_corner_supply(tmp_path):
     circuit = trimmed.circuit_text("t", tmp_path / "h", tmp_path / "n", [], tmp_path / "t",
                                    1.62, tc.OPTIONS)
-    assert "Vsup  supply 0 1.62" in circuit and "Vtrim4 drive4 0 1.62" in circuit
-    assert "Vtrim0 drive0 0 0" in circuit and ".option rshunt=1e12\n" in circuit
+    assert ".param supply_v=1.62 " in circuit and "Vsup  supply 0 {supply_v}" in circuit
+    assert "Vtrim0 drive0 0 {supply_v*trim_bit0}" in circuit
+    assert ".option gminsteps=0 reltol=1e-06 rshunt=1e12\n" in circuit
 
 
 @pytest.mark.parametrize("text, supply", [("1.62", 1.62), ("1.98", 1.98)])
