@@ -13,9 +13,10 @@ def devices():
     return [
         mos("MT", "pfet_01v8", "tail", "tail_bias", "vdd", "vdd", 16, 8, 1,
             "tail, two mirror units, 2 uA PTAT, moves the load mirror pole past 1.5 MHz"),
-        mos("MTF", "pfet_01v8", "tail", "floor_gate", "vdd", "vdd", 0.5, 20, 1,
-            "tail floor, about 0.6 uA while the start-up sense is low, carries the "
-            "first stage through a dip of the core current, off in the zero state"),
+        mos("MTF", "pfet_01v8", "tail", "floor_gate", "vdd", "vdd", 1, 20, 1,
+            "tail floor, about 1.2 uA while the start-up sense is low, carries the "
+            "first stage through a dip of the core current, off in the zero state; "
+            "half of it left a limit cycle with the supply feed-forward at -40 C, 1.98 V"),
         mos("ML1", "nfet_01v8_lvt", "drain_n", "drain_n", "vss", "vss", 20, 7, 1,
             "load diode, lvt keeps the pair saturated at ff and 125 C, 140 um2"),
         mos("ML2", "nfet_01v8_lvt", "drain_p", "drain_n", "vss", "vss", 20, 7, 1,

@@ -256,9 +256,25 @@ near 195 mV at -30 and -25 C. The tc bench now reruns every point that fails
 its checks as a power-up, the same retry that the trimmed bench uses, and
 prints the number of powered-up points.
 
-In one earlier run of the plain deck with the copied model (R2 = 54, tt) a
-single op at -25 C landed at 497.5 mV, 6.5 mV below its neighbours but
-inside every window, and gave 84 ppm/C. The checks do not catch such a
-point, so a tc figure far above its neighbours in the corner table must
-be read with that in mind. No such point has been seen since the ops start
-from the vdd-relative guesses.
+A false op can also land inside every window. On the extracted core at tt
+one op at -25 C read 508.5 mV between neighbours at 503.6 and 503.7 mV and
+gave 61.2 ppm/C. The tc and trimmed benches now also power up every point
+that lies more than 0.5 mV off the line through its neighbours, and fail
+when a point is still off after its power-up.
+
+11. Power-ups of the trimmed sweep
+==================================
+
+With the extracted core and the kit's TC, the dc sweep legs of the trimmed
+bench followed false branches in some samples (vref near 230 to 290 mV for
+up to 15 points, or 1.36 V for three), and sample 15 at ss_cold needed 31
+power-ups. One power-up takes 20 to 35 s, so that sample ran for 13 min and
+the trimmed bench for about 35 min of the CI run.
+
+Fix: every point of the trimmed and tc sweeps is its own op, after a reset
+that brings back the starting guess, with the supply and the trim bits as
+parameters so that the reset keeps them, and the gate guesses relative to
+the supply. The sweep run repeats the reading after its last point and
+checks it against the first run within 10 uV, which shows that the resets
+kept the mismatch draw. Four samples at ss_cold and the tc bench at the
+three corners then needed no power-up.

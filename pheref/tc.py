@@ -10,7 +10,7 @@ from pheref.trim import MID_CODE
 from pheref.trimmed import (RUN_TIMEOUT, TEMPS_C as SWEEP_TEMPS_C, VREF, BenchError,
                             Reference, bench_setup, check_points, check_smooth,
                             check_temperatures, circuit_text, control_point, control_start, deck_text,
-                            power_up, read_points, run_ngspice, run_bench, suspect_points)
+                            mend_points, read_points, run_ngspice, run_bench, suspect_points)
 
 TEMPS_C   = tuple(sorted({*SWEEP_TEMPS_C, 27}))
 WINDOW_MV = tuple(volts * 1e3 for volts in VREF_WINDOW_V)
@@ -41,7 +41,7 @@ def control_ops(temps, supply):
 
 
 def reference_point(points, failed, supply):
-    """The op nearest 27 C that passed its checks, to repeat before the power-ups."""
+    """The op nearest 27 C that passed its checks, to repeat before every retry."""
     passed = [index for index in range(len(TEMPS_C)) if index not in failed]
     if not passed:
         raise BenchError("no op of the sweep passed its checks")
@@ -53,12 +53,12 @@ def point_labels(supply):
     return [f"{supply:g} V, {temp} C" for temp in TEMPS_C]
 
 
-def figures(points, supply, power_ups):
+def figures(points, supply, mended):
     """Figures of the sweep once every point has passed its checks."""
     check_points(points, supply, WINDOW_MV, point_labels(supply), TEMPS_C)
     check_smooth(TEMPS_C, points[:, VREF], point_labels(supply))
     values = tc_figures(TEMPS_C, points[:, VREF])
-    values["power_ups"] = power_ups
+    values["mended_points"] = mended
     return values
 
 
@@ -75,15 +75,13 @@ def sweep():
     check_temperatures(log, TEMPS_C)
     points = read_points(texts[POINTS], len(TEMPS_C))
 
-    # a power-up transient at each point whose op failed its checks
-    failed = suspect_points(points, supply, WINDOW_MV, TEMPS_C, scaled=True)
-    if failed:
-        asked     = [(supply, TEMPS_C[index]) for index in failed]
-        reference = reference_point(points, failed, supply)
-        settled   = power_up(folder, circuit, MID_CODE, asked, reference, scaled=True)
-        for index, values in zip(failed, settled):
-            points[index] = values
-    return figures(points, supply, len(failed))
+    # points off: an op from the guess, then a power-up
+    sweeps    = {supply: points}
+    suspects  = suspect_points(points, supply, WINDOW_MV, TEMPS_C, scaled=True)
+    reference = reference_point(points, suspects, supply)
+    mended    = mend_points(folder, circuit, MID_CODE, sweeps, WINDOW_MV, reference,
+                            scaled=True, temps_c=TEMPS_C)
+    return figures(sweeps[supply], supply, len(mended))
 
 
 if __name__ == "__main__":

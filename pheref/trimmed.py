@@ -19,6 +19,8 @@ TRIM_TEMP_C  = 27
 TRIM_SUPPLY  = 1.8
 SUPPLIES     = (1.62, 1.8, 1.98)
 TEMPS_C      = tuple(range(-40, 126, 5))
+START_C      = 25
+ROUNDS       = 3
 POWER_UP_S   = 150e-6
 RAMP_S       = 10e-6
 SETTLED_S    = 20e-6
@@ -139,6 +141,17 @@ def read_table(text, label):
             raise BenchError(f"{label}, row {index + 1}: NaN or infinite value")
         rows.append(values)
     return np.array(rows)
+
+
+def read_sweep(text, temps):
+    """Node voltages from one wrdata of a dc temp sweep, one row a temperature."""
+    table = read_table(text, "sweep")
+    if len(table) != len(temps):
+        raise BenchError(f"{len(table)} sweep points written, expected {len(temps)}")
+    for index, (scale, temp) in enumerate(zip(table[:, 0], temps)):
+        if abs(scale - temp) > 1e-6:
+            raise BenchError(f"sweep point {index + 1} ran at {scale:g} C, not {temp:g} C")
+    return table[:, 1:]
 
 
 def core_current(points):
@@ -441,18 +454,48 @@ def control_start(data, temp_c=TRIM_TEMP_C):
     ]
 
 
+def sweep_legs():
+    """(file tag, temperatures in sweep order) of the two legs at each supply."""
+    down = [temp for temp in reversed(TEMPS_C) if temp <= START_C]
+    up   = [temp for temp in TEMPS_C if temp >= START_C]
+    return [("down", down), ("up", up)]
+
+
 def control_sweep(code):
-    """Control lines that apply the code and run one op a point at every
-    supply, then repeat the reading, which shows that the resets kept the draw."""
-    lines = ["set appendwrite"]
+    """Control lines that apply the code and sweep temperature at every supply."""
+    # Each supply gets two dc sweeps of temp that start at 25 C and run out to
+    # either end, so every point starts from its neighbour. A lone op at -40 C
+    # can land on an unstable state with A1 out of balance, and a sweep that
+    # starts at -40 C follows it. Source stepping replaces gmin stepping, which
+    # drives the res_xhigh_po strings to overflow.
+    vectors = " ".join(VECTORS)
+    lines   = ["destroy all", "option itl2=500"]
     for supply in SUPPLIES:
-        for temp in TEMPS_C:
-            lines += control_point(supply, temp, sweep_file(supply), code)
-    return lines + control_point(TRIM_SUPPLY, TRIM_TEMP_C, "repeat_end.dat", MID_CODE)
+        lines.append(f"alter vsup dc = {supply:g}")
+        levels = trim_levels(code, supply)
+        lines += [f"alter vtrim{bit} dc = {levels[bit]:g}" for bit in range(BITS)]
+        for tag, temps in sweep_legs():
+            step = temps[1] - temps[0]
+            lines += [
+                f"dc temp {temps[0]} {temps[-1]} {step}",
+                f"wrdata sweep_{supply_tag(supply)}_{tag}.dat {vectors}",
+                "destroy all",
+            ]
+    return lines
 
 
-def sweep_file(supply):
-    return f"sweep_{supply_tag(supply)}.dat"
+def sweep_files():
+    """{supply: {leg tag: file name}} of run 2."""
+    return {supply: {tag: f"sweep_{supply_tag(supply)}_{tag}.dat" for tag, _ in sweep_legs()}
+            for supply in SUPPLIES}
+
+
+def join_legs(texts, files):
+    """One supply's points over TEMPS_C from its two legs; 25 C from the up leg."""
+    (_, down_temps), (_, up_temps) = sweep_legs()
+    down = read_sweep(texts[files["down"]], down_temps)
+    up   = read_sweep(texts[files["up"]], up_temps)
+    return np.vstack([down[::-1][:-1], up])
 
 
 def deck_text(circuit, control):
@@ -529,6 +572,57 @@ def power_up(folder, circuit, code, asked, reference, scaled=False):
             for (supply, temp), name in zip(asked, names)]
 
 
+def reset_ops(folder, circuit, code, asked, reference, scaled=False):
+    """Node voltages of one op from the guess at each (supply, temperature)
+    asked, after the reference op has been repeated; None where the run failed."""
+    names   = [f"reset_op_{number}.dat" for number in range(1, len(asked) + 1)]
+    control = ["set appendwrite", *control_start("repeat_reset.dat", reference.temp_c),
+               "destroy all"]
+    for (supply, temp), name in zip(asked, names):
+        control += control_point(supply, temp, name, code)
+    try:
+        log, texts = run_ngspice(folder, "reset_ops", deck_text(circuit, control),
+                                 ["repeat_reset.dat", *names], RUN_TIMEOUT, overflow_ok=True)
+    except BenchError:
+        # another overflow than the one allowed; the power-ups take every point
+        return None
+    check_temperatures(log, [reference.temp_c] + [temp for _, temp in asked])
+    repeat = read_points(texts["repeat_reset.dat"], 1)
+    check_points(repeat, reference.supply, reference.window_mv,
+                 [f"op repeated before the reset ops, {reference.temp_c} C"],
+                 [reference.temp_c] if scaled else None)
+    check_repeat(reference.vref_v, float(repeat[0, VREF]))
+    return [read_points(texts[name], 1)[0] for name in names]
+
+
+def mend_points(folder, circuit, code, sweeps, window_mv, reference, scaled=False,
+                temps_c=TEMPS_C):
+    """Replace every point that fails its checks or lies off the curve, first by
+    an op from the guess, then by a power-up, for up to ROUNDS rounds.
+    sweeps is {supply: points over temps_c} and is changed in place; the
+    (supply, temperature) of every replaced point is returned."""
+    mended = []
+    for _ in range(ROUNDS):
+        asked = [(supply, temps_c[index]) for supply, points in sweeps.items()
+                 for index in suspect_points(points, supply, window_mv, temps_c, scaled)]
+        if not asked:
+            break
+        mended += [point for point in asked if point not in mended]
+        values  = reset_ops(folder, circuit, code, asked, reference, scaled)
+        if values is not None:
+            for (supply, temp), point in zip(asked, values):
+                sweeps[supply][temps_c.index(temp)] = point
+            asked = [(supply, temps_c[index]) for supply, points in sweeps.items()
+                     for index in suspect_points(points, supply, window_mv, temps_c, scaled)]
+        if asked:
+            settled = power_up(folder, circuit, code, asked, reference, scaled)
+            for (supply, temp), point in zip(asked, settled):
+                sweeps[supply][temps_c.index(temp)] = point
+    (folder / "mended_points.txt").write_text(
+        "".join(f"{supply:g} V {temp} C\n" for supply, temp in mended))
+    return mended
+
+
 def bench_setup():
     """(folder, header with the resistor copy, netlist, other leaves, top level)."""
     if not os.environ.get("SPICE_USERINIT_DIR"):
@@ -577,30 +671,23 @@ def sample():
     reading_v = float(reading[0, VREF])
     code      = choose_code(reading_v * 1e3, ratios)
 
-    # run 2: the reading repeated, the trimmed sweep, the reading once more
-    outputs    = ["repeat.dat", *[sweep_file(supply) for supply in SUPPLIES], "repeat_end.dat"]
+    # run 2: the reading repeated, then the trimmed sweep
+    files      = sweep_files()
+    outputs    = [name for legs in files.values() for name in legs.values()]
     control    = control_start("repeat.dat") + control_sweep(code)
     log, texts = run_ngspice(folder, "sweep", deck_text(circuit, control),
-                             outputs, RUN_TIMEOUT, overflow_ok=True)
-    check_temperatures(log, [TRIM_TEMP_C, *TEMPS_C * len(SUPPLIES), TRIM_TEMP_C])
-    for name, when in (("repeat.dat", "before"), ("repeat_end.dat", "after")):
-        repeat = read_points(texts[name], 1)
-        check_points(repeat, TRIM_SUPPLY, READING_MV,
-                     [f"reading repeated {when} the sweep, {TRIM_TEMP_C} C, {TRIM_SUPPLY:g} V"])
-        check_repeat(reading_v, float(repeat[0, VREF]))
+                             ["repeat.dat", *outputs], RUN_TIMEOUT, overflow_ok=True)
+    # the dc sweeps report the circuit temperature; their scale is checked
+    check_temperatures(log, [TRIM_TEMP_C] * (1 + len(outputs)))
+    repeat = read_points(texts["repeat.dat"], 1)
+    check_points(repeat, TRIM_SUPPLY, READING_MV,
+                 [f"repeated reading at {TRIM_TEMP_C} C, {TRIM_SUPPLY:g} V"])
+    check_repeat(reading_v, float(repeat[0, VREF]))
 
-    sweeps  = {supply: read_points(texts[sweep_file(supply)], len(TEMPS_C))
-               for supply in SUPPLIES}
-    retries = [(supply, index) for supply in SUPPLIES
-               for index in suspect_points(sweeps[supply], supply, SWEEP_MV, TEMPS_C)]
-
-    # run 3: a power-up transient at each point whose op failed its checks
-    if retries:
-        asked     = [(supply, TEMPS_C[index]) for supply, index in retries]
-        reference = Reference(TRIM_TEMP_C, TRIM_SUPPLY, READING_MV, reading_v)
-        settled   = power_up(folder, circuit, code, asked, reference)
-        for (supply, index), values in zip(retries, settled):
-            sweeps[supply][index] = values
+    # runs 3 and on: ops from the guess, then power-ups, at points off
+    sweeps    = {supply: join_legs(texts, files[supply]) for supply in SUPPLIES}
+    reference = Reference(TRIM_TEMP_C, TRIM_SUPPLY, READING_MV, reading_v)
+    mend_points(folder, circuit, code, sweeps, SWEEP_MV, reference)
 
     for supply in SUPPLIES:
         labels = [f"code {code}, {supply:g} V, {temp} C" for temp in TEMPS_C]

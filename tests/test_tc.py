@@ -129,7 +129,7 @@ def test_figures_known_answer():
     assert values["vout_cold_mv"] == pytest.approx((0.5 - 2e-7 * 80 ** 2) * 1e3)
     assert values["vout_hot_mv"]  == pytest.approx((0.5 - 2e-7 * 85 ** 2) * 1e3)
     assert values["vout_27_mv"]   == pytest.approx(v27 * 1e3)
-    assert values["power_ups"] == 2
+    assert values["mended_points"] == 2
 
 
 def test_figures_refuse_a_failed_point():
@@ -176,6 +176,10 @@ def canned(tmp_path, monkeypatch):
             return analyses(TEMPS_C), {POINTS: "".join(point_block(row) for row in points)}
         asked = [float(line.split("=")[1]) for line in text.splitlines()
                  if line.startswith("option temp=")]
+        if stem == "reset_ops":
+            texts = {"repeat_reset.dat": point_block(points[TEMPS_C.index(27)])}
+            texts.update({name: point_block(FALSE) for name in outputs[1:]})
+            return analyses(asked), texts
         texts = {"repeat_power_up.dat": point_block(points[TEMPS_C.index(27)])}
         texts.update({name: settled_text(0.5 + 1e-6 * temp + 0.3e-3)
                       for name, temp in zip(outputs[1:], asked[1:])})
@@ -193,15 +197,16 @@ def canned(tmp_path, monkeypatch):
 def test_failed_points_are_powered_up(canned, tmp_path):
     runs, failed = canned
     values = tc.sweep()
-    assert [stem for stem, _ in runs] == ["tc", "power_up"]
-    assert values["power_ups"] == 2
+    assert [stem for stem, _ in runs] == ["tc", "reset_ops", "power_up"]
+    assert values["mended_points"] == 2
+    assert (tmp_path / "mended_points.txt").read_text() == "1.8 V -30 C\n1.8 V 100 C\n"
     assert values["vout_cold_mv"] == pytest.approx(500 - 0.04)
     assert values["vout_27_mv"] == pytest.approx(500.027)
     assert (tmp_path / "power_up_points.txt").read_text() == "1.8 V -30 C\n1.8 V 100 C\n"
     # the powered-up point at 100 C sets the top of the box
     assert values["tc_ppm"] == pytest.approx((500.4 - 499.96) / (500.027 * 165) * 1e6, rel=1e-6)
 
-    power_up = runs[1][1]
+    power_up = runs[2][1]
     assert "option temp=27" in power_up and "rshunt=1e12" in power_up
     assert "alter @vtrim4[pwl] = [ 0 0 10u 1.8 ]" in power_up
 
@@ -217,7 +222,7 @@ def test_point_off_the_curve_is_powered_up(canned, monkeypatch, temp, offset):
         analyses(TEMPS_C), {POINTS: "".join(point_block(row) for row in points)})
         if stem == "tc" else run_canned(folder, stem, text, outputs, *args, **kwargs))
     values = tc.sweep()
-    assert values["power_ups"] >= 1
+    assert values["mended_points"] >= 1
     assert values["tc_ppm"] < 10
 
 
@@ -225,15 +230,49 @@ def test_point_still_off_after_its_power_up_fails(canned, monkeypatch):
     runs, failed = canned
     points = sweep_points(lambda temp: 0.5 + 1e-6 * temp)
     points[TEMPS_C.index(-25)][0] += 5e-3
-    monkeypatch.setattr(trimmed, "run_ngspice", lambda folder, stem, text, outputs, *a, **k: (
-        analyses([27] + [float(line.split("=")[1]) for line in text.splitlines()
-                         if line.startswith("option temp=")][1:]),
-        {"repeat_power_up.dat": point_block(points[TEMPS_C.index(27)]),
-         **{name: settled_text(0.505) for name in outputs[1:]}}))
+    def still_off(folder, stem, text, outputs, *args, **kwargs):
+        temps  = [float(line.split("=")[1]) for line in text.splitlines()
+                  if line.startswith("option temp=")]
+        repeat = point_block(points[TEMPS_C.index(27)])
+        if stem == "reset_ops":
+            off = list(GOOD)
+            off[0] = 0.505
+            return analyses(temps), {"repeat_reset.dat": repeat,
+                                     **{name: point_block(off) for name in outputs[1:]}}
+        return analyses(temps), {"repeat_power_up.dat": repeat,
+                                 **{name: settled_text(0.505) for name in outputs[1:]}}
+
+    monkeypatch.setattr(trimmed, "run_ngspice", still_off)
     monkeypatch.setattr(tc, "run_ngspice", lambda folder, stem, text, outputs, *args, **kwargs: (
         analyses(TEMPS_C), {POINTS: "".join(point_block(row) for row in points)}))
     with pytest.raises(BenchError, match="off the curve"):
         tc.sweep()
+
+
+def test_ops_from_the_guess_mend_without_power_up(canned, tmp_path, monkeypatch):
+    runs, failed = canned
+    run_canned = trimmed.run_ngspice
+
+    def reset_right(folder, stem, text, outputs, *args, **kwargs):
+        if stem != "reset_ops":
+            return run_canned(folder, stem, text, outputs, *args, **kwargs)
+        runs.append((stem, text))
+        asked = [float(line.split("=")[1]) for line in text.splitlines()
+                 if line.startswith("option temp=")]
+        texts = {"repeat_reset.dat": point_block(sweep_points(lambda t: 0.5 + 1e-6 * t)[
+            TEMPS_C.index(27)])}
+        for name, temp in zip(outputs[1:], asked[1:]):
+            values = list(GOOD)
+            values[0] = 0.5 + 1e-6 * temp
+            texts[name] = point_block(values)
+        return analyses(asked), texts
+
+    monkeypatch.setattr(trimmed, "run_ngspice", reset_right)
+    values = tc.sweep()
+    assert [stem for stem, _ in runs] == ["tc", "reset_ops"]
+    assert values["mended_points"] == 2
+    assert values["tc_ppm"] == pytest.approx((500.125 - 499.96) / (500.027 * 165) * 1e6, rel=1e-6)
+    assert not (tmp_path / "power_up_points.txt").exists()
 
 
 def test_clean_sweep_needs_no_power_up(canned, monkeypatch):
@@ -242,7 +281,7 @@ def test_clean_sweep_needs_no_power_up(canned, monkeypatch):
     monkeypatch.setattr(tc, "run_ngspice", lambda *args, **kwargs: (
         analyses(TEMPS_C), {POINTS: "".join(point_block(row) for row in points)}))
     values = tc.sweep()
-    assert values["power_ups"] == 0 and values["tc_ppm"] == 0.0
+    assert values["mended_points"] == 0 and values["tc_ppm"] == 0.0
 
 
 def test_a_point_ran_at_the_wrong_temperature(canned, monkeypatch):
@@ -265,8 +304,8 @@ def test_main_prints_figures_or_fails(canned, capsys, monkeypatch):
     assert trimmed.run_bench("tc", tc.sweep) == 0
     lines = capsys.readouterr().out.splitlines()
     assert [line.split(" = ")[0] for line in lines] == \
-        ["tc_ppm", "vout_cold_mv", "vout_hot_mv", "vout_27_mv", "power_ups"]
-    assert lines[-1] == "power_ups = 2"
+        ["tc_ppm", "vout_cold_mv", "vout_hot_mv", "vout_27_mv", "mended_points"]
+    assert lines[-1] == "mended_points = 2"
 
     monkeypatch.setenv("SIGNOFF_VDD", "")
     assert trimmed.run_bench("tc", tc.sweep) == 1

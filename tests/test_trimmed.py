@@ -10,11 +10,11 @@ import pytest
 from pheref import trimmed
 from pheref.trimmed import (MAX_RETRIES, POWER_UP_S, NODES, SUPPLIES, TEMPS_C, VECTORS, BenchError,
                             Reference, bench_setup, check_header, power_up,
-                            check_points, check_repeat, check_temperatures, circuit_text,
+                            check_points, check_repeat, check_temperatures, circuit_text, control_point,
                             control_start, control_sweep, core_current, deck_text, figures,
                             control_power_up, failed_points, format_figures, input_file,
-                            missing_cells, read_power_up,
-                            read_points, signed_worst, sweep_file,
+                            join_legs, missing_cells, read_power_up,
+                            read_points, read_sweep, signed_worst, sweep_files, sweep_legs,
                             trim_levels)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -277,31 +277,73 @@ def test_runs_share_the_circuit_and_the_reading(tmp_path):
     assert "v(xdut.ptat_gate)={supply_v-1.32}" in circuit and "v(xdut.rout_b4)=0.04" in circuit
 
 
-def test_sweep_applies_the_code_at_every_point():
-    lines  = control_sweep(14)
-    resets = [index for index, line in enumerate(lines) if line == "reset"]
-    assert len(resets) == len(SUPPLIES) * len(TEMPS_C) + 1
-    points = []
-    for index in resets[:-1]:
-        block = lines[index - 6:index + 5]
-        assert block[1:6] == [f"alterparam trim_bit{bit}={level}"
-                              for bit, level in enumerate([0, 1, 1, 1, 0])]
-        supply = float(block[0].split("=")[1])
-        temp   = int(block[7].split("=")[1])
-        assert block[8:10] == ["op", f"wrdata {sweep_file(supply)} {' '.join(VECTORS)}"]
-        points.append((supply, temp))
-    assert points == [(supply, temp) for supply in SUPPLIES for temp in TEMPS_C]
-    assert lines[resets[-1] - 6:resets[-1]] == ["alterparam supply_v=1.8"] + \
-        [f"alterparam trim_bit{bit}={level}" for bit, level in enumerate([0, 0, 0, 0, 1])]
-    assert lines[resets[-1] + 1:resets[-1] + 4] == \
-        ["option temp=27", "op", f"wrdata repeat_end.dat {' '.join(VECTORS)}"]
-    assert lines[0] == "set appendwrite"
+def test_point_from_the_guess():
+    lines = control_point(1.98, -40, "point.dat", 18)
+    assert lines == ["alterparam supply_v=1.98"] + \
+        [f"alterparam trim_bit{bit}={level}" for bit, level in enumerate([0, 1, 0, 0, 1])] + \
+        ["reset", "option temp=-40", "op", f"wrdata point.dat {' '.join(VECTORS)}", "destroy all"]
+    assert control_point(1.62, 27, "point.dat")[:2] == ["alterparam supply_v=1.62", "reset"]
+
+
+def test_sweep_applies_the_code_at_every_supply():
+    lines = control_sweep(14)
+    for supply in SUPPLIES:
+        start = lines.index(f"alter vsup dc = {supply:g}")
+        alters = lines[start + 1:start + 6]
+        assert alters == [f"alter vtrim{bit} dc = {level:g}"
+                          for bit, level in enumerate([0, supply, supply, supply, 0])]
+    sweeps = [line.split()[2:] for line in lines if line.startswith("dc temp")]
+    assert sweeps == [["25", "-40", "-5"], ["25", "125", "5"]] * len(SUPPLIES)
     assert TEMPS_C[0] == -40 and TEMPS_C[-1] == 125 and len(TEMPS_C) == 34
 
 
-def test_sweep_files_one_a_supply():
-    assert [sweep_file(supply) for supply in SUPPLIES] == \
-        ["sweep_1p62.dat", "sweep_1p80.dat", "sweep_1p98.dat"]
+# ----------------------------------------------------------------------
+# Sweep files
+# ----------------------------------------------------------------------
+def sweep_text(temps, vref_of):
+    header = "temp-sweep " + " ".join(VECTORS)
+    rows = []
+    for temp in temps:
+        values = list(GOOD)
+        values[0] = vref_of(temp)
+        rows.append(" ".join(f"{value:.10e}" for value in [temp, *values]))
+    return "\n".join([header, *rows]) + "\n"
+
+
+def test_legs_cover_the_range_once_joined():
+    (down_tag, down), (up_tag, up) = sweep_legs()
+    assert (down_tag, up_tag) == ("down", "up")
+    assert down[0] == up[0] == 25 and down[-1] == -40 and up[-1] == 125
+    files = sweep_files()[1.8]
+    texts = {files["down"]: sweep_text(down, lambda temp: 0.5 + temp * 1e-5),
+             files["up"]:   sweep_text(up, lambda temp: 0.5 + temp * 1e-5)}
+    points = join_legs(texts, files)
+    assert points.shape == (len(TEMPS_C), len(VECTORS))
+    assert np.allclose(points[:, 0], [0.5 + temp * 1e-5 for temp in TEMPS_C])
+
+
+def test_read_sweep_rejects_a_wrong_temperature():
+    _, down = sweep_legs()[0]
+    text = sweep_text(down, lambda temp: 0.5).replace("-4.0000000000e+01", "-4.5000000000e+01")
+    with pytest.raises(BenchError, match="ran at -45"):
+        read_sweep(text, down)
+
+
+@pytest.mark.parametrize("case", ["short", "garbled", "header", "nan"])
+def test_read_sweep_rejects(case):
+    _, up = sweep_legs()[1]
+    text = sweep_text(up, lambda temp: 0.5)
+    lines = text.splitlines()
+    if case == "short":
+        lines = lines[:-1]
+    elif case == "garbled":
+        lines[3] = lines[3].replace("e-01", "e-0x", 1)
+    elif case == "header":
+        lines[0] = lines[0].replace("v(vref)", "v(vout)")
+    else:
+        lines[2] = lines[2].replace(lines[2].split()[1], "nan")
+    with pytest.raises(BenchError):
+        read_sweep("\n".join(lines), up)
 
 
 # ----------------------------------------------------------------------
