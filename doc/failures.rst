@@ -278,3 +278,47 @@ the supply. The sweep run repeats the reading after its last point and
 checks it against the first run within 10 uV, which shows that the resets
 kept the mismatch draw. Four samples at ss_cold and the tc bench at the
 three corners then needed no power-up.
+
+12. Limit cycle with the supply feed-forward
+============================================
+
+In the trimmed bench, mismatch sample 15 trims to code 18 at tt (17 at
+ss_cold), and its power-up at -40 C and 1.98 V never settled: vref swung
+between 0.31 and 0.59 V with a period near 2.4 us, and the start-up sense
+node toggled between 0 and 1.7 V in every cycle, so the injector re-armed
+in each dip of the core current. A 300 us power-up from 0 V showed the same
+cycle to its end. The same power-up at mid-code settled in all 20 samples.
+
+Power-ups of that sample at 150 us, with one change each to the amplifier
+netlists:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Change
+     - vref in the last 20 us
+   * - None
+     - 0.312 to 0.585 V
+   * - No feed-forward in A1
+     - 0.500 V, settled
+   * - No feed-forward in A2
+     - 0.297 to 0.420 V
+   * - A1 feed-forward halved (1.9 pF)
+     - 0.367 to 0.588 V
+   * - 200 kOhm in series with the A1 feed-forward
+     - 0.321 to 0.583 V
+   * - A1 nulling resistor back to 20 kOhm
+     - 0.312 to 0.585 V
+   * - A1 tail floor doubled (1/20 um)
+     - 0.502 V, settled
+
+The feed-forward capacitor loads the diode of the A1 mirror load, which
+holds its charge while the tail starves in a dip, so A1 answers each dip
+late and overshoots.
+
+Fix: the A1 tail floor is 1/20 um, about 1.2 uA while the core runs. It
+costs 2.3 dB of supply rejection at ss_cold (47.3 dB) and 1.6 degrees of
+A1 margin at ff_hot, and brings the power-up at ss, -40 C down from 36.6 to
+31.5 us. The floor is off in the zero state, so the start-up fault is
+caught as before.

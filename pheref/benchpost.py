@@ -253,7 +253,7 @@ def psrr(folder, vdd):
     return {"psrr_1k_db": at_1k, "psrr_worst_db": float(rejection.min())}
 
 
-def startup(folder, vdd):
+def startup(folder, vdd, window=VREF_WINDOW_V):
     data = read_wrdata(folder / "startup.dat", TRAN_NODES)
     time = data["scale"]
     end = time >= time[-1] - 10e-6
@@ -261,7 +261,7 @@ def startup(folder, vdd):
     final = float(np.mean(data["vref"][end]))
     current = core_current(data["ptat_top"][end], data["q2_emitter"][end])
     check_operating_point(final, current, {n: v[end] for n, v in nodes.items()},
-                          float(data["vdd"].max()))
+                          float(data["vdd"].max()), window=window)
     # With uic the first point lies a step after the ramp starts at t = 0.
     if not 0 <= time[0] < 10e-9:
         raise BenchError(f"the transient starts at {time[0] * 1e9:.1f} ns, not at the ramp")
@@ -313,8 +313,8 @@ def main(argv=None):
     # review runs at other trim codes set the code as a corner parameter
     code = os.environ.get("SIGNOFF_CODE")
     try:
-        if argv[0] == "tc":
-            figures = tc(Path(folder), supply, vref_window(code))
+        if argv[0] in ("tc", "startup"):
+            figures = BENCHES[argv[0]](Path(folder), supply, vref_window(code))
         elif code is not None:
             raise BenchError(f"SIGNOFF_CODE is set, but {argv[0]} runs at mid-code only")
         else:

@@ -809,6 +809,20 @@ def test_tc_at_code_0_uses_the_scaled_window(tmp_path, table, monkeypatch, capsy
     assert "tc_ppm = " in capsys.readouterr().out
 
 
+def test_startup_at_code_31_uses_the_scaled_window(tmp_path, table, monkeypatch, capsys):
+    high_op = dict(NOMINAL, vref=0.545)
+    write_startup(tmp_path, op=high_op)
+    monkeypatch.setattr(benchpost, "TRIM_TABLE", table)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_CODE", "16")
+    assert benchpost.main(["startup"]) == 1
+    assert capsys.readouterr().out == ""
+    monkeypatch.setenv("SIGNOFF_CODE", "31")
+    assert benchpost.main(["startup"]) == 0
+    assert "settle_us = " in capsys.readouterr().out
+
+
 def test_code_on_another_bench_fails(good_folders, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(good_folders["trim"]))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))

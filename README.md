@@ -44,7 +44,20 @@ output resistor ROUT and its trim segments.
 ```
 
 VREF = ROUT (N dVBE / R1 + M VBE / R2), with R1, R2 and ROUT built from one
-res_xhigh_po unit so that its sheet resistance drops out.
+res_xhigh_po unit so that its sheet resistance drops out. Both amplifiers
+feed the supply forward from vdd to the diode of their first-stage mirror
+load through a capacitor equal to their Miller capacitor, so the mirror gates
+follow vdd above the loop bandwidth.
+
+The core cell pheref_core, with every matched device, is drawn by
+layout/pheref_core.tcl (`make layout`) and measures 90.0 by 175.9 um
+(15902 um2, from `signoff run signoff/pheref_core.toml`). Its plot is
+doc/pheref_core.png (`make layout-plot`). The 163 resistor units stand in
+20 columns of ten with a dummy unit at each end and a dummy column at each
+side, each resistor in columns mirrored about the centre. Q1 sits at the
+centre of the 3 by 3 pnp array inside a ring of 16 dummies, and the input
+pairs are common-centroid rows (ABBA BAAB for A1, ABBA for A2) with end
+dummies.
 
 ## 2. Pins
 
