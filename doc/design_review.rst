@@ -12,9 +12,9 @@ pheref design review
 The plan was reviewed before design work by reviewers who had only the
 specification, the locked limits, the plan and the tool notes. The table
 below gives each finding, the fix in the design and the test or run that
-covers it. Figures come from the schematic and name the run that made them.
-Runs named ``signoff run`` are the CI run listed in section 4. The others
-were made once outside CI by the make target given.
+covers it. Runs named ``signoff run`` are the CI run listed first in section
+7, on the extracted core. The others were made once outside CI by the make
+target given, at the commit given there.
 
 .. list-table::
    :header-rows: 1
@@ -32,8 +32,8 @@ were made once outside CI by the make target given.
      - R2 = 56 units (about 139 kOhm), ROUT at mid-code 222 kOhm, the
        ratio taken from the tc bench at tt.
      - tc bench in ``signoff run``, with the kit's resistor TC restored
-       and the core extracted: @TC_TT ppm/C at tt, @TC_SS at ss_cold,
-       @TC_FF at ff_hot. The ratio was taken again on that view (section
+       and the core extracted: 11.27 ppm/C at tt, 12.27 at ss_cold,
+       18.36 at ff_hot. The ratio was taken again on that view (section
        4, F6).
    * - R2
      - ngspice drops the res_xhigh_po body TC, which R1 turns into a tilt
@@ -46,7 +46,7 @@ were made once outside CI by the make target given.
      - tests/test_res_tc.py sweeps one unit from -40 to 125 C and expects
        body ratios of 1.000 within 0.005 as the kit is read, and 0.7839
        and 1.1776 within 0.005 with the copy. tc_kit in ``signoff run``:
-       @TCKIT_TT ppm/C at tt.
+       40.69 ppm/C at tt.
    * - R3
      - Trim pins drove the switch gates directly, so the output fell with
        the code.
@@ -61,28 +61,29 @@ were made once outside CI by the make target given.
      - serious
      - A1 pair 108/2.7 um (292 um2), load 140 um2, mirror units 8/8 um,
        resistor strings of 2.85/3.4 um units.
-     - trimmed bench, 20 samples at tt, ss_cold and ff_hot, and function
-       bench with 20 samples at tt printing a1_offset_mv, in ``signoff
-       run``: 60 of 60 samples between 495.34 and 503.11 mV, worst error
-       -4.32 mV at -40 C and -4.66 mV at 125 C. Untrimmed sigma 5.22 mV
-       (stretch row of 5 mV missed), A1 input offset sigma 0.97 mV.
+     - trimmed bench, 20 samples at tt, ss_cold and ff_hot with the kit's
+       resistor TC and the extracted core, and function bench with 20
+       samples at tt printing a1_offset_mv, in ``signoff run``: 60 of 60
+       samples between 495.92 and 503.52 mV. Untrimmed sigma 6.29 mV
+       (stretch row of 5 mV missed, section 4, F5).
    * - R5
      - The A2 loop was missing from the loop budget, and the A1 second
        stage load was biased from its own output.
      - serious
      - A2 has its own 7.6 pF Miller capacitance and a 0.5 uA tail. Both
        second-stage loads copy the separate pbias line.
-     - loops bench at the three corners in ``signoff run``: pm_a1 64.8
-       to 78.8 degrees, pm_a2 73.1 to 77.4 degrees.
+     - loops bench at the three corners in ``signoff run``, extracted
+       core: pm_a1 60.6 to 74.9 degrees, pm_a2 66.6 to 70.6 degrees.
    * - R6
      - The startup bench could call a dead or stuck core settled.
      - serious
      - benchpost prints no settling time unless vref ends within 460 to
        540 mV and the core current above half its design value.
      - Planted fault tests/faults/startup_injector_open.patch in
-       ``signoff run``: caught, the startup row fails at -40 C (58.9,
-       58.2 and 68.6 us at typical, ss_cold and ff_hot in single runs of
-       the faulted copy). ``make review`` with the fault and a 10 ms ramp
+       ``signoff run``: caught, the startup row fails. The single runs of
+       the faulted copy at a9bdb95 gave 58.9, 58.2 and 68.6 us at -40 C at
+       typical, ss_cold and ff_hot. ``make review`` at a9bdb95 with the
+       fault and a 10 ms ramp
        at tt, 1.62 V: settles at 8214 us (-40 C) and 6864 us (125 C), the
        same as without the fault, because ptat_gate starts at 0 V and
        the mirror conducts once vdd passes its threshold. The review
@@ -91,9 +92,10 @@ were made once outside CI by the make target given.
      - psrr and loops read an operating point that nothing checked.
      - serious
      - Both benches check the op before printing a figure.
-     - ``make review`` with both mirror gates held at vdd through 1 Ohm at
-       tt, -40 C: neither prints a figure (vref 0 mV, no core current).
-       tests/test_benchpost.py rejects each window.
+     - ``make review`` at a9bdb95 with both mirror gates held at vdd
+       through 1 Ohm at tt, -40 C: neither prints a figure (vref 0 mV, no
+       core current). tests/test_benchpost.py rejects each window. Each
+       ac analysis now also shows that it ran at the checked op (F10).
    * - R8
      - Switches at 2% of their own segment left the MSB switch at 0.32
        LSB.
@@ -101,11 +103,12 @@ were made once outside CI by the make target given.
      - Every switch is 160/0.15 um (nf = 32), sized at ff, 125 C and
        1.62 V with the kit's resistor TC (section 4, F1). The trim table
        includes the switch resistance.
-     - ``make review``, tc bench at codes 0, 16 and 31 at ff, 125 C and
-       1.62 V: 22.68, 23.76 and 24.46 ppm/C at codes 0, 16 and 31. An
-       earlier run at code 16 landed on a false op at 15 C and printed no
-       figure. The on-resistance at ss, -40 C and 1.62 V and
-       the off-state leakage at ff and 125 C are not simulated yet.
+     - ``make review`` at a9bdb95, before the switches were doubled, tc
+       bench at codes 0, 16 and 31 at ff, 125 C and 1.62 V: 22.68, 23.76
+       and 24.46 ppm/C. trim in ``signoff run``: steps 2.81 to
+       2.89 mV at every corner, so an off switch leaks too little to
+       break monotonicity at ff_hot. The on-resistance at ss, -40 C and
+       1.62 V is not simulated on its own.
 
 2. Reviews of the start-up change
 =================================
@@ -178,9 +181,9 @@ The floor gated by the sense node gave these findings.
        high-supply crossings, so the floor and the A2 compensation were
        left as they are. The case is the row pm_a2_fast_cold.
      - loops bench at ff, -40 C, 1.98 V (``make crossings``, extracted
-       core): pm_a2 @G1_FF degrees, crossover @G1_UGF kHz. At ss, -40 C,
-       1.98 V: @G1_SS degrees. Row pm_a2_fast_cold in ``signoff run``:
-       @G1_CI degrees. The false op that hid the figure before was the ac
+       core): pm_a2 56.9 degrees, crossover 1571 kHz. At ss, -40 C,
+       1.98 V: 64.5 degrees. Row pm_a2_fast_cold in ``signoff run``:
+       56.85 degrees. The false op that hid the figure before was the ac
        analysis falling back to a transient op (doc/failures.rst, note
        8).
    * - G2
@@ -222,8 +225,8 @@ Two cases were raised later from the plan alone.
        R2 went from 56 to 54 units and the fixed part of ROUT from 81 to
        79 units. ngspice ignores tnom on the instance and takes the TC
        about 27 C, which moves R at 27 C by 0.5% and no ratio.
-     - tc in ``signoff run``: @TC_TT, @TC_SS and @TC_FF ppm/C. trimmed,
-       20 samples at each corner: @TRIM_LO to @TRIM_HI mV. The trim step
+     - tc in ``signoff run``: 11.27, 12.27 and 18.36 ppm/C. trimmed,
+       20 samples at each corner: 495.92 to 503.52 mV. The trim step
        with the TC is covered by F1 below.
    * - 2
      - No bench runs the extracted core, so rows specified on it pass on
@@ -266,7 +269,7 @@ below are followed by the cases that the corner runs raised.
      - Every switch doubled to 160/0.15 um (nf = 32).
      - trim deck with the resistor copy at ff, 125 C, 1.62 V: 3.013 mV
        with the 80 um switches, 2.928 mV with 160 um (doc/failures.rst,
-       note 6). Row trim_step_low_supply in ``signoff run``: @TRIM_LOW
+       note 6). Row trim_step_low_supply in ``signoff run``: 2.890
        mV.
    * - F2
      - A supply step from 1.62 to 1.98 V in 1 us at ss, -40 C kicks vref
@@ -282,15 +285,18 @@ below are followed by the cases that the corner runs raised.
        doubled second stage.
      - minor
      - The A1 second stage went back to 4 uA, which gives 35.1 us on the
-       plain kit at ss_cold.
-     - startup in ``signoff run``: @SU_SS us at ss_cold, -40 C. With the
-       copy at tt, -40 C: @SU_TC us (section 6).
+       plain kit at ss_cold, and the doubled A1 tail floor (doc/failures.rst,
+       note 12) shortened the power-up further.
+     - startup in ``signoff run``: 31.5 us at ss_cold, -40 C. With the
+       copy at tt, -40 C: 28.9 us (section 6). With the copy at ss_cold,
+       -40 C: 33.6 us, one run from the deck that ``signoff sim`` leaves,
+       with its include replaced by pheref/restc.py, at a86c569.
    * - F4
      - The supply current budget of the plan (22.0 uA) is out of date.
      - minor
-     - Accepted. The A1 second stage stays at 4 uA, so the amplifiers draw
-       as planned. The feed-forward draws no current.
-     - supply_current in ``signoff run``: @IDD uA at tt.
+     - Accepted. The A1 second stage stays at 4 uA and the feed-forward
+       draws no current. The doubled A1 tail floor adds about 0.6 uA.
+     - supply_current in ``signoff run``: 25.67 uA at tt.
    * - F5
      - The untrimmed sigma reads 6.2 mV of 20 samples against 5.2 mV
        before, and 5 mV asked (stretch row).
@@ -299,7 +305,7 @@ below are followed by the cases that the corner runs raised.
        The 20 draws change whenever a device is added to the netlist,
        and a sigma from 20 samples carries about 16% of its own spread.
        A larger A1 pair is left for later.
-     - sigma_untrimmed in ``signoff run``: @SIGMA mV.
+     - sigma_untrimmed in ``signoff run``: 6.29 mV.
    * - F6
      - With the kit's resistor TC restored, the tc bench gave 62.8 ppm/C
        at tt and 69.5 ppm/C at ff_hot against at most 60.
@@ -313,8 +319,8 @@ below are followed by the cases that the corner runs raised.
      - serious
      - Supply feed-forward of CF = CC from vdd to each mirror diode, A1
        nulling resistor 53 kOhm (doc/failures.rst, note 5).
-     - psrr in ``signoff run`` on the extracted core: @PSRR_TT,
-       @PSRR_SS and @PSRR_FF dB at tt, ss_cold and ff_hot.
+     - psrr in ``signoff run`` on the extracted core: 51.15,
+       47.29 and 50.69 dB at tt, ss_cold and ff_hot.
    * - F8
      - During power-up at ss_cold vref rings between 0.2 and 0.9 V for
        about 18 us, and ctat_top reaches 1.4 V. At tt vref overshoots to
@@ -323,14 +329,14 @@ below are followed by the cases that the corner runs raised.
      - Not changed. The ringing is a relaxation of the A1 loop, whose tail
        follows the core current, and the start-up meets its row. The
        startup bench prints the peak of vref.
-     - startup in ``signoff run``: vref_peak_mv @PEAKS.
+     - startup in ``signoff run``: vref_peak_mv at most 1279 mV at tt, 1356 mV at ss_cold and 1255 mV at ff_hot, each at 125 C; at -40 C the peak is 1072 mV at tt, 1214 mV at ss_cold and no overshoot at ff_hot (503.7 mV).
    * - F9
      - trim_up (41.37 mV against 40) and trim_step (2.904 mV against 3)
        had less than 4% margin.
      - minor
      - Kept from shrinking. The doubled switches of F1 lower the step.
-     - trim in ``signoff run``: trim_up at least @TRIM_UP mV, trim_step at
-       most @TRIM_STEP mV.
+     - trim in ``signoff run``: trim_up at least 42.43 mV, trim_step at
+       most 2.89 mV.
    * - F10
      - The ac analyses of psrr and loops compute their own op, which could
        differ from the checked one (pm_a1 42.8 instead of 60.2 degrees at
@@ -348,9 +354,67 @@ Each block's shortest bench was run once at the crossings that the ranges
 of the specification allow, with ``make crossings`` (review/crossings.toml),
 on the extracted core. The startup bench runs at 1.62 V and both
 temperature ends at every corner, as its row does, so its corner supply does
-not enter. The table gives the worst figure of each bench.
+not enter. The table gives the main figure of each bench, and the slower of
+the two start-up temperatures.
 
-@CROSSINGS
+.. list-table::
+   :header-rows: 1
+   :widths: 24 11 11 11 11 11 11 11
+
+   * - Corner
+     - vout, mV
+     - trim_up, mV
+     - trim_step, mV
+     - psrr, dB
+     - pm_a1, deg
+     - pm_a2, deg
+     - startup, us
+   * - ss, -40 C, 1.98 V, res and cap high
+     - 505.80
+     - 42.56
+     - 2.872
+     - 49.7
+     - 64.0
+     - 64.5
+     - 31.5
+   * - ff, 125 C, 1.62 V, res and cap low
+     - 501.10
+     - 42.34
+     - 2.890
+     - 51.2
+     - 62.5
+     - 67.9
+     - 21.9
+   * - ff, -40 C, 1.98 V, res and cap low
+     - 504.48
+     - 42.53
+     - 2.873
+     - 51.2
+     - 57.0
+     - 56.9
+     - 21.9
+   * - ss, -40 C, 1.62 V, res and cap low
+     - 503.40
+     - 42.42
+     - 2.880
+     - 48.5
+     - 66.7
+     - 67.5
+     - 26.8
+   * - ff, 125 C, 1.98 V, res and cap high
+     - 502.53
+     - 42.43
+     - 2.869
+     - 49.8
+     - 65.5
+     - 70.9
+     - 27.8
+
+Every row is met at every crossing. Before the fix of doc/failures.rst,
+note 9, the trim bench printed no figure at both cold corners at 1.98 V,
+and that case is kept as the row trim_step_fast_cold. The lowest A2 margin,
+at ff, -40 C, 1.98 V, is kept as the row pm_a2_fast_cold, and the trim
+step at ff, 125 C, 1.62 V as trim_step_low_supply.
 
 6. Resistor TC in the plain decks
 =================================
@@ -360,12 +424,82 @@ reads it. ``make review-res-tc`` ran each once at tt with the resistor copy
 at -40 and 125 C, beside the same run on the kit as read. At 27 C the two
 agree, because ngspice takes the instance TC about 27 C.
 
-@RESTC
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 14 14 14 14 12
 
-4. Runs
+   * - Bench
+     - Figure
+     - -40 C, kit
+     - -40 C, copy
+     - 125 C, kit
+     - 125 C, copy
+     - 27 C, both
+   * - psrr, 1.8 V
+     - psrr_1k_db
+     - 49.55
+     - 48.95
+     - 51.50
+     - 52.65
+     - 51.15
+   * - loops, 1.8 V
+     - pm_a1_deg
+     - 64.69
+     - 62.47
+     - 65.17
+     - 66.68
+     - 65.41
+   * - loops, 1.8 V
+     - pm_a2_deg
+     - 64.31
+     - 63.61
+     - 69.50
+     - 68.69
+     - 68.16
+   * - startup, 1.62 V
+     - settle_us
+     - 26.11
+     - 28.85
+     - 13.69
+     - 13.50
+     - 21.44
+   * - startup, 1.62 V
+     - vout_final_mv
+     - 504.02
+     - 503.16
+     - 500.92
+     - 504.36
+     - 503.88
+   * - startup, 1.62 V
+     - vref_peak_mv
+     - 1072
+     - 1194
+     - 1279
+     - 1141
+     - 1215
+   * - function, 1.8 V
+     - vout_mv
+     - 504.63
+     - 503.83
+     - 501.39
+     - 504.76
+     - 504.37
+   * - function, 1.8 V
+     - idd_ua
+     - 22.74
+     - 19.67
+     - 30.07
+     - 37.62
+     - 25.67
+
+7. Runs
 =======
 
-The figures above come from these runs, all on the schematic.
+The figures above come from these runs. Those named ``signoff run`` come
+from the CI run in the first row, in which every bench of signoff/pheref.toml
+simulated the extracted pheref_core with the other five cells as schematics
+with their wire-load estimates. Runs of earlier commits were made on the
+schematic alone.
 
 .. list-table::
    :header-rows: 1
@@ -374,21 +508,37 @@ The figures above come from these runs, all on the schematic.
    * - Command
      - Commit
      - Result
-   * - ``bash .ci/run`` in a clean clone, HOME an empty folder
-     - fa82b3d
-     - SIGNOFF OPEN, 23 min on 8 cores, the fault caught, every failure
-       listed in signoff/pending. The same figures as at a9bdb95
+   * - ``bash .ci/run`` in a clean clone beside the shared folder, HOME an
+       empty folder
+     - 3d1dd88
+     - SIGNOFF OPEN for signoff/pheref.toml (model_agreement alone open)
+       and SIGNOFF PASS for signoff/pheref_core.toml, 20.8 min on 8 cores,
+       both faults caught
+   * - ``make crossings``
+     - a86c569
+     - section 5 (build/review/crossings/summary.txt)
+   * - ``make review-res-tc``
+     - a86c569
+     - section 6 (build/review/res_tc/summary.txt)
+   * - ``signoff sim review/pheref_review.toml startup_code --corner
+       tt_cold_code18 --samples 20``
+     - a86c569
+     - 20 of 20 mismatch samples at tt, -40 C, 1.98 V and code 18 settle
+       in 19.1 to 22.2 us, sample 15 in 21.7 us (doc/failures.rst,
+       note 12)
    * - ``make review``
      - a9bdb95
      - 9 of 9 runs as expected (build/review/summary.txt)
-   * - ``make review-res-tc``
-     - a9bdb95
-     - 18.38 and 63.35 ppm/C (build/review/res_tc/summary.txt)
-   * - ``signoff sim signoff/pheref.toml loops --corner ss_cold --at
-       vdd=1.98``, and ``--corner ff_hot --at temp=-40 --at vdd=1.98``
-     - a9bdb95
-     - pm_a2 60.0 degrees, and no figure (false op)
+   * - ``bash .ci/run`` in a clean clone, HOME an empty folder
+     - fa82b3d
+     - SIGNOFF OPEN on the schematic, 23 min on 8 cores, the figures of
+       the first cut
 
-The reviews of the start-up change in section 2 were hand calculations from
+The single runs of doc/failures.rst, notes 5 to 12, were made by hand from
+the decks that ``signoff sim`` leaves, with the netlist or the include line
+edited as each note says, on the trees of commits 2897121 to 3d1dd88. The
+reviews of the start-up change in section 2 were hand calculations from
 single-device ngspice runs. No simulation of the whole circuit was part of
-them.
+them. The review in section 4 ran whole-circuit benches on the schematic
+of 38fd532 (second stage 8 uA, A1 tail floor 0.5/20 um) with a resistor
+copy of its own.

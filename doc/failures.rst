@@ -11,7 +11,7 @@ the fix are given with the run that showed them. Unless a make target is
 named, the figures come from single ngspice runs of the bench decks, or of
 the decks that the trimmed bench writes for one sample, made while the
 failure was traced on the trees of commits 622d071 and b3d319a (notes 1 to
-4) or 2897121 to a2a91ed (notes 5 to 10) with the change described. Such a
+4) or 2897121 to 3d1dd88 (notes 5 to 12) with the change described. Such a
 run takes the deck that ``signoff sim`` leaves in build/signoff and reruns
 it with the netlist or the include line edited by hand. No make target
 repeats them.

@@ -70,36 +70,59 @@ dummies.
 
 ## 3. Results
 
-The table below is spec/table.md of the sign-off run named after this
-paragraph. Every figure comes from the schematic netlists (xschem leaf
-cells with estimated wire loads) under the hand-written top level
-spice/pheref.spice. No figure comes from an extracted layout or from the
-model yet. Rows that are missed
-or not yet measured stand in signoff/pending with their reasons.
+The first table below is spec/table.md of signoff/pheref.toml in the
+sign-off run named after this paragraph, with two columns added for the
+core netlist and the resistor model. Every row of it simulates the
+extracted pheref_core (capacitance only) with the other five cells as
+xschem schematics with their estimated wire loads, under the hand-written
+top level spice/pheref.spice. The status column is signoff's own, which says
+"on the schematic" for the deck benches because five cells are schematics,
+and only "met" for the project's command benches (trimmed, tc). The tc, tc_typical,
+trimmed_low and trimmed_high rows are held with the kit's stated
+res_xhigh_po temperature coefficient restored in a run-time copy of its
+resistor model. The other rows use the kit as ngspice reads it, which drops
+that coefficient, and tc_kit is the tc row on that view, kept for
+comparison as a stretch row. No figure comes from the model, which is not
+built yet. Rows that are missed or not yet measured stand in
+signoff/pending with their reasons.
 
-The run was `bash .ci/run` in a clean clone of commit fa82b3d, with HOME an
-empty folder, which ended in SIGNOFF OPEN after 23 minutes on 8 cores. The
-planted start-up fault was caught in the same run.
+The run was `bash .ci/run` in a clean clone of commit 3d1dd88 beside the
+shared folder, with HOME an empty folder. It ended in SIGNOFF OPEN for
+signoff/pheref.toml (only model_agreement open) and SIGNOFF PASS for
+signoff/pheref_core.toml after 21 minutes on 8 cores, with the planted
+start-up fault and the planted open via both caught.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core | Resistor TC |
+|---|---|---|---|---|---|---|---|---|---|
+| output at mid-code after power-up, typical corner alone | at least 492.5, at most 507.5 | 504.37 | mV | tt | 504.37 | 504.37 | met on the schematic | extracted | as ngspice reads it |
+| output at mid-code after power-up, inside the trim range | at least 460, at most 540 | 504.48 | mV | ss_cold | 502.13 | 504.48 | met on the schematic | extracted | as ngspice reads it |
+| supply current in steady state, taken from a transient | at most 40 | 25.672 | uA | tt | 25.672 | 25.672 | met on the schematic | extracted | as ngspice reads it |
+| lowest output after one 27 C trim, -40 to 125 C, 1.62 to 1.98 V | at least 492.5 | 495.92 | mV | tt sample 19 | 495.92 | 500.49 | met | extracted | stated by the kit |
+| highest output after one 27 C trim, -40 to 125 C, 1.62 to 1.98 V | at most 507.5 | 503.52 | mV | ss_cold sample 6 | 498.87 | 503.52 | met | extracted | stated by the kit |
+| box method, -40 to 125 C, mid-code | at most 60 | 18.362 | ppm/C | ff_hot | 11.27 | 18.362 | met | extracted | stated by the kit |
+| box method, -40 to 125 C, mid-code | at most 30 | 11.27 | ppm/C | tt | 11.27 | 11.27 | met (stretch) | extracted | stated by the kit |
+| mid-code output less code 0 output | at least 40 | 45.397 | mV | ff_hot | 45.397 | 45.529 | met on the schematic | extracted | as ngspice reads it |
+| code 31 output less mid-code output | at least 40 | 42.433 | mV | ss_cold | 42.433 | 42.542 | met on the schematic | extracted | as ngspice reads it |
+| largest step between adjacent codes | at most 3 | 2.8892 | mV | ff_hot | 2.8689 | 2.8892 | met on the schematic | extracted | as ngspice reads it |
+| smallest step between adjacent codes | at least 0 | 2.8115 | mV | ff_hot | 2.8115 | 2.8237 | met on the schematic | extracted | as ngspice reads it |
+| supply rejection at 1 kHz, mid-code, 2 pF load | at least 42 | 47.288 | dB | ss_cold | 47.288 | 51.155 | met on the schematic | extracted | as ngspice reads it |
+| from the start of a 10 us supply ramp to 1.62 V until within 1% of final value | at most 50 | 31.48 | us | ss_cold temp=-40 vdd=1.62 | 11.7 | 31.48 | met on the schematic | extracted | as ngspice reads it |
+| phase margin of the PTAT loop closed by A1 | at least 50 | 60.647 | deg | ff_hot | 60.647 | 74.931 | met on the schematic | extracted | as ngspice reads it |
+| phase margin of the converter loop closed by A2 | at least 50 | 66.647 | deg | ff_hot | 66.647 | 70.579 | met on the schematic | extracted | as ngspice reads it |
+| untrimmed output sigma at mid-code | at most 5 | 6.2946 | mV | tt, sigma of 20 samples | 6.2946 | 6.2946 | missed on the schematic (stretch) | extracted | as ngspice reads it |
+| model against transistors, output from -40 to 125 C | at most 2 |  | mV |  |  |  | not measured |  |  |
+| box method, -40 to 125 C, mid-code, the kit's resistor TC as ngspice reads it | at most 60 | 44.519 | ppm/C | ss_cold | 30.509 | 44.519 | met on the schematic (stretch) | extracted | as ngspice reads it |
+| phase margin of the converter loop closed by A2, ff, -40 C, 1.98 V | at least 50 | 56.851 | deg | ff_hot temp=-40 | 56.851 | 56.851 | met on the schematic | extracted | as ngspice reads it |
+| largest step between adjacent codes, ff, -40 C, 1.98 V | at most 3 | 2.8726 | mV | ff_hot temp=-40 | 2.8726 | 2.8726 | met on the schematic | extracted | as ngspice reads it |
+| largest step between adjacent codes, ff, 125 C, 1.62 V | at most 3 | 2.8904 | mV | ff_hot vdd=1.62 | 2.8904 | 2.8904 | met on the schematic | extracted | as ngspice reads it |
+
+The drawn core's own configuration, signoff/pheref_core.toml, holds zero DRC
+errors in the Magic and KLayout decks, the LVS match and one row, with the
+other five cells as schematics.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| output at mid-code after power-up, typical corner alone | at least 492.5, at most 507.5 | 505.18 | mV | tt | 505.18 | 505.18 | met on the schematic |
-| output at mid-code after power-up, inside the trim range | at least 460, at most 540 | 505.4 | mV | ff_hot | 503.71 | 505.4 | met on the schematic |
-| supply current in steady state, taken from a transient | at most 40 | 24.974 | uA | tt | 24.974 | 24.974 | met on the schematic |
-| lowest output after one 27 C trim, -40 to 125 C, 1.62 to 1.98 V | at least 492.5 | 495.34 | mV | ss_cold sample 15 | 495.34 | 499.62 | met on the schematic |
-| highest output after one 27 C trim, -40 to 125 C, 1.62 to 1.98 V | at most 507.5 | 503.11 | mV | ff_hot sample 12 | 499.14 | 503.11 | met on the schematic |
-| box method, -40 to 125 C, mid-code | at most 60 | 22.286 | ppm/C | ff_hot | 17.83 | 22.286 | met on the schematic |
-| box method, -40 to 125 C, mid-code | at most 30 | 18.382 | ppm/C | tt | 18.382 | 18.382 | met on the schematic (stretch) |
-| mid-code output less code 0 output | at least 40 | 44.323 | mV | ss_cold | 44.323 | 44.654 | met on the schematic |
-| code 31 output less mid-code output | at least 40 | 41.369 | mV | ss_cold | 41.369 | 41.675 | met on the schematic |
-| largest step between adjacent codes | at most 3 | 2.9041 | mV | ff_hot | 2.8317 | 2.9041 | met on the schematic |
-| smallest step between adjacent codes | at least 0 | 2.7387 | mV | ss_cold | 2.7387 | 2.752 | met on the schematic |
-| supply rejection at 1 kHz, mid-code, 2 pF load | at least 42 | 39.145 | dB | ss_cold | 39.145 | 46.525 | missed on the schematic |
-| from the start of a 10 us supply ramp to 1.62 V until within 1% of final value | at most 50 | 30.438 | us | ss_cold temp=-40 vdd=1.62 | 12.145 | 30.438 | met on the schematic |
-| phase margin of the PTAT loop closed by A1 | at least 50 | 64.777 | deg | ff_hot | 64.777 | 78.824 | met on the schematic |
-| phase margin of the converter loop closed by A2 | at least 50 | 73.06 | deg | ss_cold | 73.06 | 77.389 | met on the schematic |
-| untrimmed output sigma at mid-code | at most 5 | 5.2154 | mV | tt, sigma of 20 samples | 5.2154 | 5.2154 | missed on the schematic (stretch) |
-| model against transistors, output from -40 to 125 C | at most 2 |  | mV |  |  |  | not measured |
+| output at mid-code after power-up, drawn core extracted, inside the trim range | at least 460, at most 540 | 504.48 | mV | ss_cold | 502.13 | 504.48 | met |
 
 ## 4. Open work
 
