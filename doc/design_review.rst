@@ -523,8 +523,9 @@ schematic alone.
    * - ``signoff sim review/pheref_review.toml startup_code --corner
        tt_cold_code18 --samples 20``
      - a86c569
-     - 20 of 20 mismatch samples at tt, -40 C, 1.98 V and code 18 settle
-       in 19.1 to 22.2 us, sample 15 in 21.7 us (doc/failures.rst,
+     - From 0 V, 20 of 20 mismatch samples at tt, -40 C, 1.98 V and code
+       18 settle in 19.1 to 22.2 us, sample 15 in 21.7 us. At 1e6fc9a,
+       before the floor was doubled, 26.5 to 35.6 us (doc/failures.rst,
        note 12)
    * - ``make review``
      - a9bdb95

@@ -286,10 +286,12 @@ In the trimmed bench, mismatch sample 15 trims to code 18 at tt (17 at
 ss_cold), and its power-up at -40 C and 1.98 V never settled: vref swung
 between 0.31 and 0.59 V with a period near 2.4 us, and the start-up sense
 node toggled between 0 and 1.7 V in every cycle, so the injector re-armed
-in each dip of the core current. A 300 us power-up from 0 V showed the same
-cycle to its end. The same power-up at mid-code settled in all 20 samples.
+in each dip of the core current. The bench's power-up ramps the supply and
+the trim pins from 0 V, but its nodes start from the circuit's starting
+guess (vref near 0.49 V), not from 0 V. A 300 us run of the same power-up
+on its own showed the same cycle to its end.
 
-Power-ups of that sample at 150 us, with one change each to the amplifier
+Runs of that power-up to 150 us, with one change each to the amplifier
 netlists:
 
 .. list-table::
@@ -316,6 +318,13 @@ netlists:
 The feed-forward capacitor loads the diode of the A1 mirror load, which
 holds its charge while the tail starves in a dip, so A1 answers each dip
 late and overshoots.
+
+From a start at 0 V the same sample settles with the smaller floor too:
+``signoff sim review/pheref_review.toml startup_code --corner tt_cold_code18
+--samples 20`` at 1e6fc9a settled in 26.5 to 35.6 us in all 20 samples,
+sample 15 in 31.9 us. The cycle therefore needs a disturbed start, such as
+a supply dip that leaves the nodes charged, and the trimmed bench is the
+only one that makes such a start.
 
 Fix: the A1 tail floor is 1/20 um, about 1.2 uA while the core runs. It
 costs 2.3 dB of supply rejection at ss_cold (47.3 dB) and 1.6 degrees of

@@ -246,7 +246,9 @@ def check_smooth(temps_c, vref_v, labels):
 def control_power_up(code, retries):
     """Control lines that power the circuit up at each (supply, temperature)."""
     # The supply and the trim pins ramp from 0 V in 10 us, as in the startup
-    # row, with every node starting at 0 V.
+    # row. The nodes do not start at 0 V: with the .nodeset of the circuit,
+    # vref reads about 0.49 V at the first step, so this is a recovery from a
+    # disturbed state, and a point counts only once it has settled.
     vectors = " ".join(VECTORS)
     lines   = ["destroy all", "option reltol=1e-5"]
     for index, (supply, temp) in enumerate(retries):
@@ -546,6 +548,15 @@ def run_ngspice(folder, stem, text, outputs, timeout, overflow_ok=False):
     return log, texts
 
 
+def check_reference(text, reference, scaled, before):
+    """The reference op repeated in a later run, so a draw that differs fails."""
+    repeat = read_points(text, 1)
+    check_points(repeat, reference.supply, reference.window_mv,
+                 [f"op repeated before {before}, {reference.temp_c} C"],
+                 [reference.temp_c] if scaled else None)
+    check_repeat(reference.vref_v, float(repeat[0, VREF]))
+
+
 def power_up(folder, circuit, code, asked, reference, scaled=False):
     """Settled node voltages of a power-up at each (supply, temperature) asked."""
     # The reference op is repeated first, so a draw that differs from the
@@ -560,11 +571,7 @@ def power_up(folder, circuit, code, asked, reference, scaled=False):
                              ["repeat_power_up.dat", *names], RUN_TIMEOUT, overflow_ok=True)
     check_temperatures(log, [reference.temp_c] + [temp for _, temp in asked])
 
-    repeat = read_points(texts["repeat_power_up.dat"], 1)
-    check_points(repeat, reference.supply, reference.window_mv,
-                 [f"op repeated before the power-ups, {reference.temp_c} C"],
-                 [reference.temp_c] if scaled else None)
-    check_repeat(reference.vref_v, float(repeat[0, VREF]))
+    check_reference(texts["repeat_power_up.dat"], reference, scaled, "the power-ups")
 
     (folder / "power_up_points.txt").write_text(
         "".join(f"{supply:g} V {temp} C\n" for supply, temp in asked))
@@ -574,7 +581,7 @@ def power_up(folder, circuit, code, asked, reference, scaled=False):
 
 def reset_ops(folder, circuit, code, asked, reference, scaled=False):
     """Node voltages of one op from the guess at each (supply, temperature)
-    asked, after the reference op has been repeated; None where the run failed."""
+    asked, after the reference op has been repeated, or None when the run fails."""
     names   = [f"reset_op_{number}.dat" for number in range(1, len(asked) + 1)]
     control = ["set appendwrite", *control_start("repeat_reset.dat", reference.temp_c),
                "destroy all"]
@@ -584,14 +591,11 @@ def reset_ops(folder, circuit, code, asked, reference, scaled=False):
         log, texts = run_ngspice(folder, "reset_ops", deck_text(circuit, control),
                                  ["repeat_reset.dat", *names], RUN_TIMEOUT, overflow_ok=True)
     except BenchError:
-        # another overflow than the one allowed; the power-ups take every point
+        # A run that fails, for instance on an overflow other than the one
+        # allowed, leaves every point to the power-ups.
         return None
     check_temperatures(log, [reference.temp_c] + [temp for _, temp in asked])
-    repeat = read_points(texts["repeat_reset.dat"], 1)
-    check_points(repeat, reference.supply, reference.window_mv,
-                 [f"op repeated before the reset ops, {reference.temp_c} C"],
-                 [reference.temp_c] if scaled else None)
-    check_repeat(reference.vref_v, float(repeat[0, VREF]))
+    check_reference(texts["repeat_reset.dat"], reference, scaled, "the reset ops")
     return [read_points(texts[name], 1)[0] for name in names]
 
 

@@ -795,32 +795,23 @@ def test_vref_window_needs_the_table(tmp_path):
         benchpost.vref_window("0", tmp_path / "missing.csv")
 
 
-def test_tc_at_code_0_uses_the_scaled_window(tmp_path, table, monkeypatch, capsys):
-    low_op = dict(NOMINAL, vref=0.459)
-    write_tc(tmp_path, op=low_op)
+# vref outside the mid-code window, inside the window of the code given
+@pytest.mark.parametrize("bench, writer, vref, code, figure", [
+    ("tc",      write_tc,      0.459, "0",  "tc_ppm = "),
+    ("startup", write_startup, 0.545, "31", "settle_us = "),
+])
+def test_other_code_uses_the_scaled_window(tmp_path, table, monkeypatch, capsys,
+                                           bench, writer, vref, code, figure):
+    writer(tmp_path, op=dict(NOMINAL, vref=vref))
     monkeypatch.setattr(benchpost, "TRIM_TABLE", table)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     monkeypatch.setenv("SIGNOFF_CODE", "16")
-    assert benchpost.main(["tc"]) == 1
+    assert benchpost.main([bench]) == 1
     assert capsys.readouterr().out == ""
-    monkeypatch.setenv("SIGNOFF_CODE", "0")
-    assert benchpost.main(["tc"]) == 0
-    assert "tc_ppm = " in capsys.readouterr().out
-
-
-def test_startup_at_code_31_uses_the_scaled_window(tmp_path, table, monkeypatch, capsys):
-    high_op = dict(NOMINAL, vref=0.545)
-    write_startup(tmp_path, op=high_op)
-    monkeypatch.setattr(benchpost, "TRIM_TABLE", table)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    monkeypatch.setenv("SIGNOFF_CODE", "16")
-    assert benchpost.main(["startup"]) == 1
-    assert capsys.readouterr().out == ""
-    monkeypatch.setenv("SIGNOFF_CODE", "31")
-    assert benchpost.main(["startup"]) == 0
-    assert "settle_us = " in capsys.readouterr().out
+    monkeypatch.setenv("SIGNOFF_CODE", code)
+    assert benchpost.main([bench]) == 0
+    assert figure in capsys.readouterr().out
 
 
 def test_code_on_another_bench_fails(good_folders, monkeypatch, capsys):

@@ -275,6 +275,22 @@ def test_ops_from_the_guess_mend_without_power_up(canned, tmp_path, monkeypatch)
     assert not (tmp_path / "power_up_points.txt").exists()
 
 
+def test_failed_reset_run_leaves_the_points_to_power_ups(canned, monkeypatch):
+    runs, failed = canned
+    run_canned = trimmed.run_ngspice
+
+    def reset_fails(folder, stem, text, outputs, *args, **kwargs):
+        if stem == "reset_ops":
+            runs.append((stem, text))
+            raise BenchError("reset_ops: ngspice reported: Error: 0, -inf out of range for -")
+        return run_canned(folder, stem, text, outputs, *args, **kwargs)
+
+    monkeypatch.setattr(trimmed, "run_ngspice", reset_fails)
+    values = tc.sweep()
+    assert [stem for stem, _ in runs] == ["tc", "reset_ops", "power_up"]
+    assert values["mended_points"] == 2
+
+
 def test_clean_sweep_needs_no_power_up(canned, monkeypatch):
     runs, failed = canned
     points = sweep_points()
