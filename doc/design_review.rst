@@ -510,10 +510,10 @@ schematic alone.
      - Result
    * - ``bash .ci/run`` in a clean clone beside the shared folder, HOME an
        empty folder
-     - 3d1dd88
+     - 4994e6f
      - SIGNOFF OPEN for signoff/pheref.toml (model_agreement alone open)
-       and SIGNOFF PASS for signoff/pheref_core.toml, 20.8 min on 8 cores,
-       both faults caught
+       and SIGNOFF PASS for signoff/pheref_core.toml, 18.4 min on 8 cores,
+       both faults caught. The same figures as the same run at 3d1dd88
    * - ``make crossings``
      - a86c569
      - section 5 (build/review/crossings/summary.txt)

@@ -86,11 +86,12 @@ comparison as a stretch row. No figure comes from the model, which is not
 built yet. Rows that are missed or not yet measured stand in
 signoff/pending with their reasons.
 
-The run was `bash .ci/run` in a clean clone of commit 3d1dd88 beside the
+The run was `bash .ci/run` in a clean clone of commit 4994e6f beside the
 shared folder, with HOME an empty folder. It ended in SIGNOFF OPEN for
 signoff/pheref.toml (only model_agreement open) and SIGNOFF PASS for
-signoff/pheref_core.toml after 21 minutes on 8 cores, with the planted
-start-up fault and the planted open via both caught.
+signoff/pheref_core.toml after 18 minutes on 8 cores, with the planted
+start-up fault and the planted open via both caught. The same run at
+3d1dd88 gave the same table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core | Resistor TC |
 |---|---|---|---|---|---|---|---|---|---|
@@ -169,8 +170,8 @@ has every failure listed in signoff/pending and is not signed off.
 | pheref/ | trim procedure, trim table generator, bench post-processing, the tc and trimmed benches, the resistor copy with the kit's TC |
 | review/ | runs kept outside CI (`make review`, `make review-res-tc`, `make crossings`) |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | design review table and design failures |
-| tests/ | pytest tests, test inputs and the planted fault |
+| doc/ | design review table, design failures and the plot of the drawn core |
+| tests/ | pytest tests, test inputs and the planted faults |
 
 ## 7. Trim procedure
 
