@@ -258,9 +258,9 @@ prints the number of powered-up points.
 
 A false op can also land inside every window. On the extracted core at tt
 one op at -25 C read 508.5 mV between neighbours at 503.6 and 503.7 mV and
-gave 61.2 ppm/C. The tc and trimmed benches now also power up every point
-that lies more than 0.5 mV off the line through its neighbours, and fail
-when a point is still off after its power-up.
+gave 61.2 ppm/C. The tc and trimmed benches now also mend (note 11) every
+point that lies more than 0.5 mV off the line through its neighbours, and
+fail when a point is still off after its power-up.
 
 11. Power-ups of the trimmed sweep
 ==================================
@@ -271,13 +271,25 @@ up to 15 points, or 1.36 V for three), and sample 15 at ss_cold needed 31
 power-ups. One power-up takes 20 to 35 s, so that sample ran for 13 min and
 the trimmed bench for about 35 min of the CI run.
 
-Fix: every point of the trimmed and tc sweeps is its own op, after a reset
+A first fix ran every point of both sweeps as its own op after a reset
 that brings back the starting guess, with the supply and the trim bits as
 parameters so that the reset keeps them, and the gate guesses relative to
-the supply. The sweep run repeats the reading after its last point and
-checks it against the first run within 10 uV, which shows that the resets
-kept the mismatch draw. Four samples at ss_cold and the tc bench at the
-three corners then needed no power-up.
+the supply. Four samples at ss_cold and the tc bench at the three corners
+then needed no power-up, but in the CI run at 1e6fc9a 4 of 60 trimmed
+samples gave no figure. Ops from the guess at -40 to -25 C landed inside
+the window but off the curve in clusters (534, 503, 518 and 509 mV at 1.8 V
+in sample 5 at tt), which the test against the neighbours cannot resolve,
+and one sample stopped on an overflow message that the bench does not
+allow.
+
+Fix: the trimmed bench keeps its dc legs and the tc bench its ops from the
+guess. In both, every point that fails its checks or lies off the curve is
+mended in up to three rounds, first by an op from the guess after a reset,
+then by a power-up, and the curve is judged again after each round. The
+reset ops first repeat the reference op and must match it within 10 uV,
+which shows that the resets kept the mismatch draw. In the CI run at
+3d1dd88 the 60 trimmed samples mended 143 points, 11 of them by power-ups,
+and no sample failed.
 
 12. Limit cycle with the supply feed-forward
 ============================================
