@@ -27,10 +27,7 @@ Cload vref 0 2p
 * analysis, and both branch currents are written after each op to show
 * that the ac ran at the op that was checked.
 .option rshunt=1e12 gminsteps=0
-.nodeset v(vref)=0.50 v(xdut.ptat_top)=0.76 v(xdut.xcore.q2_emitter)=0.71
-+ v(xdut.unit_emitter)=0.76 v(xdut.ctat_top)=0.76 v(xdut.ptat_gate)={vdd-1.32}
-+ v(xdut.ctat_gate)={vdd-1.38} v(xdut.rout_b4)=0.04 v(xdut.rout_b3)=0.02
-+ v(xdut.rout_b2)=0.01 v(xdut.rout_b1)=0.005 v(xdut.rout_b0)=0.003
+.include $ROOT/benches/guess.spice
 
 .control
 set num_threads=1

@@ -24,10 +24,7 @@ Cload vref 0 2p
 * 1 TOhm shunt on every node is still needed at ff and 1.62 V, where
 * ctat_top otherwise reached -6 kV at 25 C.
 .option rshunt=1e12
-.nodeset v(vref)=0.50 v(xdut.ptat_top)=0.76 v(xdut.xcore.q2_emitter)=0.71
-+ v(xdut.unit_emitter)=0.76 v(xdut.ctat_top)=0.76 v(xdut.ptat_gate)={vdd-1.32}
-+ v(xdut.ctat_gate)={vdd-1.38} v(xdut.rout_b4)=0.04 v(xdut.rout_b3)=0.02
-+ v(xdut.rout_b2)=0.01 v(xdut.rout_b1)=0.005 v(xdut.rout_b0)=0.003
+.include $ROOT/benches/guess.spice
 
 .control
 set num_threads=1

@@ -30,10 +30,7 @@ Cload vref 0 2p
 * that starts from the last code's solution can fail its source stepping
 * and end on a transient op (vref at 3 V at ss, -40 C, 1.98 V), so the
 * circuit is reset before every code and each op starts from the guess.
-.nodeset v(vref)=0.50 v(xdut.ptat_top)=0.76 v(xdut.xcore.q2_emitter)=0.71
-+ v(xdut.unit_emitter)=0.76 v(xdut.ctat_top)=0.76 v(xdut.ptat_gate)={vdd-1.32}
-+ v(xdut.ctat_gate)={vdd-1.38} v(xdut.rout_b4)=0.04 v(xdut.rout_b3)=0.02
-+ v(xdut.rout_b2)=0.01 v(xdut.rout_b1)=0.005 v(xdut.rout_b0)=0.003
+.include $ROOT/benches/guess.spice
 .option rshunt=1e12 gminsteps=0 reltol=1e-6
 
 .control

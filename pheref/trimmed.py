@@ -398,6 +398,11 @@ def circuit_text(title, header, netlist, leaves, top, supply=TRIM_SUPPLY, option
                          for bit in range(BITS))
     loads    = "\n".join(f"Rtrim{bit} drive{bit} trim{bit} 1k" for bit in range(BITS))
     guesses  = " ".join(f"v({node})={volts}" for node, volts in NODESET.items())
+    # At the default reltol of 1e-3 the op stops up to 0.5 mV away from the
+    # solution here, a sixth of a trim step. An op that needs help steps the
+    # sources, since gmin stepping drives the res_xhigh_po strings to 1e158 V
+    # on the way and ngspice reports it as an error. A card, not a control
+    # line, so that a reset keeps both.
     settings = " ".join(("gminsteps=0", f"reltol={RELTOL:g}", *options))
     return f"""{title}
 .include "{header}"
@@ -438,18 +443,12 @@ def control_point(supply, temp_c, data, code=None):
 
 def control_start(data, temp_c=TRIM_TEMP_C):
     """Control lines up to the first op, the same in every run."""
-    # At the default reltol of 1e-3 the op stops up to 0.5 mV away from the
-    # solution here, a sixth of a trim step. An op that needs help steps the
-    # sources, since gmin stepping drives the res_xhigh_po strings to 1e158 V
-    # on the way and ngspice reports it as an error.
     vectors = " ".join(VECTORS)
     return [
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {vectors}",
-        f"option reltol={RELTOL:g}",
-        "option gminsteps=0",
         f"option temp={temp_c}",
         "op",
         f"wrdata {data} {vectors}",

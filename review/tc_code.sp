@@ -26,9 +26,7 @@ Cload vref 0 2p
 * Every op starts near the working point. A dc sweep of temp lands on
 * false solutions of the res_xhigh_po strings (ctat_top at -5 kV), and
 * gmin stepping drives them to overflow; source stepping does not.
-.nodeset v(vref)=0.50 v(xdut.ptat_top)=0.76 v(xdut.xcore.q2_emitter)=0.71
-+ v(xdut.unit_emitter)=0.76 v(xdut.ctat_top)=0.76 v(xdut.ptat_gate)=0.48
-+ v(xdut.ctat_gate)=0.42
+.include $ROOT/benches/guess.spice
 
 * At ff and 1.62 V the nodeset alone still lands on a false solution at
 * single points (-20 C at code 0, 25 C at code 16). The 1 TOhm shunt of

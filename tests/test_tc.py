@@ -52,7 +52,7 @@ def test_one_op_a_temperature():
     assert not any(line.startswith("alterparam trim_bit") for line in lines)
     assert [line for line in lines if line.startswith("wrdata")] == \
         [f"wrdata {POINTS} {' '.join(VECTORS)}"] * len(TEMPS_C)
-    assert "set num_threads=1" in lines and "option gminsteps=0" in lines
+    assert "set num_threads=1" in lines
 
 
 def test_circuit_follows_the_corner_supply(tmp_path):

@@ -111,7 +111,7 @@ start-up fault and the planted open via both caught. The same run at
 | phase margin of the PTAT loop closed by A1 | at least 50 | 60.647 | deg | ff_hot | 60.647 | 74.931 | met on the schematic | extracted | as ngspice reads it |
 | phase margin of the converter loop closed by A2 | at least 50 | 66.647 | deg | ff_hot | 66.647 | 70.579 | met on the schematic | extracted | as ngspice reads it |
 | untrimmed output sigma at mid-code | at most 5 | 6.2946 | mV | tt, sigma of 20 samples | 6.2946 | 6.2946 | missed on the schematic (stretch) | extracted | as ngspice reads it |
-| model against transistors, output from -40 to 125 C | at most 2 |  | mV |  |  |  | not measured |  |  |
+| model against transistors, output from -40 to 125 C | at most 2 |  | mV |  |  |  | not measured | model, not built | |
 | box method, -40 to 125 C, mid-code, the kit's resistor TC as ngspice reads it | at most 60 | 44.519 | ppm/C | ss_cold | 30.509 | 44.519 | met on the schematic (stretch) | extracted | as ngspice reads it |
 | phase margin of the converter loop closed by A2, ff, -40 C, 1.98 V | at least 50 | 56.851 | deg | ff_hot temp=-40 | 56.851 | 56.851 | met on the schematic | extracted | as ngspice reads it |
 | largest step between adjacent codes, ff, -40 C, 1.98 V | at most 3 | 2.8726 | mV | ff_hot temp=-40 | 2.8726 | 2.8726 | met on the schematic | extracted | as ngspice reads it |
