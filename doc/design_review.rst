@@ -302,8 +302,9 @@ below are followed by the cases that the corner runs raised.
        before, and 5 mV asked (stretch row).
      - minor
      - Not fixed. The A1 offset sigma moved only from 0.97 to 1.02 mV.
-       The 20 draws change whenever a device is added to the netlist,
-       and a sigma from 20 samples carries about 16% of its own spread.
+       The 20 draws can change when devices are added to the netlist,
+       which was not shown, and a sigma from 20 samples carries about
+       16% of its own spread.
        A larger A1 pair is left for later.
      - sigma_untrimmed in ``signoff run``: 6.29 mV.
    * - F6
@@ -508,6 +509,11 @@ schematic alone.
    * - Command
      - Commit
      - Result
+   * - ``git clone . /tmp/x && cd /tmp/x && bash .ci/run``, HOME an empty
+       folder
+     - bb35365
+     - The same verdicts and figures, 15.4 min on 8 cores. The lock was
+       not compared, as no shared folder lay beside the clone
    * - ``bash .ci/run`` in a clean clone beside the shared folder, HOME an
        empty folder
      - 4994e6f

@@ -343,3 +343,14 @@ costs 2.3 dB of supply rejection at ss_cold (47.3 dB) and 1.6 degrees of
 A1 margin at ff_hot, and brings the power-up at ss, -40 C down from 36.6 to
 31.5 us. The floor is off in the zero state, so the start-up fault is
 caught as before.
+
+13. Layout of the core
+======================
+
+Two faults were met while the core was drawn, both shown by signoff's
+checks of the layout. The A1 pair's n-well, which holds its ten 27 um
+fingers, broke Magic's latch-up rule LU.3 (distance to a well tap) at its
+centre, and an extra n-tap column on a1_tail between the two halves of the
+pair fixed it. A resistor dummy tied to vss at its outer end only was kept
+by LVS as a device of its own. Every dummy now has both ends strapped to
+the vss bars, so LVS drops it as a shorted device.

@@ -86,12 +86,14 @@ comparison as a stretch row. No figure comes from the model, which is not
 built yet. Rows that are missed or not yet measured stand in
 signoff/pending with their reasons.
 
-The run was `bash .ci/run` in a clean clone of commit 4994e6f beside the
-shared folder, with HOME an empty folder. It ended in SIGNOFF OPEN for
+The run was `git clone . /tmp/x && cd /tmp/x && bash .ci/run` at commit
+bb35365, with HOME an empty folder. It ended in SIGNOFF OPEN for
 signoff/pheref.toml (only model_agreement open) and SIGNOFF PASS for
-signoff/pheref_core.toml after 18 minutes on 8 cores, with the planted
-start-up fault and the planted open via both caught. The same run at
-3d1dd88 gave the same table.
+signoff/pheref_core.toml after 15 minutes on 8 cores, with the planted
+start-up fault and the planted open via both caught. With no shared folder
+beside that clone, the lock was not compared there. The same run in a clone
+beside the shared folder, where the lock check passed, gave the same table
+at 3d1dd88 and 4994e6f.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core | Resistor TC |
 |---|---|---|---|---|---|---|---|---|---|
