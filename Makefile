@@ -12,9 +12,9 @@ CONFIG   := signoff/pheref.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := function tc tc_kit trim psrr startup loops trimmed
 
-.PHONY: all netlist schematics check-schematics typical test signoff check clean layout layout-plot
+.PHONY: all netlist schematics check-schematics typical test signoff check clean layout layout-plot model
 
-all: netlist build/trim_table.csv layout
+all: netlist build/trim_table.csv layout model
 
 # ---------------------------------------------------------------- python
 # Benches, post-processing and tests run on the project's own environment.
@@ -58,6 +58,18 @@ build/layout/pheref_core.gds: layout/pheref_core.tcl
 
 layout-plot: build/layout/pheref_core.gds
 	$${PYTHON_EXE:-python3} layout/plot_core.py
+
+# ---------------------------------------------------------------- model
+# OpenVAF compiles the behavioural model for ngspice's OSDI interface.
+OSDI := build/model/pheref.osdi
+
+model: $(OSDI)
+
+$(OSDI): model/pheref.va
+	@mkdir -p build/model
+	@rm -f $@
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+	@test -s $@ || { echo "openvaf wrote no $@"; cat build/model/openvaf.log; exit 1; }
 
 # ---------------------------------------------------------------- trim table
 build/trim_table.csv: build/netlist/pheref_core.spice build/netlist/pheref_trim.spice pheref/trimtable.py $(VENV)/ready
