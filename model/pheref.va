@@ -20,14 +20,18 @@ module pheref_model(vdd, vss, vref, trim0, trim1, trim2, trim3, trim4);
     parameter real nf        = 1      from (0.5:2);
     parameter real xti       = 3;
     parameter real eg        = 1.12;
+    parameter real rser      = 0;
+    parameter real rser_t1   = 0;
 
     // ---------------------------------------------------------- amplifier input errors
     parameter real vos1      = 0;
     parameter real vos1_t1   = 0;
     parameter real vos1_t2   = 0;
+    parameter real vos1_sup  = 0;
     parameter real vos2      = 0;
     parameter real vos2_t1   = 0;
     parameter real vos2_t2   = 0;
+    parameter real vos2_sup  = 0;
 
     // ---------------------------------------------------------- resistors at tnom
     parameter real r1        = 26.9e3  from (0:inf);
@@ -90,16 +94,18 @@ module pheref_model(vdd, vss, vref, trim0, trim1, trim2, trim3, trim4);
         supply = V(vdd, vss);
         rscale = 1 + tc1 * dt + tc2 * dt * dt;
 
-        // PTAT current, dVBE / R1
-        dvbe   = nf * vt * ln(ratio) + vos1 + vos1_t1 * dt + vos1_t2 * dt * dt;
-        i_ptat = dvbe / (r1 * rscale);
+        // PTAT current, dVBE / R1, less the series drop of the pair
+        dvbe   = nf * vt * ln(ratio) + vos1 + vos1_t1 * dt + vos1_t2 * dt * dt
+                 + vos1_sup * (supply - vdd_nom);
+        i_ptat = dvbe / (r1 * rscale - rser - rser_t1 * dt);
 
         // VBE of Q1 at that current
         vbe1   = nf * vt * ln(i_ptat / is_unit) - xti * vt * ln(tk / t0)
                  + eg * (1 - tk / t0);
 
         // CTAT current, VBE / R2
-        i_ctat = (vbe1 + vos2 + vos2_t1 * dt + vos2_t2 * dt * dt) / (r2 * rscale);
+        i_ctat = (vbe1 + vos2 + vos2_t1 * dt + vos2_t2 * dt * dt
+                  + vos2_sup * (supply - vdd_nom)) / (r2 * rscale);
 
         // summing mirror
         n_gain = n_ptat * (1 + n_t1 * dt + n_t2 * dt * dt)
