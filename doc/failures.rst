@@ -354,3 +354,24 @@ centre, and an extra n-tap column on a1_tail between the two halves of the
 pair fixed it. A resistor dummy tied to vss at its outer end only was kept
 by LVS as a device of its own. Every dummy now has both ends strapped to
 the vss bars, so LVS drops it as a shorted device.
+
+14. Behavioural model, first fits
+=================================
+
+The first fit of the model took dVBE = nf VT ln(ratio) from the core block
+at equal emitter currents. The model then missed the extracted core by
+-0.72 mV at 125 C and +0.32 mV at -40 C at tt (``signoff sim
+signoff/pheref.toml model --corner tt`` on the tree of 5fb9326 with the
+model bench added). dVBE of the block strays from a line in VT by -0.08 to
++0.15 mV over 1 to 4 uA, and A1 carries that error to the output about four
+times over. It comes from the series resistance of Q1, which the array of
+eight has only an eighth of. With dVBE = nf VT ln(ratio) + I rser(T), where
+rser is 38 Ohm plus 0.53 Ohm/K, the block fits to 0.044 mV, and the model
+agrees to 0.09 mV over temperature.
+
+The same first model held the amplifier input errors constant with the
+supply, so at 27 C it read 0.74 mV high at 1.62 V and 0.29 mV low at
+1.98 V. The input error of A1 moves from 0.371 to 0.555 mV and that of A2
+from 0.944 to 1.549 mV between the two supplies, which is the whole line
+regulation of 0.97 mV. Both errors now carry a supply slope read from the
+circuit at the two supply ends, and the error there is 0.10 and 0.08 mV.

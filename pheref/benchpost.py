@@ -24,6 +24,8 @@ VREF_WINDOW_V   = (0.460, 0.540)     # at mid-code
 TRIM_TABLE      = "build/trim_table.csv"
 NODE_MARGIN_V   = 0.1
 STEADY_WINDOW_S = (150e-6, 200e-6)
+STEP_TIMES_S    = (100e-6, 200e-6, 300e-6)   # step up, step down, end
+STEP_SUPPLIES_V = (1.98, 1.62)
 SETTLE_BAND     = 0.01
 PSRR_FREQ_HZ    = 1e3
 BRANCH_REL      = 1e-6       # branch currents of a repeated op
@@ -270,6 +272,35 @@ def startup(folder, vdd, window=VREF_WINDOW_V):
             "vref_peak_mv": float(data["vref"].max()) * 1e3}
 
 
+def supply_step(folder, vdd):
+    """Peak, dip and 1% settling of vref after the supply steps up and back."""
+    data = read_wrdata(folder / "supply_step.dat", TRAN_NODES)
+    time, vref = data["scale"], data["vref"]
+    up, down, end = STEP_TIMES_S
+    if time[-1] < end - 1e-12:
+        raise BenchError(f"transient ends at {time[-1] * 1e6:.1f} us, before {end * 1e6:.0f} us")
+
+    figures = {}
+    for name, start, stop, supply, extreme in (("up", up, down, STEP_SUPPLIES_V[0], np.max),
+                                               ("down", down, end, STEP_SUPPLIES_V[1], np.min)):
+        # the op before the step and the one it settles to must both pass
+        for window in ((start - 10e-6, start), (stop - 10e-6, stop)):
+            inside = (time >= window[0]) & (time <= window[1])
+            nodes = {node: data[node][inside] for node in TRAN_NODES}
+            current = core_current(nodes["ptat_top"], nodes["q2_emitter"])
+            check_operating_point(nodes["vref"], current, nodes, max(STEP_SUPPLIES_V))
+        settled = (time >= stop - 10e-6) & (time <= stop)
+        final = float(np.mean(vref[settled]))
+        if abs(float(np.mean(data["vdd"][settled])) - supply) > 0.01:
+            raise BenchError(f"vdd is not at {supply:g} V before {stop * 1e6:.0f} us")
+        span = (time >= start) & (time <= stop)
+        label = "peak" if name == "up" else "dip"
+        figures[f"step_{name}_{label}_mv"] = float(extreme(vref[span])) * 1e3
+        figures[f"step_{name}_settle_us"] = measure.settle_time(
+            time[span], vref[span], start, final, SETTLE_BAND) * 1e6
+    return figures
+
+
 def loops(folder, vdd):
     _op_checks(folder, vdd)
     check_branches(folder, 5)
@@ -289,7 +320,7 @@ def loops(folder, vdd):
 
 
 BENCHES = {"function": function, "tc": tc, "trim": trim, "psrr": psrr,
-           "startup": startup, "loops": loops}
+           "startup": startup, "loops": loops, "supply_step": supply_step}
 
 
 def main(argv=None):

@@ -870,3 +870,60 @@ def test_branches_small_drift_passes(copy_good):
     folder = copy_good("loops")
     write_branches(folder, "loops.sp", currents=(1.0e-6 * (1 + 1e-8), 1.3e-6))
     assert benchpost.loops(folder, VDD)["pm_a1_deg"] > 0
+
+
+# ----------------------------------------------------------------------
+# supply_step
+# ----------------------------------------------------------------------
+STEP_TIME = np.arange(0, 15001) * 20e-9
+
+# vref knots: a kick to 1.8 V after the step up, a dip to 0.3 V after the step down
+STEP_KNOTS = ([0, 100e-6, 101e-6, 105e-6, 200e-6, 201e-6, 203e-6, 300e-6],
+              [0.5, 0.5, 1.8, 0.5, 0.5, 0.3, 0.5, 0.5])
+
+
+def write_supply_step(folder, knots=STEP_KNOTS, time=STEP_TIME, op=NOMINAL):
+    supply = np.interp(time, [0, 100e-6, 101e-6, 200e-6, 201e-6, 300e-6],
+                       [1.62, 1.62, 1.98, 1.98, 1.62, 1.62])
+    waves = {name: np.full(time.shape, value) for name, value in op.items()}
+    waves["vdd"]  = supply
+    waves["vref"] = np.interp(time, *knots)
+    columns = ["vref", "vdd", "ptat_top", "unit_emitter", "q2_emitter", "ctat_top",
+               "ptat_gate", "ctat_gate"]
+    write_wrdata(folder / "supply_step.dat", time, [waves[name] for name in columns])
+
+
+def test_supply_step_known_answer(tmp_path):
+    write_supply_step(tmp_path)
+    figures = benchpost.supply_step(tmp_path, VDD)
+    # band entry at 0.505 V on the fall from 1.8 V, at 0.495 V on the rise from 0.3 V
+    assert figures["step_up_peak_mv"]    == pytest.approx(1800.0, abs=1e-6)
+    assert figures["step_up_settle_us"]  == pytest.approx(1 + 4 * 1.295 / 1.3, abs=1e-6)
+    assert figures["step_down_dip_mv"]   == pytest.approx(300.0, abs=1e-6)
+    assert figures["step_down_settle_us"] == pytest.approx(1 + 2 * 0.195 / 0.2, abs=1e-6)
+
+
+def test_supply_step_swapped_kicks(tmp_path):
+    knots = (STEP_KNOTS[0], [0.5, 0.5, 0.3, 0.5, 0.5, 1.8, 0.5, 0.5])
+    write_supply_step(tmp_path, knots=knots)
+    figures = benchpost.supply_step(tmp_path, VDD)
+    assert figures["step_up_peak_mv"]  == pytest.approx(500.0, abs=1e-6)
+    assert figures["step_down_dip_mv"] == pytest.approx(500.0, abs=1e-6)
+    assert figures["step_up_settle_us"] == pytest.approx(1 + 4 * 0.195 / 0.2, abs=1e-6)
+
+
+def test_supply_step_cut_short(tmp_path):
+    write_supply_step(tmp_path, time=STEP_TIME[STEP_TIME < 250e-6])
+    with pytest.raises(BenchError, match="ends at"):
+        benchpost.supply_step(tmp_path, VDD)
+
+
+def test_supply_step_dead_core(tmp_path):
+    write_supply_step(tmp_path, op={**NOMINAL, "q2_emitter": NOMINAL["ptat_top"]})
+    with pytest.raises(BenchError, match="core current"):
+        benchpost.supply_step(tmp_path, VDD)
+
+
+def test_supply_step_missing_file(tmp_path):
+    with pytest.raises(BenchError, match="missing"):
+        benchpost.supply_step(tmp_path, VDD)
