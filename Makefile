@@ -68,6 +68,14 @@ build/trim_table.csv: build/netlist/pheref_core.spice build/netlist/pheref_trim.
 typical: all
 	@for bench in $(BENCHES); do $(RUN) signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
+# ---------------------------------------------------------------- curves
+# Typical curves of the datasheet, drawn in doc/curves from bench runs
+# under build/curves. The runs go one after another, each on two cores.
+.PHONY: curves
+
+curves: all
+	$(RUN) PYTHONPATH=$(CURDIR) python doc/curves.py
+
 # ---------------------------------------------------------------- checks
 test: all
 	$(RUN) python -m pytest -q
