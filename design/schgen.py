@@ -1,10 +1,11 @@
 # ----------------------------------------------------------------------
-# schgen.py    Writes xschem leaf schematics from cell tables
+# schgen.py    Writes the pheref_core schematic from its cell table
 # ----------------------------------------------------------------------
-"""Each cell module in design/ lists its pins and devices. This writer
-places the devices on a grid, ties every device pin to a net label and
-puts the sizing note beside each device, so that the committed .sch is
-a readable leaf schematic that xschem netlists like any other."""
+"""design/pheref_core.py lists the pins and devices of the core. This
+writer places the devices on a grid, ties every device pin to a net label
+and puts the sizing note beside each device, so that the committed .sch is
+a leaf schematic that xschem netlists like any other. The other leaves
+are hand-drawn schematics in xschem/."""
 
 import importlib
 import os
@@ -15,8 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 KIT_SYMBOLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/xschem"
 XSCHEM_DEVICES = Path("/usr/local/share/xschem/xschem_library/devices")
-CELLS = ["pheref_core", "pheref_ptat_amp", "pheref_ctat_amp",
-         "pheref_mirror", "pheref_start", "pheref_trim"]
+CELLS = ["pheref_core"]
 
 # ---------------------------------------------------------------- devices
 
@@ -56,18 +56,6 @@ def xhigh(name, plus, minus, body, width, length, note=""):
     params = f"L={length} model={model} spiceprefix=X mult=1"
     return Device(name, f"sky130_fd_pr/{model}.sym",
                   {"P": plus, "M": minus, "B": body}, params, note)
-
-
-def mim(name, top, bottom, w, l, note=""):
-    params = f"model=cap_mim_m3_1 W={w} L={l} MF=1 spiceprefix=X"
-    return Device(name, "sky130_fd_pr/cap_mim_m3_1.sym",
-                  {"c0": top, "c1": bottom}, params, note)
-
-
-def wire(name, net, value, ground="vss"):
-    """Estimated routing capacitance, removed once the cell is drawn."""
-    return Device(name, "capa.sym", {"p": net, "m": ground},
-                  f"value={value} m=1", f"wire load estimate, {net}")
 
 
 # ---------------------------------------------------------------- symbols
