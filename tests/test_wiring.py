@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------
 # test_wiring.py    Leaf schematics and the hand wiring of loops.sp
 # ----------------------------------------------------------------------
-import ast
+import os
 import re
 import subprocess
 import sys
@@ -10,6 +10,9 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+XSCHEMRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/xschem/xschemrc"
+LEAVES = ["pheref_core", "pheref_ptat_amp", "pheref_ctat_amp", "pheref_mirror",
+          "pheref_start", "pheref_trim"]
 
 # Amplifier instance, its output net in the top level, the probe net in loops.sp
 BREAKS = {"xa1": ("ptat_gate", "ptat_drive"), "xa2": ("ctat_gate", "ctat_drive")}
@@ -18,14 +21,63 @@ BREAKS = {"xa1": ("ptat_gate", "ptat_drive"), "xa2": ("ctat_gate", "ctat_drive")
 PROBES = {"vinj1": ("ptat_drive", "ptat_gate"), "iinj1": ("0", "ptat_drive"),
           "vinj2": ("ctat_drive", "ctat_gate"), "iinj2": ("0", "ctat_drive")}
 
+# Top-level net of each leaf pin whose net is named otherwise
+RENAMED = {
+    "xa1":    {"tail": "a1_tail", "drain_p": "a1_drain_p", "drain_n": "a1_drain_n",
+               "out": "ptat_gate", "tail_bias": "ptat_gate", "load_bias": "pbias",
+               "floor_gate": "start_sense"},
+    "xa2":    {"tail": "a2_tail", "drain_p": "a2_drain_p", "drain_n": "a2_drain_n",
+               "out": "ctat_gate", "tail_bias": "ptat_gate", "load_bias": "pbias",
+               "floor_gate": "start_sense"},
+    "xstart": {"sense": "start_sense"},
+}
+
 
 # ----------------------------------------------------------------------
 # Leaf schematics
 # ----------------------------------------------------------------------
-def test_schematics_match_cell_tables():
+def test_core_schematic_matches_cell_table():
     result = subprocess.run([sys.executable, "design/schgen.py", "--check"], cwd=ROOT,
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+def cell_pins(cell):
+    """Pin names of a leaf in the order of its pin instances, which is the
+    order xschem writes on the .subckt line."""
+    text = (ROOT / "xschem" / f"{cell}.sch").read_text()
+    pins = re.findall(r"^C \{(?:devices/)?[io]*pin\.sym\} .*\blab=([^\s}]+)", text, re.MULTILINE)
+    assert pins, f"xschem/{cell}.sch has no pins"
+    return pins
+
+
+def test_cell_pins_known_answer():
+    assert cell_pins("pheref_start") == ["vdd", "vss", "nbias", "ptat_gate", "sense"]
+    assert cell_pins("pheref_ptat_amp") == ["vdd", "vss", "tail", "drain_p", "drain_n", "out",
+                                            "tail_bias", "load_bias", "floor_gate"]
+
+
+@pytest.mark.parametrize("cell", LEAVES)
+def test_netlist_pin_order_matches_schematic(cell, tmp_path):
+    # xschem's exit code is not reliable, so the netlist itself is read
+    subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(XSCHEMRC),
+                    "--tcl", "set top_is_subckt 1; set undo_type memory",
+                    "-o", str(tmp_path), str(ROOT / "xschem" / f"{cell}.sch")],
+                   cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    netlist = tmp_path / f"{cell}.spice"
+    assert netlist.exists(), f"xschem wrote no netlist of {cell}"
+    subckt = [card for card in cards(netlist.read_text()) if card[0].lower() == ".subckt"]
+    assert subckt == [[".subckt", cell] + cell_pins(cell)]
+
+
+def test_top_level_pin_order():
+    top = instances(read("spice/pheref.spice"))
+    assert sorted(cell for cell, _ in top.values()) == sorted(LEAVES)
+    for name, (cell, nodes) in top.items():
+        pins = cell_pins(cell)
+        assert len(nodes) == len(pins), f"{name}: {len(nodes)} nodes for {len(pins)} pins"
+        expected = [RENAMED.get(name, {}).get(pin, pin) for pin in pins]
+        assert nodes == expected, f"{name}: connects {nodes}, pins {pins}"
 
 
 # ----------------------------------------------------------------------
@@ -50,14 +102,6 @@ def instances(text):
 
 def sources(text):
     return {words[0].lower(): tuple(words[1:3]) for words in cards(text) if words[0][0] in "vViI"}
-
-
-def cell_pins(cell):
-    tree = ast.parse((ROOT / "design" / f"{cell}.py").read_text())
-    for node in tree.body:
-        if isinstance(node, ast.Assign) and getattr(node.targets[0], "id", "") == "PINS":
-            return ast.literal_eval(node.value)
-    raise AssertionError(f"design/{cell}.py lists no PINS")
 
 
 def wiring_errors(top_text, loops_text):
