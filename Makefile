@@ -12,7 +12,7 @@ CONFIG   := signoff/pheref.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := function tc tc_kit trim psrr startup loops trimmed
 
-.PHONY: all netlist schematics check-schematics typical test signoff check clean layout layout-plot
+.PHONY: all netlist schematics check-schematics schematic-plots typical test signoff check clean layout layout-plot
 
 all: netlist build/trim_table.csv layout
 
@@ -36,11 +36,17 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem did not netlist $*"; cat build/netlist/$*.log; exit 1; }
 	@grep -q '^\.ends' $@ || { echo "netlist of $* is cut short"; exit 1; }
 
+# Only pheref_core is written from a table, the other leaves are drawn.
 schematics: $(VENV)/ready
 	$(PYTHON) design/schgen.py
 
 check-schematics: $(VENV)/ready
 	$(PYTHON) design/schgen.py --check
+
+# PNGs of the drawn leaves in doc/schematics, printed by xschem as SVG first.
+schematic-plots: $(VENV)/ready
+	@mkdir -p $(HOME)/.xschem
+	$(PYTHON) xschem/plot_schematics.py
 
 # ---------------------------------------------------------------- layout
 # Magic draws the core with the kit's device generators. The script quits
