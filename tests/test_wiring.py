@@ -69,6 +69,11 @@ def test_netlist_pin_order_matches_schematic(cell, tmp_path):
     subckt = [card for card in cards(netlist.read_text()) if card[0].lower() == ".subckt"]
     assert subckt == [[".subckt", cell] + cell_pins(cell)]
 
+    # benches probe internal nets by name, so none may be left to xschem's numbering
+    unnamed = {node for card in cards(netlist.read_text()) for node in card[1:]
+               if re.fullmatch(r"net\d+", node)}
+    assert not unnamed, f"{cell}: unnamed nets {sorted(unnamed)}"
+
 
 def test_top_level_pin_order():
     top = instances(read("spice/pheref.spice"))
