@@ -8,7 +8,8 @@ then ImageMagick's convert to turn it into doc/schematics/CELL.png:
            --command 'xschem print svg CELL.svg W H x1 y1 x2 y2; xschem exit force'
            xschem/CELL.sch
     convert -font DejaVu-Sans -background white -flatten CELL.svg CELL.png
-"""
+
+with the SVG's class styles written into each element in between."""
 
 import os
 import re
