@@ -155,3 +155,24 @@ crossings: all
 	    grep -E "^$$bench |^row " $$log >> $$summary; \
 	done; done; \
 	cat $$summary; exit $$failed
+
+# ---------------------------------------------------------------- yield
+# Trim yield of 200 model samples, drawn with the offset and tilt spread
+# of the 20 tc samples at tt. Run outside CI. MODEL_CARD must name the
+# fitted pheref_model card that the model bench writes, since the model
+# defaults are no fit; the target stops while it is unset.
+YIELD_OUT    := build/yield
+YIELD_SEED   := 1
+MODEL_CARD   ?=
+YIELD_TC_RUN := signoff sim $(CONFIG) tc --corner tt --samples 20 -j 2 --out $(YIELD_OUT)/tc
+
+.PHONY: yield
+
+yield: all
+	@test -n "$(MODEL_CARD)" || { echo "yield: set MODEL_CARD to the fitted model_card.spice"; exit 1; }
+	@test -f "$(MODEL_CARD)" || { echo "yield: no model card $(MODEL_CARD)"; exit 1; }
+	@mkdir -p $(YIELD_OUT)
+	rm -rf $(YIELD_OUT)/tc $(YIELD_OUT)/sweep $(YIELD_OUT)/summary.txt
+	$(RUN) $(YIELD_TC_RUN) > $(YIELD_OUT)/tc.log 2>&1 || { cat $(YIELD_OUT)/tc.log; exit 1; }
+	$(RUN) OPENBLAS_NUM_THREADS=1 python -m pheref.yieldsweep --tc $(YIELD_OUT)/tc \
+	    --card $(MODEL_CARD) --seed $(YIELD_SEED) --out $(YIELD_OUT) --tc-command "$(YIELD_TC_RUN)"

@@ -1,0 +1,3 @@
+* tc sample 2 of the yield tests
+.param MC_MM_SWITCH=1
+.option seed=2
