@@ -158,9 +158,9 @@ crossings: all
 
 # ---------------------------------------------------------------- yield
 # Trim yield of 200 model samples, drawn with the offset and tilt spread
-# of the 20 tc samples at tt. Run outside CI. MODEL_CARD must name the
-# fitted pheref_model card that the model bench writes, since the model
-# defaults are no fit; the target stops while it is unset.
+# of the 20 tc samples at tt, run outside CI. MODEL_CARD must name a
+# fitted pheref_model card, since the defaults of the model are no fit,
+# and the target stops while it is unset.
 YIELD_OUT    := build/yield
 YIELD_SEED   := 1
 MODEL_CARD   ?=

@@ -244,7 +244,7 @@ def curves_control(count):
 
 
 def run_ngspice(folder, stem, text, outputs):
-    """Run one deck in folder; return its log and the text of each output."""
+    """Run one deck in folder, returning its log and the text of each output."""
     folder = Path(folder)
     for name in outputs:
         (folder / name).unlink(missing_ok=True)
@@ -325,7 +325,7 @@ def curves_mv(folder, osdi, parameters, samples, codes):
     files = curve_files()
     text  = deck_text("pheref yield trimmed curves", osdi, parameters, samples, codes,
                       curves_control(count))
-    # each dc sweep reports the circuit temperature; the scale holds the sweep
+    # Each dc sweep logs the circuit temperature, so its own scale is checked.
     log, texts = run_ngspice(folder, "curves", text, list(files.values()))
     check_analyses(log, len(files))
     curves = []
@@ -358,7 +358,7 @@ def read_window(path=LIMITS):
 
 def judge(curve_mv, low, high):
     """(passed, supply index, temperature index, output) of one sample's
-    curves; the point is the one nearest or furthest beyond a limit."""
+    curves, at the point nearest a limit or furthest beyond one."""
     curve = np.asarray(curve_mv, dtype=float)
     if curve.ndim != 2 or curve.size == 0 or not np.all(np.isfinite(curve)):
         raise YieldError(f"cannot judge curves of shape {curve.shape}")
