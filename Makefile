@@ -172,21 +172,21 @@ crossings: all
 
 # ---------------------------------------------------------------- yield
 # Trim yield of 200 model samples, drawn with the offset and tilt spread
-# of the 20 tc samples at tt, run outside CI. MODEL_CARD must name a
-# fitted pheref_model card, since the defaults of the model are no fit,
-# and the target stops while it is unset.
-YIELD_OUT    := build/yield
-YIELD_SEED   := 1
-MODEL_CARD   ?=
-YIELD_TC_RUN := signoff sim $(CONFIG) tc --corner tt --samples 20 -j 2 --out $(YIELD_OUT)/tc
+# of the 20 tc samples at tt, run outside CI. The model is fitted afresh by
+# its bench at tt, and the sweep reads the card that the bench wrote.
+YIELD_OUT       := build/yield
+YIELD_SEED      := 1
+YIELD_MODEL_RUN := signoff sim $(CONFIG) model --corner tt --out $(YIELD_OUT)/model
+YIELD_TC_RUN    := signoff sim $(CONFIG) tc --corner tt --samples 20 -j 8 --out $(YIELD_OUT)/tc
+MODEL_CARD      := $(YIELD_OUT)/model/spec/model/tt/model_card.spice
 
 .PHONY: yield
 
 yield: all
-	@test -n "$(MODEL_CARD)" || { echo "yield: set MODEL_CARD to the fitted model_card.spice"; exit 1; }
-	@test -f "$(MODEL_CARD)" || { echo "yield: no model card $(MODEL_CARD)"; exit 1; }
 	@mkdir -p $(YIELD_OUT)
-	rm -rf $(YIELD_OUT)/tc $(YIELD_OUT)/sweep $(YIELD_OUT)/summary.txt
+	rm -rf $(YIELD_OUT)/model $(YIELD_OUT)/tc $(YIELD_OUT)/sweep $(YIELD_OUT)/summary.txt
+	$(RUN) $(YIELD_MODEL_RUN) > $(YIELD_OUT)/model.log 2>&1 || { cat $(YIELD_OUT)/model.log; exit 1; }
+	@test -f $(MODEL_CARD) || { echo "yield: the model bench wrote no $(MODEL_CARD)"; exit 1; }
 	$(RUN) $(YIELD_TC_RUN) > $(YIELD_OUT)/tc.log 2>&1 || { cat $(YIELD_OUT)/tc.log; exit 1; }
 	$(RUN) OPENBLAS_NUM_THREADS=1 python -m pheref.yieldsweep --tc $(YIELD_OUT)/tc \
 	    --card $(MODEL_CARD) --seed $(YIELD_SEED) --out $(YIELD_OUT) --tc-command "$(YIELD_TC_RUN)"
