@@ -13,7 +13,7 @@ The plan was reviewed before design work by reviewers who had only the
 specification, the locked limits, the plan and the tool notes. The table
 below gives each finding, the fix in the design and the test or run that
 covers it. Runs named ``signoff run`` are the CI run listed first in section
-7, on the extracted core. The others were made once outside CI by the make
+8, on the extracted core. The others were made once outside CI by the make
 target given, at the commit given there.
 
 .. list-table::
@@ -493,7 +493,84 @@ agree, because ngspice takes the instance TC about 27 C.
      - 37.62
      - 25.67
 
-7. Runs
+7. Model, yield and schematics
+==============================
+
+The behavioural model, the trim yield sweep, the pnp-ratio fault and the
+hand-drawn leaf schematics changed no part of the architecture. Every
+netlist holds the same devices, sizes and nets as before, so no review of a
+changed plan was held. The table gives the cases that this work met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - M1
+     - The first model missed the extracted core by -0.72 mV at 125 C,
+       because dVBE of the pair strays from a line in VT by up to
+       0.15 mV, which A1 carries to the output four times over.
+     - serious
+     - dVBE carries the series resistance of the pair, I rser(T), fitted
+       beside the area ratio (doc/failures.rst, note 14).
+     - model_agreement in ``signoff run``. tests/test_model.py recovers
+       the ratio and rser of a known pair.
+   * - M2
+     - The first model held the amplifier input errors constant with the
+       supply and missed the 0.97 mV line regulation (0.74 mV high at
+       1.62 V).
+     - minor
+     - Both input errors carry a supply slope read from the circuit at
+       1.62 and 1.98 V.
+     - The model bench prints error_low_supply_mv and
+       error_high_supply_mv (0.10 and 0.08 mV at tt).
+   * - M3
+     - The input errors of A1 and A2 come from the same circuit runs that
+       the model is compared with, so the agreement row checks how the
+       blocks combine and not the amplifiers.
+     - minor
+     - None. An amplifier alone has no loop to set its output. The
+       datasheet states it.
+     - Datasheet, section 7.
+   * - M4
+     - The hand-drawn schematics list the same devices in another order,
+       and the untrimmed sigma of the 20 samples moved from 6.29 to
+       SIGMA_NOW mV with no device changed. This shows that the draws
+       follow the netlist order (section 4, F5).
+     - minor
+     - None. The stretch row stays listed as missed.
+     - sigma_untrimmed in ``signoff run``. The netlist comparison of the
+       five redrawn leaves (sorted device cards, equal).
+   * - M5
+     - The supply step of F2 had no run of the project.
+     - minor
+     - None. The datasheet states the behaviour.
+     - ``signoff sim review/pheref_review.toml supply_step`` at tt and
+       ss_cold: vref rises to 696 and 1589 mV after a 1.62 to 1.98 V step
+       in 1 us and is back within 1% in 2.7 and 3.5 us. The step back down
+       dips it to 224 and 72 mV for 6.9 and 10.7 us.
+   * - M6
+     - A Q2 unit tied to vss like a dummy leaves a 1:7 pair that LVS
+       accepts, since the layout and the schematic agree.
+     - serious
+     - Row pnp_ratio holds the area ratio that the model's fit finds at
+       7.5 to 8.5. The pair reads 7.92 at tt.
+     - Planted fault tests/faults/pnp_ratio_seven.patch in ``signoff
+       run``: caught. The function bench at tt reads 489.95 mV with it.
+   * - M7
+     - One of 200 model samples misses the trimmed window. Sample 137
+       (offset -18.4 mV, tilt +36.5 uV/K, 3.1 sigma of the tilt) trims to
+       code 21 and reads 507.59 mV at 125 C and 1.98 V.
+     - minor
+     - None. The binding row is the 20-sample transistor run at the three
+       corners, which is met.
+     - ``make yield``: 199 of 200 (datasheet, section 9).
+
+8. Runs
 =======
 
 The figures above come from these runs. Those named ``signoff run`` come

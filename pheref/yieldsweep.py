@@ -375,6 +375,14 @@ def worst_sample(points, low, high):
     return int(np.argmin(margins))
 
 
+def output_range(curves_mv):
+    """Lowest and highest trimmed output over every sample, supply and temperature."""
+    values = np.asarray(curves_mv, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise YieldError("no finite trimmed output to give the range of")
+    return float(values.min()), float(values.max())
+
+
 def code_histogram(codes):
     histogram = {}
     for code in codes:
@@ -422,6 +430,7 @@ def summary_text(run):
         f"correlation   {matrix[0, 1] / (sigma[0] * sigma[1]):+.3f}",
         "",
         f"yield         {run['passed']} of {run['count']}",
+        f"range         {run['range'][0]:.3f} to {run['range'][1]:.3f} mV",
         f"worst         sample {worst['sample']}, offset {worst['offset'] * 1e3:+.3f} mV, "
         f"tilt {worst['tilt'] * 1e6:+.3f} uV/K, code {worst['code']}, "
         f"{worst['supply']:g} V, {worst['temp']} C, {worst['vout']:.3f} mV",
@@ -480,6 +489,7 @@ def sweep(arguments):
         "worst":      {"sample": index + 1, "offset": samples[index, 0],
                        "tilt": samples[index, 1], "code": codes[index],
                        "supply": SUPPLIES[supply], "temp": TEMPS_C[temp], "vout": vout},
+        "range":      output_range(curves),
         "histogram":  code_histogram(codes),
     }
 

@@ -296,3 +296,18 @@ def test_reading_outside_the_trim_range_fails(tmp_path, monkeypatch, capsys):
     assert yieldsweep.main(sweep_arguments(tmp_path, card)) == 1
     assert "trim rejects the reading" in capsys.readouterr().err
     assert not (tmp_path / "summary.txt").exists()
+
+
+# ---------------------------------------------------------------- output range
+def test_output_range_over_every_sample():
+    first = np.array([[499.0, 500.0], [501.0, 506.0]])
+    second = np.array([[493.5, 500.0], [500.0, 502.0]])
+    for curves in ([first, second], [second, first]):
+        assert yieldsweep.output_range(curves) == (493.5, 506.0)
+
+
+def test_output_range_refuses_garbled_curves():
+    with pytest.raises(yieldsweep.YieldError):
+        yieldsweep.output_range([np.array([[500.0, np.nan]])])
+    with pytest.raises(yieldsweep.YieldError):
+        yieldsweep.output_range([])
