@@ -539,7 +539,7 @@ changed plan was held. The table gives the cases that this work met.
    * - M4
      - The hand-drawn schematics list the same devices in another order,
        and the untrimmed sigma of the 20 samples moved from 6.29 to
-       SIGMA_NOW mV with no device changed. This shows that the draws
+       6.03 mV with no device changed. This shows that the draws
        follow the netlist order (section 4, F5).
      - minor
      - None. The stretch row stays listed as missed.
@@ -568,7 +568,7 @@ changed plan was held. The table gives the cases that this work met.
      - minor
      - None. The binding row is the 20-sample transistor run at the three
        corners, which is met.
-     - ``make yield``: 199 of 200 (datasheet, section 9).
+     - ``make yield`` at 89ebd57: 199 of 200 (datasheet, section 9).
 
 8. Runs
 =======
@@ -597,6 +597,22 @@ schematic alone.
      - SIGNOFF OPEN for signoff/pheref.toml (model_agreement alone open)
        and SIGNOFF PASS for signoff/pheref_core.toml, 18.4 min on 8 cores,
        both faults caught. The same figures as the same run at 3d1dd88
+   * - ``make yield``
+     - 89ebd57
+     - 199 of 200 model samples within 492.5 to 507.5 mV, trimmed outputs
+       492.78 to 507.59 mV (section 7, M7)
+   * - ``signoff sim signoff/pheref.toml model --corner C``, C in tt,
+       ss_cold and ff_hot
+     - 89ebd57
+     - error_mv 0.090, 0.090 and 0.152 mV, pnp_ratio 7.923, 7.925 and
+       7.921 (section 7)
+   * - ``signoff run signoff/pheref.toml --only faults``
+     - e84f230, with document and yield-summary edits not yet committed
+     - both circuit faults caught, pnp_ratio 6.936 with the 1:7 pair
+   * - ``signoff sim review/pheref_review.toml supply_step --corner C``,
+       C in tt and ss_cold
+     - eb771d9
+     - section 7, M5
    * - ``make crossings``
      - a86c569
      - section 5 (build/review/crossings/summary.txt)

@@ -1,0 +1,644 @@
+.. ----------------------------------------------------------------------
+.. datasheet.rst    Datasheet of the pheref reference
+.. ----------------------------------------------------------------------
+
+=================================================
+pheref, trimmed 500 mV voltage reference, SKY130
+=================================================
+
+1. Description
+==============
+
+pheref is a 500 mV voltage reference for the analog blocks of a
+mixed-signal SoC on SKY130 with a 1.62 to 1.98 V supply. It is a
+current-mode bandgap after Banba ("A CMOS bandgap reference circuit with
+sub-1-V operation", IEEE Journal of Solid-State Circuits, 1999) in which a
+voltage-to-current converter replaces one of the two large CTAT resistors,
+as in Tsitouras et al., "A sub-1V supply CMOS voltage reference generator"
+(International Journal of Circuit Theory and Applications, 2012). Amplifier
+A1 holds the emitters of a 1:8 pnp_05v5 pair at one voltage, so dVBE/R1
+flows in each core branch. Amplifier A2 copies the emitter-base voltage of
+the unit pnp onto R2, which gives the CTAT current VBE/R2. A summing PMOS
+mirror adds half the PTAT current and a quarter of the CTAT current into the
+output resistor ROUT:
+
+.. code-block:: text
+
+    VREF = ROUT(code) * (N * dVBE / R1 + M * VBE / R2),   N = 1/2, M = 1/4
+
+R1, R2, ROUT and the trim segments are built from one res_xhigh_po unit, so
+the sheet resistance drops out of VREF. A 5-bit binary trim at the ground
+end of ROUT is set from static pins, and a static current-injection circuit
+starts the core from any supply ramp. The output is a high-impedance node
+(about 217 kOhm) for a capacitive load of up to 2 pF and no DC load.
+
+The blocks are connected as shown below.
+
+.. code-block:: text
+
+                            vdd
+      +-----------+-----------+-----------+-----------+
+     MP1         MP2         MP3         MP4         MP5      MP4 = MP1 / 2
+      | ptat_gate | ptat_gate | ctat_gate | ptat_gate | ctat_gate   MP5 = MP3 / 4
+      |           |           |           +-----+-----+
+ unit_emitter  ptat_top    ctat_top            vref --- 2 pF
+      |           |           |                 |
+      Q1          R1          R2           ROUT, fixed part
+      |           |           |                 |
+      |         8 x Q2        |        segments 16 8 4 2 1 -- nfet switches
+      |           |           |                 |              |
+      +-----------+-----------+-----------------+       inverters -- trim[4:0]
+                            vss
+
+   A1: ptat_top against unit_emitter, drives ptat_gate   (PTAT core loop)
+   A2: ctat_top against unit_emitter, drives ctat_gate   (V-to-I converter)
+   start-up: senses the core current through the nbias copy and sinks
+             current from ptat_gate while the core is off
+
+2. Pins
+=======
+
+The IP has the following pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+   * - vss
+     - ground
+     - substrate and pnp collectors
+   * - vref
+     - output
+     - 500 mV after trim, about 217 kOhm source resistance, up to 2 pF,
+       no DC load
+   * - trim4 to trim0
+     - input
+     - static CMOS levels on vdd, binary, trim4 the most significant bit.
+       Code 16 (10000) gives the untrimmed output, code 31 the highest
+
+3. Electrical characteristics
+=============================
+
+The table gives the characteristics at a 2 pF load over -40 to 125 C and
+1.62 to 1.98 V at the tt, ss and ff corners, unless the conditions say
+otherwise. The source column names the view and the run of section 12. E
+is the extracted core (capacitance only) with the other five cells as
+schematics with their wire-load estimates, S the schematic and M the
+behavioural model. Where a row is held with the kit's stated
+res_xhigh_po temperature coefficient (kit TC), the table says so. The
+other rows use the kit as ngspice reads it, which drops that coefficient
+(section 6.3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 27 29 8 8 8 8 12
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Supply voltage
+     -
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+     -
+   * - Supply current
+     - tt, 1.8 V, 27 C
+     -
+     - 25.67
+     -
+     - uA
+     - E, run 1
+   * - Supply current
+     - tt, 1.8 V, 125 C, kit TC
+     -
+     - 37.62
+     -
+     - uA
+     - E, run 5
+   * - Output, untrimmed
+     - code 16, tt at 1.8 V and 27 C, ss_cold at 1.62 V and -40 C,
+       ff_hot at 1.98 V and 125 C
+     - 502.13
+     - 504.37
+     - 504.48
+     - mV
+     - E, run 1
+   * - Output sigma, untrimmed
+     - code 16, tt, 20 mismatch samples
+     -
+     - 6.29
+     -
+     - mV
+     - E, run 1
+   * - Output after one 27 C trim
+     - -40 to 125 C, 1.62 to 1.98 V, 20 samples at each of tt, ss_cold and
+       ff_hot, kit TC
+     - 495.92
+     -
+     - 503.52
+     - mV
+     - E, run 1
+   * - Output after one 27 C trim
+     - as above, 200 model samples at tt (199 within the limits)
+     - 492.78
+     -
+     - 507.59
+     - mV
+     - M, run 3
+   * - Temperature coefficient
+     - box method, code 16, kit TC
+     -
+     - 11.27
+     - 18.36
+     - ppm/C
+     - E, run 1
+   * - Temperature coefficient
+     - box method, code 16, kit as ngspice reads it
+     - 30.51
+     - 40.69
+     - 44.52
+     - ppm/C
+     - E, run 1
+   * - Line regulation
+     - code 16, 27 C, tt, 1.62 to 1.98 V
+     -
+     - 0.97
+     -
+     - mV
+     - E, run 2
+   * - Trim range down
+     - code 16 less code 0
+     - 45.40
+     - 45.53
+     -
+     - mV
+     - E, run 1
+   * - Trim range up
+     - code 31 less code 16
+     - 42.43
+     - 42.54
+     -
+     - mV
+     - E, run 1
+   * - Trim step
+     - adjacent codes, monotonic
+     - 2.81
+     -
+     - 2.89
+     - mV
+     - E, run 1
+   * - Supply rejection
+     - 1 kHz, code 16
+     - 47.29
+     - 51.15
+     -
+     - dB
+     - E, run 1
+   * - Start-up time
+     - 10 us ramp to 1.62 V, to within 1% of final, -40 and 125 C
+     - 11.70
+     -
+     - 31.48
+     - us
+     - E, run 1
+   * - Phase margin, A1 loop
+     -
+     - 60.65
+     - 65.41
+     -
+     - deg
+     - E, run 1
+   * - Phase margin, A2 loop
+     - including ff, -40 C, 1.98 V
+     - 56.85
+     - 68.16
+     -
+     - deg
+     - E, run 1
+   * - Output resistance
+     - code 16, 27 C, tt
+     -
+     - 217
+     -
+     - kOhm
+     - M, run 2
+   * - Model against transistors
+     - code 16, 1.8 V, -40 to 125 C, tt
+     -
+     - 0.09
+     -
+     - mV
+     - M and E, run 2
+   * - Core area
+     - pheref_core, drawn
+     -
+     - 15902
+     -
+     - um2
+     - layout, run 1
+
+The typical value is the tt corner at 1.8 V and 27 C where the conditions
+allow. Minimum and maximum are the extremes over the corners and samples of
+the named run. Every trimmed sample lies inside the specification's
+500 mV +/-1.5% (492.5 to 507.5 mV).
+
+4. Typical curves
+=================
+
+The curves below come from the benches of section 12, run 4, on the
+extracted core. The output over temperature uses the kit's stated resistor
+TC, the other curves the kit as ngspice reads it.
+
+.. image:: curves/vref_temperature.png
+   :width: 600
+
+.. image:: curves/trim_transfer.png
+   :width: 600
+
+.. image:: curves/psrr.png
+   :width: 600
+
+.. image:: curves/startup.png
+   :width: 600
+
+.. image:: curves/loop_gain.png
+   :width: 600
+
+5. Trim
+=======
+
+5.1 Production trim
+-------------------
+
+The part is trimmed once, at 27 C and 1.8 V. vref is read at code 16, and
+the trim procedure returns the code whose resistance ratio
+ROUT(code)/ROUT(16), with the switch resistance included, best scales the
+reading to 500 mV. The ratio table is generated from the netlists by
+``python3 -m pheref.trimtable`` (``make``), so no absolute step is assumed.
+
+.. code-block:: text
+
+    python3 -m pheref.trim --table build/trim_table.csv 507.3
+
+A missing, non-numeric or garbled reading, and one that would need a code
+outside 0 to 31, stops the procedure with a message and a non-zero exit.
+The procedure is tested with synthetic readings of known offset in both
+signs and at both ends of the range.
+
+5.2 Trim network
+----------------
+
+Each trim pin drives a static inverter on vdd, whose output drives the gate
+of one nfet_01v8 switch across its segment. A high bit opens the switch and
+inserts the segment, so the output rises with the code. The segments are 8,
+4, 2, 1 and 1/2 resistor units (LSB about 1.24 kOhm, 2.85 mV at the
+output). Every switch is 160/0.15 um (nf = 32), about 5.6 Ohm on at tt,
+27 C and 1.8 V, which is 0.45% of the LSB segment.
+
+6. Design
+=========
+
+6.1 Supply floor
+----------------
+
+The original design runs from 1 V. pheref needs 1.62 V because of two
+facts of SKY130. The emitter-base voltage of the pnp_05v5 unit at the core
+current reaches 0.81 V at -40 C, and the amplifier inputs sit at that
+voltage. The 1.8 V devices have higher thresholds, so the pfet_01v8_lvt
+input pair needs about 0.53 V of source-gate voltage at ss and -40 C, and
+the tail needs at least 0.15 V. That stack is about 1.5 V, which leaves
+0.12 V of margin at 1.62 V.
+
+6.2 Device choices
+------------------
+
+The devices were chosen as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 30 46
+
+   * - Block
+     - Device
+     - Reason
+   * - pnp pair
+     - pnp_05v5_W3p40L3p40, nine units, 3 x 3 common centroid, Q1 in the
+       centre
+     - the larger unit matches better and keeps the series resistance
+       low (38 Ohm between Q1 and the array)
+   * - R1, R2, ROUT, segments
+     - res_xhigh_po, 2.85 x 3.4 um unit (about 2.48 kOhm)
+     - high sheet resistance keeps the 397 kOhm total small, one unit
+       for every resistor so the sheet resistance drops out
+   * - A1 input pair
+     - pfet_01v8_lvt 108/2.7 um, nf = 4
+     - low threshold for headroom when slow and cold, 292 um2 a device
+       because the A1 offset reaches the output four times over
+   * - A2 input pair
+     - pfet_01v8_lvt 20/1 um, nf = 2
+     - its offset reaches the output 0.4 times only, small to unload
+       ctat_top
+   * - mirror
+     - pfet_01v8 8/8 um units
+     - every ratio is a count of identical units, about 0.3% matching a
+       unit
+   * - compensation
+     - MIM capacitors (cap_mim_m3_1)
+     - linear, above the active area
+   * - trim switches
+     - nfet_01v8 160/0.15 um
+     - full gate drive at the ground end of ROUT
+
+6.3 Resistor temperature coefficient
+------------------------------------
+
+The kit states a body TC for res_xhigh_po (tc1 = -2.47e-3 /K,
+tc2 = 2.7e-6 /K2), but its body is an expression resistor, and ngspice drops
+the TC of the model line. The TC does not drop out of VREF, because R1 sets
+the core current and so the VBE of Q1. pheref is centred on the stated TC.
+The tc, trimmed and model benches restore it through a copy of the kit's
+resistor model, written at run time by pheref/restc.py, whose body instance
+carries the kit's own tc1 and tc2. The other benches use the kit as ngspice
+reads it.
+
+The two views give the following temperature coefficients at code 16
+(run 1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - View
+     - tt
+     - ss_cold
+     - ff_hot
+   * - kit TC restored
+     - 11.27
+     - 12.27
+     - 18.36
+   * - kit as ngspice reads it
+     - 40.69
+     - 44.52
+     - 30.51
+
+If a later ngspice applies the stated TC, tests/test_res_tc.py fails, and
+the benches that restore it must drop the copy.
+
+7. Behavioural model
+====================
+
+7.1 Equations
+-------------
+
+model/pheref.va is a Verilog-A model for OpenVAF (``make model`` writes
+build/model/pheref.osdi). Its pins are those of section 2, and the
+temperature is the simulator's. It holds the design's equations, with T0 at
+27 C, VT = kT/q and every resistor R(T) = R(T0) (1 + tc1 dT + tc2 dT^2):
+
+.. code-block:: text
+
+    I_PTAT = (nf VT ln(ratio) + vos1(T, vdd)) / (R1(T) - rser(T))
+    VBE1   = nf VT ln(I_PTAT / IS) - XTI VT ln(T / T0) + EG (1 - T / T0)
+    I_CTAT = (VBE1 + vos2(T, vdd)) / R2(T)
+    I_OUT  = N(T, vdd, vref) I_PTAT + M(T, vdd, vref) I_CTAT
+    ROUT   = RFIX(T) + sum over bits of  b R_k(T) + (1 - b) R_k(T) || RON_k(T, vdd)
+    vref   = ROUT I_OUT, with ROUT as the source resistance
+
+vos1 and vos2 are the input errors of A1 and A2, and rser is the series
+resistance of Q1 less that of the array. The model is continuous in time
+and draws no supply current. Two parameters, offset and tilt, add one
+mismatch sample as an output current that the trim scales.
+
+7.2 Parameters
+--------------
+
+The model bench (``python3 -m pheref.model``, a command bench of the
+sign-off) fits every parameter at the corner it runs, in the same run, from
+block simulations on the extracted core and the schematic cells, with the
+kit's resistor TC restored. Nothing is cached between runs. The blocks are
+simulated as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 40 36
+
+   * - Block
+     - Simulation
+     - Parameters
+   * - pheref_core
+     - currents forced into the pnps (1, 2 and 4 uA), R1, R2 and ROUT,
+       -40 to 125 C
+     - nf, IS, XTI, EG, ratio, rser, every resistor and its TC
+   * - pheref_mirror
+     - gates and drains held at the circuit's node voltages at each
+       temperature, once with the CTAT gate off, and at 27 C with the
+       supply and vref stepped
+     - N and M, their TC and their supply and vref slopes
+   * - pheref_trim
+     - the five switches closed, 1 mV across each, -40 to 125 C at 1.62,
+       1.8 and 1.98 V
+     - RON of each switch, its TC and its supply law
+   * - whole circuit
+     - code 16, 1.8 V, -40 to 125 C, and 27 C at 1.62 and 1.98 V
+     - vos1 and vos2, read across the amplifier inputs, since an
+       amplifier alone has no loop to set its output
+
+The fitted card is written as model_card.spice in the bench's run folder.
+At tt the fit finds a pnp area ratio of 7.92, slightly under 8 because the
+series resistance is fitted beside it.
+
+7.3 Agreement
+-------------
+
+The bench runs the model over -40 to 125 C at codes 0, 16 and 31 and 1.62,
+1.8 and 1.98 V, and compares it with the whole circuit on the extracted
+core. The agreement in run 2 is given below (model less transistors, mV).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Comparison
+     - tt
+     - ss_cold
+     - ff_hot
+   * - largest difference, code 16, 1.8 V, -40 to 125 C
+     - 0.090
+     - 0.090
+     - 0.152
+   * - code 0, 1.8 V, 27 C
+     - 0.070
+     - 0.068
+     - 0.051
+   * - code 31, 1.8 V, 27 C
+     - 0.112
+     - 0.113
+     - 0.087
+   * - code 16, 1.62 V, 27 C
+     - 0.100
+     - 0.104
+     - 0.074
+   * - code 16, 1.98 V, 27 C
+     - 0.084
+     - 0.087
+     - 0.059
+
+The specification holds the first row at typical to at most 2 mV. Note
+that vos1 and vos2 come from the same circuit runs, so the comparison
+checks how the blocks combine, not the amplifiers.
+
+8. Layout
+=========
+
+pheref_core holds every matched device and is drawn by layout/pheref_core.tcl
+in Magic with the kit's device generators (``make layout``). It measures
+90.0 by 175.9 um (15902 um2) and is clean in Magic's and KLayout's DRC, and
+LVS matches it to its schematic (run 1). The 163 resistor units stand in 20
+columns of ten with a dummy unit at each end and a dummy column at each
+side, each resistor in columns mirrored about the centre. Q1 sits at the
+centre of the 3 by 3 pnp array inside a ring of 16 dummies, and the input
+pairs are common-centroid rows (ABBA BAAB for A1, ABBA for A2) with end
+dummies. Every bench simulates the extracted core. The other five cells
+are not drawn yet.
+
+.. image:: pheref_core.png
+   :width: 300
+
+9. Trim yield
+=============
+
+``make yield`` runs the model for 200 seeded samples at tt. Each sample
+draws its untrimmed offset and the change of slope that goes with it from a
+joint normal whose covariance comes from 20 mismatch samples of the tc bench
+on the extracted core. One reading at 27 C, 1.8 V and code 16 goes through
+the production trim, and the trimmed output is checked from -40 to 125 C at
+1.62, 1.8 and 1.98 V against 492.5 to 507.5 mV.
+
+The sweep at commit 89ebd57 (run 3) gave the result below. The seeds of
+the 20 transistor samples are 1 to 20, and the numpy seed of the draw is 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Quantity
+     - Value
+   * - sigma of the untrimmed offset, 20 transistor samples
+     - 7.48 mV
+   * - sigma of the slope change
+     - 11.73 uV/K, correlation -0.005 with the offset
+   * - samples within 492.5 to 507.5 mV
+     - 199 of 200
+   * - trimmed output of every sample, supply and temperature
+     - 492.78 to 507.59 mV
+   * - worst sample
+     - 137, offset -18.38 mV, tilt +36.49 uV/K, code 21, 507.59 mV at
+       125 C and 1.98 V
+   * - codes chosen
+     - 8 to 22, most often 14 (36 samples) and 15 (35)
+
+The one loss lies 0.09 mV above the window. Its slope change is 3.1
+times the sigma, and its offset 2.5 times. The codes centre near 14.5
+because the untrimmed output at tt is 504.4 mV, and the trim then has
+about 17 codes of range left in either direction.
+
+10. Schematics
+==============
+
+The five small leaves are drawn by hand in xschem. pheref_core, which is
+regular, is generated by design/schgen.py from design/pheref_core.py.
+
+.. image:: schematics/pheref_ptat_amp.png
+   :width: 600
+
+.. image:: schematics/pheref_ctat_amp.png
+   :width: 600
+
+.. image:: schematics/pheref_mirror.png
+   :width: 600
+
+.. image:: schematics/pheref_start.png
+   :width: 600
+
+.. image:: schematics/pheref_trim.png
+   :width: 600
+
+11. Known limitations
+=====================
+
+The following is known and not covered by a row of the specification.
+
+- The untrimmed sigma is 6.29 mV at tt against the stretch figure of 5 mV.
+- A supply step from 1.62 to 1.98 V in 1 us kicks vref up to 696 mV at tt
+  and 27 C, and to 1589 mV at ss and -40 C. vref is back within 1% of its
+  final value after 2.7 and 3.5 us. The step back down dips vref to 224
+  and 72 mV for 6.9 and 10.7 us (run 6). A supply that steps this fast
+  needs filtering ahead of vdd, or a load that tolerates the kick.
+- The supply current rises to 37.6 uA at tt, 125 C and 1.8 V with the kit's
+  resistor TC. The 40 uA limit applies at 27 C.
+- Only pheref_core is drawn. The other five cells are simulated as
+  schematics with estimated wire loads.
+- The model draws no supply current and holds no dynamics. Its amplifier
+  input errors come from the circuit runs of its own corner.
+- There is no enable pin and no second-order curvature correction.
+
+12. Runs
+========
+
+The figures above come from the runs below. A run of ``signoff run``
+simulates every bench on the extracted pheref_core with the other five
+cells as schematics, at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and
+cap high) and ff_hot (1.98 V, 125 C, res and cap low).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 46 14 34
+
+   * - Run
+     - Command
+     - Commit
+     - Figures
+   * - 1
+     - ``bash .ci/run`` in a clean clone, HOME an empty folder
+     - CI_COMMIT
+     - every row of the sign-off at the three corners, the layout checks
+       and both planted circuit faults
+   * - 2
+     - ``signoff sim signoff/pheref.toml model --corner C`` for C in tt,
+       ss_cold and ff_hot
+     - 89ebd57
+     - the model's parameters and its agreement (section 7)
+   * - 3
+     - ``make yield``
+     - 89ebd57
+     - the trim yield (section 9)
+   * - 4
+     - ``make curves``
+     - 8e76f17
+     - the typical curves (section 4)
+   * - 5
+     - ``make review-res-tc``
+     - a86c569
+     - supply current at 125 C with the kit TC
+   * - 6
+     - ``signoff sim review/pheref_review.toml supply_step --corner C``
+       for C in tt and ss_cold
+     - eb771d9
+     - the supply steps (section 11)
+
+Runs 4 to 6 were made before the hand-drawn leaf schematics were merged
+(f23f2ab). Their netlists hold the same devices, sizes and nets in
+another order, which changes only the draws of a mismatch run, and none of
+these runs draws mismatch.
