@@ -39,6 +39,12 @@ TABLE        = "build/trim_table.csv"
 TOP_LEVEL    = "spice/pheref.spice"
 LEAF_CELLS   = "build/netlist/{cell}.spice"
 READ_TIMEOUT = 300
+
+# A 1 TOhm shunt on every node, as in the tc bench. Without it the dc sweep
+# of one mismatch sample at ff_hot lost its op at 0 C and 1.62 V, with
+# singular-matrix warnings at internal nodes of the core's pnps, and the
+# rest of the run failed with it.
+OPTIONS = ("rshunt=1e12",)
 RUN_TIMEOUT  = 1500
 
 NODES   = ["vref", "vdd", "xdut.ptat_top", "xdut.xcore.q2_emitter", "xdut.unit_emitter",
@@ -662,7 +668,8 @@ def sample():
     folder, header, netlist, leaves, top = bench_setup()
     ratios  = load_table(Path.cwd() / TABLE)
     corner  = os.environ.get("SIGNOFF_CORNER", "unnamed corner")
-    circuit = circuit_text(f"pheref trimmed at {corner}", header, netlist, leaves, top)
+    circuit = circuit_text(f"pheref trimmed at {corner}", header, netlist, leaves, top,
+                           options=OPTIONS)
 
     # run 1: the one production reading
     log, texts = run_ngspice(folder, "reading", deck_text(circuit, control_start("reading.dat")),
