@@ -64,7 +64,7 @@ target given, at the commit given there.
      - trimmed bench, 20 samples at tt, ss_cold and ff_hot with the kit's
        resistor TC and the extracted core, and function bench with 20
        samples at tt printing a1_offset_mv, in ``signoff run``: 60 of 60
-       samples between 495.92 and 503.52 mV. Untrimmed sigma 6.29 mV
+       samples between 496.44 and 503.09 mV. Untrimmed sigma 6.03 mV
        (stretch row of 5 mV missed, section 4, F5).
    * - R5
      - The A2 loop was missing from the loop budget, and the A1 second
@@ -226,7 +226,7 @@ Two cases were raised later from the plan alone.
        79 units. ngspice ignores tnom on the instance and takes the TC
        about 27 C, which moves R at 27 C by 0.5% and no ratio.
      - tc in ``signoff run``: 11.27, 12.27 and 18.36 ppm/C. trimmed,
-       20 samples at each corner: 495.92 to 503.52 mV. The trim step
+       20 samples at each corner: 496.44 to 503.09 mV. The trim step
        with the TC is covered by F1 below.
    * - 2
      - No bench runs the extracted core, so rows specified on it pass on
@@ -306,7 +306,8 @@ below are followed by the cases that the corner runs raised.
        which was not shown, and a sigma from 20 samples carries about
        16% of its own spread.
        A larger A1 pair is left for later.
-     - sigma_untrimmed in ``signoff run``: 6.29 mV.
+     - sigma_untrimmed in ``signoff run``: 6.03 mV, and 6.29 mV at
+       bb35365 with the generated schematics (section 7, M4).
    * - F6
      - With the kit's resistor TC restored, the tc bench gave 62.8 ppm/C
        at tt and 69.5 ppm/C at ff_hot against at most 60.
@@ -569,6 +570,14 @@ changed plan was held. The table gives the cases that this work met.
      - None. The binding row is the 20-sample transistor run at the three
        corners, which is met.
      - ``make yield`` at 89ebd57: 199 of 200 (datasheet, section 9).
+   * - M8
+     - With the new draws, the dc sweep of the trimmed bench for sample 14
+       at ff_hot lost its op at 0 C and 1.62 V and the run failed, though
+       a power-up there settles normally.
+     - serious
+     - The trimmed bench shunts every node with 1 TOhm, as the tc and model
+       benches do (doc/failures.rst, note 15).
+     - trimmed in ``signoff run``: 60 of 60 samples, 496.44 to 503.09 mV.
 
 8. Runs
 =======
@@ -586,11 +595,22 @@ schematic alone.
    * - Command
      - Commit
      - Result
+   * - ``bash .ci/run`` in a clean clone beside the shared folder, HOME an
+       empty folder
+     - 089f8d6
+     - SIGNOFF PASS for signoff/pheref.toml and signoff/pheref_core.toml,
+       15.3 min on 8 cores, the lock compared and all three planted faults
+       caught. Later commits change documents only
+   * - ``bash .ci/run`` as above
+     - b041b44
+     - SIGNOFF FAIL: the trimmed bench lost ff_hot sample 14 (M8,
+       doc/failures.rst, note 15). Every other check passed
    * - ``git clone . /tmp/x && cd /tmp/x && bash .ci/run``, HOME an empty
        folder
      - bb35365
-     - The same verdicts and figures, 15.4 min on 8 cores. The lock was
-       not compared, as no shared folder lay beside the clone
+     - SIGNOFF OPEN (model_agreement open), 15.4 min on 8 cores, with the
+       generated schematics. The lock was not compared, as no shared
+       folder lay beside the clone
    * - ``bash .ci/run`` in a clean clone beside the shared folder, HOME an
        empty folder
      - 4994e6f

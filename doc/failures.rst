@@ -6,15 +6,16 @@
 pheref design failures
 ======================
 
-Each failure below was met in simulation of the schematic. The cause and
-the fix are given with the run that showed them. Unless a make target is
-named, the figures come from single ngspice runs of the bench decks, or of
-the decks that the trimmed bench writes for one sample, made while the
+Each failure below was met in simulation, of the schematic or of the
+extracted core, except note 13, which the layout checks showed. The cause
+and the fix are given with the run that showed them. Unless a make target
+is named, the figures come from single ngspice runs of the bench decks, or
+of the decks that the trimmed bench writes for one sample, made while the
 failure was traced on the trees of commits 622d071 and b3d319a (notes 1 to
-4) or 2897121 to 3d1dd88 (notes 5 to 12) with the change described. Such a
-run takes the deck that ``signoff sim`` leaves in build/signoff and reruns
-it with the netlist or the include line edited by hand. No make target
-repeats them.
+4), 2897121 to 3d1dd88 (notes 5 to 12) or 5fb9326 to b041b44 (notes 14 and
+15) with the change described. Such a run takes the deck that ``signoff
+sim`` leaves in build/signoff and reruns it with the netlist or the include
+line edited by hand. No make target repeats them.
 
 1. False operating points in the temperature sweep
 ===================================================
@@ -375,3 +376,21 @@ supply, so at 27 C it read 0.74 mV high at 1.62 V and 0.29 mV low at
 from 0.944 to 1.549 mV between the two supplies, which is the whole line
 regulation of 0.97 mV. Both errors now carry a supply slope read from the
 circuit at the two supply ends, and the error there is 0.10 and 0.08 mV.
+
+15. Trimmed sweep without the node shunt
+========================================
+
+After the leaf schematics were redrawn, the same devices stood in another
+order in the netlists, and the mismatch draws changed with it. In the CI run
+at b041b44, sample 14 at ff_hot (code 13) failed the trimmed bench: the dc
+sweep at 1.62 V lost its op at 0 C, source stepping failed, ngspice showed
+singular-matrix warnings at internal nodes of the core's pnps, and every
+later sweep of the run failed from the garbled state. The circuit itself is
+sound there: a power-up from 0 V at 0, -20 and -40 C settles at 498.99,
+498.32 and 497.52 mV with A1 in balance (single runs of the sample's deck
+with signoff's start-up file). Stepping back out of the failed sweep did
+not help, since the sweep failed within a 5 C step.
+
+Fix: the trimmed bench shunts every node with 1 TOhm, as the tc and model
+benches and the review decks already do. The same sweep then runs through,
+and reads 498.98, 498.31 and 497.51 mV at those three temperatures.

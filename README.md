@@ -67,7 +67,7 @@ dummies.
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | substrate and pnp collectors |
-| vref | output | 500 mV after trim, about 220 kOhm, up to 2 pF, no DC load |
+| vref | output | 500 mV after trim, about 217 kOhm, up to 2 pF, no DC load |
 | trim4 to trim0 | input | static CMOS levels, binary, mid-code 10000 gives the untrimmed output, code 31 the highest |
 
 ## 3. Results
@@ -78,32 +78,30 @@ core netlist and the resistor model. Every row of it simulates the
 extracted pheref_core (capacitance only) with the other five cells as
 xschem schematics with their estimated wire loads, under the hand-written
 top level spice/pheref.spice. The status column is signoff's own, which says
-"on the schematic" for the deck benches because five cells are schematics,
-and only "met" for the project's command benches (trimmed, tc). The tc, tc_typical,
-trimmed_low and trimmed_high rows are held with the kit's stated
-res_xhigh_po temperature coefficient restored in a run-time copy of its
-resistor model. The other rows use the kit as ngspice reads it, which drops
-that coefficient, and tc_kit is the tc row on that view, kept for
-comparison as a stretch row. No figure comes from the model, which is not
-built yet. Rows that are missed or not yet measured stand in
-signoff/pending with their reasons.
+"on the schematic" for the benches that list the five schematic cells, and
+only "met" for the command benches that list the core alone (trimmed, tc).
+The tc, tc_typical, trimmed_low, trimmed_high and both model rows are held
+with the kit's stated res_xhigh_po temperature coefficient restored in a
+run-time copy of its resistor model. The other rows use the kit as ngspice
+reads it, which drops that coefficient, and tc_kit is the tc row on that
+view, kept for comparison as a stretch row. The model rows compare the
+Verilog-A model, fitted in the same run, with the extracted core. The one
+missed row, a stretch row, stands in signoff/pending with its reason.
 
-The run was `git clone . /tmp/x && cd /tmp/x && bash .ci/run` at commit
-bb35365, with HOME an empty folder. It ended in SIGNOFF OPEN for
-signoff/pheref.toml (only model_agreement open) and SIGNOFF PASS for
-signoff/pheref_core.toml after 15 minutes on 8 cores, with the planted
-start-up fault and the planted open via both caught. With no shared folder
-beside that clone, the lock was not compared there. The same run in a clone
-beside the shared folder, where the lock check passed, gave the same table
-at 3d1dd88 and 4994e6f.
+The run was `bash .ci/run` in a clean clone beside the shared folder at
+commit 089f8d6, with HOME an empty folder. It ended in SIGNOFF PASS for
+signoff/pheref.toml and for signoff/pheref_core.toml after 15 minutes on
+8 cores, with the lock compared and the three planted faults caught (the
+start-up injector, the 1:7 pnp pair and the open via). The later commits
+change documents only.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core | Resistor TC |
 |---|---|---|---|---|---|---|---|---|---|
 | output at mid-code after power-up, typical corner alone | at least 492.5, at most 507.5 | 504.37 | mV | tt | 504.37 | 504.37 | met on the schematic | extracted | as ngspice reads it |
 | output at mid-code after power-up, inside the trim range | at least 460, at most 540 | 504.48 | mV | ss_cold | 502.13 | 504.48 | met on the schematic | extracted | as ngspice reads it |
 | supply current in steady state, taken from a transient | at most 40 | 25.672 | uA | tt | 25.672 | 25.672 | met on the schematic | extracted | as ngspice reads it |
-| lowest output after one 27 C trim, -40 to 125 C, 1.62 to 1.98 V | at least 492.5 | 495.92 | mV | tt sample 19 | 495.92 | 500.49 | met | extracted | stated by the kit |
-| highest output after one 27 C trim, -40 to 125 C, 1.62 to 1.98 V | at most 507.5 | 503.52 | mV | ss_cold sample 6 | 498.87 | 503.52 | met | extracted | stated by the kit |
+| lowest output after one 27 C trim, -40 to 125 C, 1.62 to 1.98 V | at least 492.5 | 496.44 | mV | ss_cold sample 19 | 496.44 | 501.4 | met | extracted | stated by the kit |
+| highest output after one 27 C trim, -40 to 125 C, 1.62 to 1.98 V | at most 507.5 | 503.09 | mV | ss_cold sample 14 | 499.87 | 503.09 | met | extracted | stated by the kit |
 | box method, -40 to 125 C, mid-code | at most 60 | 18.362 | ppm/C | ff_hot | 11.27 | 18.362 | met | extracted | stated by the kit |
 | box method, -40 to 125 C, mid-code | at most 30 | 11.27 | ppm/C | tt | 11.27 | 11.27 | met (stretch) | extracted | stated by the kit |
 | mid-code output less code 0 output | at least 40 | 45.397 | mV | ff_hot | 45.397 | 45.529 | met on the schematic | extracted | as ngspice reads it |
@@ -114,9 +112,10 @@ at 3d1dd88 and 4994e6f.
 | from the start of a 10 us supply ramp to 1.62 V until within 1% of final value | at most 50 | 31.48 | us | ss_cold temp=-40 vdd=1.62 | 11.7 | 31.48 | met on the schematic | extracted | as ngspice reads it |
 | phase margin of the PTAT loop closed by A1 | at least 50 | 60.647 | deg | ff_hot | 60.647 | 74.931 | met on the schematic | extracted | as ngspice reads it |
 | phase margin of the converter loop closed by A2 | at least 50 | 66.647 | deg | ff_hot | 66.647 | 70.579 | met on the schematic | extracted | as ngspice reads it |
-| untrimmed output sigma at mid-code | at most 5 | 6.2946 | mV | tt, sigma of 20 samples | 6.2946 | 6.2946 | missed on the schematic (stretch) | extracted | as ngspice reads it |
-| model against transistors, output from -40 to 125 C | at most 2 |  | mV |  |  |  | not measured | model, not built | |
+| untrimmed output sigma at mid-code | at most 5 | 6.0299 | mV | tt, sigma of 20 samples | 6.0299 | 6.0299 | missed on the schematic (stretch) | extracted | as ngspice reads it |
+| model against transistors, output from -40 to 125 C | at most 2 | 0.0901 | mV | tt | 0.0901 | 0.0901 | met on the schematic | model and extracted | stated by the kit |
 | box method, -40 to 125 C, mid-code, the kit's resistor TC as ngspice reads it | at most 60 | 44.519 | ppm/C | ss_cold | 30.509 | 44.519 | met on the schematic (stretch) | extracted | as ngspice reads it |
+| pnp area ratio Q2:Q1 found by the model's fit from the core block | at least 7.5, at most 8.5 | 7.9231 |  | tt | 7.9231 | 7.9231 | met on the schematic | model fit of the extracted core | stated by the kit |
 | phase margin of the converter loop closed by A2, ff, -40 C, 1.98 V | at least 50 | 56.851 | deg | ff_hot temp=-40 | 56.851 | 56.851 | met on the schematic | extracted | as ngspice reads it |
 | largest step between adjacent codes, ff, -40 C, 1.98 V | at most 3 | 2.8726 | mV | ff_hot temp=-40 | 2.8726 | 2.8726 | met on the schematic | extracted | as ngspice reads it |
 | largest step between adjacent codes, ff, 125 C, 1.62 V | at most 3 | 2.8904 | mV | ff_hot vdd=1.62 | 2.8904 | 2.8904 | met on the schematic | extracted | as ngspice reads it |
