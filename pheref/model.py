@@ -49,7 +49,7 @@ DVBE_RESIDUAL_V = 0.2e-3
 BITS            = 5
 
 CORE_VECTORS   = ["v(unit_emitter)", "v(ptat_top)", "v(xcore.q2_emitter)", "v(ctat_top)",
-                   "v(vref)", "v(rb4)", "v(rb3)", "v(rb2)", "v(rb1)", "v(rb0)"]
+                  "v(vref)", "v(rb4)", "v(rb3)", "v(rb2)", "v(rb1)", "v(rb0)"]
 MIRROR_VECTORS = ["i(vue)", "i(vpt)", "i(vct)", "i(vvr)"]
 SWITCH_VECTORS = [f"i(vb{bit})" for bit in range(BITS)]
 
@@ -107,26 +107,22 @@ def fit_pnp(temps_c, currents_a, vbe_unit, vbe_array):
             "rser_t1": float(rser_t1)}
 
 
-def fit_quadratic(temps_c, values):
-    """(value at TNOM_C, first and second coefficient relative to it)."""
-    delta = np.asarray(temps_c, dtype=float) - TNOM_C
-    values = np.asarray(values, dtype=float)
-    if delta.size < 3 or delta.size != values.size or not np.all(np.isfinite(values)):
-        raise BenchError("a quadratic fit needs at least 3 finite points")
-    second, first, nominal = np.polyfit(delta, values, 2)
-    if nominal == 0:
-        raise BenchError("a quantity fitted relative to its nominal is zero at 27 C")
-    return float(nominal), float(first / nominal), float(second / nominal)
-
-
 def fit_offset(temps_c, values):
     """Absolute quadratic in temperature about TNOM_C: (value, t1, t2)."""
     delta = np.asarray(temps_c, dtype=float) - TNOM_C
     values = np.asarray(values, dtype=float)
     if delta.size < 3 or delta.size != values.size or not np.all(np.isfinite(values)):
-        raise BenchError("an offset fit needs at least 3 finite points")
+        raise BenchError("a quadratic fit needs at least 3 finite points")
     second, first, nominal = np.polyfit(delta, values, 2)
     return float(nominal), float(first), float(second)
+
+
+def fit_quadratic(temps_c, values):
+    """(value at TNOM_C, first and second coefficient relative to it)."""
+    nominal, first, second = fit_offset(temps_c, values)
+    if nominal == 0:
+        raise BenchError("a quantity fitted relative to its nominal is zero at 27 C")
+    return nominal, first / nominal, second / nominal
 
 
 def fit_resistors(temps_c, resistances):

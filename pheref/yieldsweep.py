@@ -13,8 +13,8 @@ from pathlib import Path
 import numpy as np
 
 from pheref.trim import CODES, MID_CODE, TrimError, choose_code, load_table
-from pheref.trimmed import BITS, SUPPLIES, TEMPS_C, TRIM_SUPPLY, TRIM_TEMP_C
-from pheref.trimtable import ngspice_error
+from pheref.trimmed import (BITS, RUN_TIMEOUT, SUPPLIES, TEMPS_C, TRIM_SUPPLY, TRIM_TEMP_C,
+                            BenchError, run_ngspice as run_deck)
 
 TC_SAMPLES = 20
 COUNT      = 200
@@ -245,30 +245,10 @@ def curves_control(count):
 
 def run_ngspice(folder, stem, text, outputs):
     """Run one deck in folder, returning its log and the text of each output."""
-    folder = Path(folder)
-    for name in outputs:
-        (folder / name).unlink(missing_ok=True)
-    (folder / f"{stem}.sp").write_text(text)
     try:
-        done = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder,
-                              stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise YieldError("ngspice is not on PATH") from None
-    log = done.stdout + done.stderr
-    (folder / f"{stem}.log").write_text(log)
-    if done.returncode != 0:
-        raise YieldError(f"{stem}: ngspice exited with {done.returncode}, see {stem}.log")
-    error = ngspice_error(log)
-    if error is not None:
-        raise YieldError(f"{stem}: ngspice reported: {error}")
-
-    texts = {}
-    for name in outputs:
-        path = folder / name
-        if not path.is_file():
-            raise YieldError(f"{stem}: ngspice wrote no {name}")
-        texts[name] = path.read_text()
-    return log, texts
+        return run_deck(Path(folder), stem, text, outputs, RUN_TIMEOUT)
+    except BenchError as error:
+        raise YieldError(str(error)) from None
 
 
 def check_analyses(log, count):
