@@ -613,7 +613,7 @@ cap high) and ff_hot (1.98 V, 125 C, res and cap low).
    * - 1
      - ``bash .ci/run`` in a clean clone, HOME an empty folder, SIGNOFF
        PASS for both configurations
-     - 089f8d6
+     - 7a9ec2a
      - every row of the sign-off at the three corners, the layout checks
        and both planted circuit faults
    * - 2

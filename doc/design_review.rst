@@ -597,10 +597,13 @@ schematic alone.
      - Result
    * - ``bash .ci/run`` in a clean clone beside the shared folder, HOME an
        empty folder
-     - 089f8d6
+     - 7a9ec2a
      - SIGNOFF PASS for signoff/pheref.toml and signoff/pheref_core.toml,
-       15.3 min on 8 cores, the lock compared and all three planted faults
+       14.5 min on 8 cores, the lock compared and all three planted faults
        caught. Later commits change documents only
+   * - ``bash .ci/run`` as above
+     - 089f8d6
+     - The same verdicts and table, 15.3 min
    * - ``bash .ci/run`` as above
      - b041b44
      - SIGNOFF FAIL: the trimmed bench lost ff_hot sample 14 (M8,

@@ -89,7 +89,7 @@ Verilog-A model, fitted in the same run, with the extracted core. The one
 missed row, a stretch row, stands in signoff/pending with its reason.
 
 The run was `bash .ci/run` in a clean clone beside the shared folder at
-commit 089f8d6, with HOME an empty folder. It ended in SIGNOFF PASS for
+commit 7a9ec2a, with HOME an empty folder. It ended in SIGNOFF PASS for
 signoff/pheref.toml and for signoff/pheref_core.toml after 15 minutes on
 8 cores, with the lock compared and the three planted faults caught (the
 start-up injector, the 1:7 pnp pair and the open via). The later commits
