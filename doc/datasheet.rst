@@ -305,7 +305,8 @@ of one nfet_01v8 switch across its segment. A high bit opens the switch and
 inserts the segment, so the output rises with the code. The segments are 8,
 4, 2, 1 and 1/2 resistor units (LSB about 1.24 kOhm, 2.85 mV at the
 output). Every switch is 160/0.15 um (nf = 32), about 5.6 Ohm on at tt,
-27 C and 1.8 V, which is 0.45% of the LSB segment.
+27 C and 1.8 V, which is 0.45% of the LSB segment (both values from the
+model's fit of the blocks in run 2).
 
 6. Design
 =========
