@@ -13,13 +13,15 @@ from pheref.tc import TEMPS_C, control_ops, POINTS, reference_point
 from pheref.trim import CODES, MID_CODE
 from pheref.trimmed import (RUN_TIMEOUT, TRIM_SUPPLY, TRIM_TEMP_C, VREF, NODES, BenchError,
                             bench_setup, check_points, check_smooth, check_temperatures,
-                            circuit_text, control_point, deck_text, mend_points, read_points,
-                            run_ngspice, run_bench, signed_worst, suspect_points)
+                            circuit_text, control_point, deck_text, input_file, mend_points,
+                            read_points, run_ngspice, run_bench, signed_worst, suspect_points,
+                            trim_levels)
 
 OSDI       = "build/model/pheref.osdi"
 SOURCE     = "model/pheref.va"
 CARD       = "model_card.spice"
 MODEL_NAME = "pheref_fit"
+PLAIN_NAME = "pheref_plain"
 
 TNOM_C     = 27.0
 KELVIN     = 273.15
@@ -503,11 +505,13 @@ def model_card(parameters, name=MODEL_NAME):
     return "\n".join(lines) + " )\n"
 
 
-def code_pins(code, supply_node="vdd"):
-    return " ".join(supply_node if code >> bit & 1 else "0" for bit in range(BITS))
+def code_pins(code):
+    return " ".join("vdd" if level else "0" for level in trim_levels(code, 1))
 
 
-def model_text(osdi, card):
+def model_text(osdi, card, plain_card):
+    """The fitted model at each code, and at mid-code once more without the
+    resistor TC, as ngspice reads the kit."""
     instances = "\n".join(f"Nref{code} vdd 0 vref{code} {code_pins(code)} {MODEL_NAME}\n"
                           f"Cload{code} vref{code} 0 2p" for code in MODEL_CODES)
     return f"""pheref model over temperature, code and supply
@@ -515,13 +519,20 @@ def model_text(osdi, card):
 pre_osdi {osdi}
 .endc
 {card}
+{plain_card}
 Vsup vdd 0 {TRIM_SUPPLY:g}
 {instances}
+Nplain vdd 0 vref_plain {code_pins(MID_CODE)} {PLAIN_NAME}
+Cplain vref_plain 0 2p
 """
 
 
+def model_vectors():
+    return [f"v(vref{code})" for code in MODEL_CODES] + ["v(vref_plain)"]
+
+
 def model_control():
-    vectors = " ".join(f"v(vref{code})" for code in MODEL_CODES)
+    vectors = " ".join(model_vectors())
     lines = ["set num_threads=1", f"save {vectors}"]
     for supply in SUPPLIES:
         lines += [f"alter vsup dc = {supply:g}", "dc temp -40 125 1",
@@ -533,17 +544,18 @@ def model_file(supply):
     return f"model_{supply:.2f}".replace(".", "p") + ".dat"
 
 
-def run_model(folder, osdi, card):
-    text = deck_text(model_text(osdi, card), model_control())
+def run_model(folder, osdi, card, plain_card):
+    text = deck_text(model_text(osdi, card, plain_card), model_control())
     files = [model_file(supply) for supply in SUPPLIES]
     run_ngspice(folder, "model", text, files, RUN_TIMEOUT)
     temps = np.arange(-40.0, 125.5, 1.0)
     curves = {}
     for supply, name in zip(SUPPLIES, files):
-        data = read_block(folder, name, [f"v(vref{code})" for code in MODEL_CODES])
+        data = read_block(folder, name, model_vectors())
         if not np.allclose(data["scale"], temps):
             raise BenchError(f"{name} holds temperatures {data['scale'][:3].tolist()}...")
         curves[supply] = {code: data[f"v(vref{code})"] for code in MODEL_CODES}
+        curves[supply]["plain"] = data["v(vref_plain)"]
     return temps, curves
 
 
@@ -578,11 +590,15 @@ def fit_and_compare():
     setup = (header, netlist, leaves)
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed corner")
 
-    # transistors, the whole circuit
-    circuit = circuit_text(f"pheref model reference at {corner}", header, netlist, leaves, top,
-                           TRIM_SUPPLY, ("rshunt=1e12",))
+    # transistors, the whole circuit, and again on the kit as ngspice reads it
+    circuit = circuit_text(f"pheref model reference at {corner}", header, netlist, leaves, top)
     points = circuit_sweep(folder, circuit)
     ends = circuit_corners(folder, circuit)
+    plain_folder = folder / "plain"
+    plain_folder.mkdir(exist_ok=True)
+    plain_circuit = circuit_text(f"pheref model reference at {corner}, kit as read",
+                                 input_file("SIGNOFF_HEADER"), netlist, leaves, top)
+    plain_points = circuit_sweep(plain_folder, plain_circuit)
 
     # blocks
     temps, runs = run_core(folder, setup)
@@ -596,17 +612,22 @@ def fit_and_compare():
                   **amplifier_parameters(points, ends), **resistors, **mirror, **switches}
     card = model_card(parameters)
     (folder / CARD).write_text(f"* fitted at {corner} by pheref.model\n{card}")
+    plain_card = model_card({**parameters, "tc1": 0.0, "tc2": 0.0}, PLAIN_NAME)
 
     # the model over temperature, code and supply
-    model_temps, curves = run_model(folder, osdi, card)
+    model_temps, curves = run_model(folder, osdi, card, plain_card)
     mid = curves[TRIM_SUPPLY][MID_CODE]
+    plain = curves[TRIM_SUPPLY]["plain"]
     figures = {"error_mv": abs(agreement(TEMPS_C, points[:, VREF], model_temps, mid)),
+               "error_plain_mv": abs(agreement(TEMPS_C, plain_points[:, VREF], model_temps,
+                                               plain)),
                "pnp_ratio": pnp["ratio"]}
     for name, supply, code in EXTRA_POINTS:
         model_v = model_at(model_temps, curves[supply][code], TRIM_TEMP_C)
         figures[f"error_{name}_mv"] = (model_v - float(ends[name][VREF])) * 1e3
     try:
         figures["model_tc_ppm"] = box_tc_ppm(model_temps, mid)
+        figures["model_plain_tc_ppm"] = box_tc_ppm(model_temps, plain)
     except MeasureError as error:
         raise BenchError(f"model tc: {error}") from None
     at_27 = {supply: {code: model_at(model_temps, curves[supply][code], TRIM_TEMP_C)

@@ -16,10 +16,6 @@ TEMPS_C   = tuple(sorted({*SWEEP_TEMPS_C, 27}))
 WINDOW_MV = tuple(volts * 1e3 for volts in VREF_WINDOW_V)
 POINTS    = "tc_points.dat"
 
-# The 1 TOhm shunt on every node keeps ctat_top off a false solution at
-# ff and 1.62 V, as in the plain deck of the kit comparison.
-OPTIONS = ("rshunt=1e12",)
-
 
 def corner_supply():
     text = os.environ.get("SIGNOFF_VDD", "")
@@ -66,8 +62,7 @@ def sweep():
     folder, header, netlist, leaves, top = bench_setup()
     supply  = corner_supply()
     corner  = os.environ.get("SIGNOFF_CORNER", "unnamed corner")
-    circuit = circuit_text(f"pheref tc at {corner}", header, netlist, leaves, top,
-                           supply, OPTIONS)
+    circuit = circuit_text(f"pheref tc at {corner}", header, netlist, leaves, top, supply)
 
     # one op a point
     log, texts = run_ngspice(folder, "tc", deck_text(circuit, control_ops(TEMPS_C, supply)),

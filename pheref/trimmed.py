@@ -39,12 +39,6 @@ TABLE        = "build/trim_table.csv"
 TOP_LEVEL    = "spice/pheref.spice"
 LEAF_CELLS   = "build/netlist/{cell}.spice"
 READ_TIMEOUT = 300
-
-# A 1 TOhm shunt on every node, as in the tc bench. Without it the dc sweep
-# of one mismatch sample at ff_hot lost its op at 0 C and 1.62 V, with
-# singular-matrix warnings at internal nodes of the core's pnps, and the
-# rest of the run failed with it.
-OPTIONS = ("rshunt=1e12",)
 RUN_TIMEOUT  = 1500
 
 NODES   = ["vref", "vdd", "xdut.ptat_top", "xdut.xcore.q2_emitter", "xdut.unit_emitter",
@@ -394,7 +388,7 @@ def check_header(text, seed):
 # ----------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------
-def circuit_text(title, header, netlist, leaves, top, supply=TRIM_SUPPLY, options=()):
+def circuit_text(title, header, netlist, leaves, top, supply=TRIM_SUPPLY):
     """Circuit part, the same text in every run so the mismatch draw repeats.
     The supply and the trim bits are parameters, so a reset keeps them."""
     cells    = "\n".join(f'.include "{leaf}"' for leaf in leaves)
@@ -409,7 +403,11 @@ def circuit_text(title, header, netlist, leaves, top, supply=TRIM_SUPPLY, option
     # sources, since gmin stepping drives the res_xhigh_po strings to 1e158 V
     # on the way and ngspice reports it as an error. A card, not a control
     # line, so that a reset keeps both.
-    settings = " ".join(("gminsteps=0", f"reltol={RELTOL:g}", *options))
+    # A 1 TOhm shunt on every node keeps ctat_top off a false solution at ff
+    # and 1.62 V, and keeps the dc sweeps going: without it the sweep of one
+    # mismatch sample at ff_hot lost its op at 0 C and 1.62 V, with
+    # singular-matrix warnings at internal nodes of the core's pnps.
+    settings = " ".join(("gminsteps=0", f"reltol={RELTOL:g}", "rshunt=1e12"))
     return f"""{title}
 .include "{header}"
 .include "{netlist}"
@@ -668,8 +666,7 @@ def sample():
     folder, header, netlist, leaves, top = bench_setup()
     ratios  = load_table(Path.cwd() / TABLE)
     corner  = os.environ.get("SIGNOFF_CORNER", "unnamed corner")
-    circuit = circuit_text(f"pheref trimmed at {corner}", header, netlist, leaves, top,
-                           options=OPTIONS)
+    circuit = circuit_text(f"pheref trimmed at {corner}", header, netlist, leaves, top)
 
     # run 1: the one production reading
     log, texts = run_ngspice(folder, "reading", deck_text(circuit, control_start("reading.dat")),

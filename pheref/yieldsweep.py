@@ -12,9 +12,10 @@ from pathlib import Path
 
 import numpy as np
 
-from pheref.trim import CODES, MID_CODE, TrimError, choose_code, load_table
-from pheref.trimmed import (BITS, RUN_TIMEOUT, SUPPLIES, TEMPS_C, TRIM_SUPPLY, TRIM_TEMP_C,
-                            BenchError, run_ngspice as run_deck)
+from pheref.benchpost import BenchError as PostError, read_wrdata
+from pheref.trim import MID_CODE, TrimError, choose_code, load_table
+from pheref.trimmed import (RUN_TIMEOUT, SUPPLIES, TEMPS_C, TRIM_SUPPLY, TRIM_TEMP_C,
+                            BenchError, run_ngspice as run_deck, trim_levels)
 
 TC_SAMPLES = 20
 COUNT      = 200
@@ -196,9 +197,10 @@ def read_card(path, known):
 # Decks
 # ----------------------------------------------------------------------
 def trim_nodes(code):
-    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
-        raise YieldError(f"trim code {code!r} is not one of 0 to {CODES - 1}")
-    return ["vdd" if code >> bit & 1 else "0" for bit in range(BITS)]
+    try:
+        return ["vdd" if level else "0" for level in trim_levels(code, 1)]
+    except BenchError as error:
+        raise YieldError(str(error)) from None
 
 
 def vectors(count):
@@ -221,8 +223,7 @@ def deck_text(title, osdi, parameters, samples, codes, control):
         lines.append(f"N{index} vdd 0 vref_{index} {pins} sample_{index}")
         lines.append(f"C{index} vref_{index} 0 {LOAD}")
 
-    lines += [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
-              *control, ".endc", ".end"]
+    lines += [".control", "set num_threads=1", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -261,26 +262,15 @@ def check_analyses(log, count):
             raise YieldError(f"an analysis ran at {text} C, not {TRIM_TEMP_C} C")
 
 
-def read_wrdata(text, names, label, rows):
-    """(scale, values) of one wrdata file with a header and a single scale."""
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines or [word.lower() for word in lines[0][1:]] != names:
-        raise YieldError(f"{label}: header does not list the {len(names)} vectors")
-    if len(lines) - 1 != rows:
-        raise YieldError(f"{label}: {len(lines) - 1} rows, expected {rows}")
-    table = []
-    for number, row in enumerate(lines[1:], start=1):
-        if len(row) != len(names) + 1:
-            raise YieldError(f"{label} row {number}: {len(row)} values, expected {len(names) + 1}")
-        try:
-            values = [float(word) for word in row]
-        except ValueError:
-            raise YieldError(f"{label} row {number}: garbled") from None
-        if not all(math.isfinite(value) for value in values):
-            raise YieldError(f"{label} row {number}: NaN or infinite value")
-        table.append(values)
-    table = np.array(table)
-    return table[:, 0], table[:, 1:]
+def read_vectors(folder, name, count, rows):
+    """(scale, values) of one wrdata file of the sweep, values as (row, vector)."""
+    try:
+        data = read_wrdata(Path(folder) / name, vectors(count))
+    except PostError as error:
+        raise YieldError(str(error)) from None
+    if len(data["scale"]) != rows:
+        raise YieldError(f"{name}: {len(data['scale'])} rows, expected {rows}")
+    return data["scale"], np.column_stack([data[vector] for vector in vectors(count)])
 
 
 def check_supply(values, supply, label):
@@ -293,9 +283,9 @@ def readings_mv(folder, osdi, parameters, samples):
     count = len(samples)
     text  = deck_text("pheref yield readings at mid-code", osdi, parameters, samples,
                       [MID_CODE] * count, reading_control(count))
-    log, texts = run_ngspice(folder, "reading", text, ["reading.dat"])
+    log, _ = run_ngspice(folder, "reading", text, ["reading.dat"])
     check_analyses(log, 1)
-    _, values = read_wrdata(texts["reading.dat"], vectors(count), "reading.dat", 1)
+    _, values = read_vectors(folder, "reading.dat", count, 1)
     return check_supply(values, TRIM_SUPPLY, "reading.dat")[0] * 1e3
 
 
@@ -306,11 +296,11 @@ def curves_mv(folder, osdi, parameters, samples, codes):
     text  = deck_text("pheref yield trimmed curves", osdi, parameters, samples, codes,
                       curves_control(count))
     # Each dc sweep logs the circuit temperature, so its own scale is checked.
-    log, texts = run_ngspice(folder, "curves", text, list(files.values()))
+    log, _ = run_ngspice(folder, "curves", text, list(files.values()))
     check_analyses(log, len(files))
     curves = []
     for supply, name in files.items():
-        scale, values = read_wrdata(texts[name], vectors(count), name, len(TEMPS_C))
+        scale, values = read_vectors(folder, name, count, len(TEMPS_C))
         if np.any(np.abs(scale - np.array(TEMPS_C)) > TEMP_SLACK):
             raise YieldError(f"{name}: temperatures {scale.tolist()} are not {list(TEMPS_C)}")
         curves.append(check_supply(values, supply, name).T * 1e3)

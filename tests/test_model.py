@@ -218,16 +218,23 @@ def test_model_follows_its_equations(tmp_path):
     osdi = ROOT / model.OSDI
     assert osdi.is_file(), f"{osdi} is missing; run make model"
     card = model.model_card(PARAMETERS)
-    deck = model.deck_text(model.model_text(osdi, card),
-                           ["set num_threads=1", "save v(vref0) v(vref16) v(vref31)",
-                            "dc temp -40 125 165", "wrdata eq.dat v(vref0) v(vref16) v(vref31)"])
+    plain = {**PARAMETERS, "tc1": 0.0, "tc2": 0.0}
+    plain_card = model.model_card(plain, model.PLAIN_NAME)
+    vectors = " ".join(model.model_vectors())
+    deck = model.deck_text(model.model_text(osdi, card, plain_card),
+                           ["set num_threads=1", f"save {vectors}",
+                            "dc temp -40 125 165", f"wrdata eq.dat {vectors}"])
     (tmp_path / "eq.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "eq.sp"], cwd=tmp_path, capture_output=True,
                           text=True, timeout=60)
     assert done.returncode == 0, done.stdout + done.stderr
-    data = model.read_block(tmp_path, "eq.dat", ["v(vref0)", "v(vref16)", "v(vref31)"])
+    data = model.read_block(tmp_path, "eq.dat", model.model_vectors())
     assert data["scale"].tolist() == [-40.0, 125.0]
     for row, temp in enumerate((-40.0, 125.0)):
         for code in model.MODEL_CODES:
             assert data[f"v(vref{code})"][row] == pytest.approx(expected_vref(temp, code),
                                                                abs=1e-6)
+        # without the resistor TC the output moves by millivolts at either end
+        assert data["v(vref_plain)"][row] == pytest.approx(expected_vref(temp, 16, plain),
+                                                           abs=1e-6)
+        assert abs(data["v(vref_plain)"][row] - data["v(vref16)"][row]) > 1e-3

@@ -57,7 +57,7 @@ def test_one_op_a_temperature():
 
 def test_circuit_follows_the_corner_supply(tmp_path):
     circuit = trimmed.circuit_text("t", tmp_path / "h", tmp_path / "n", [], tmp_path / "t",
-                                   1.62, tc.OPTIONS)
+                                   1.62)
     assert ".param supply_v=1.62 " in circuit and "Vsup  supply 0 {supply_v}" in circuit
     assert "Vtrim0 drive0 0 {supply_v*trim_bit0}" in circuit
     assert ".option gminsteps=0 reltol=1e-06 rshunt=1e12\n" in circuit
