@@ -452,7 +452,9 @@ simulated as listed below.
        1.8 and 1.98 V
      - RON of each switch, its TC and its supply law
    * - whole circuit
-     - code 16, 1.8 V, -40 to 125 C, and 27 C at 1.62 and 1.98 V
+     - code 16, 1.8 V, -40 to 125 C, and 27 C at 1.62 and 1.98 V. The
+       sweep is run again on the kit as ngspice reads it, for comparison
+       only
      - vos1 and vos2, read across the amplifier inputs, since an
        amplifier alone has no loop to set its output
 
@@ -495,10 +497,21 @@ core. The agreement in run 2 is given below (model less transistors, mV).
      - 0.084
      - 0.087
      - 0.059
+   * - largest difference, code 16, 1.8 V, -40 to 125 C, model with tc1 and
+       tc2 at zero against the circuit on the kit as ngspice reads it
+     - 0.487
+     - 0.480
+     - 0.487
 
 The specification holds the first row at typical to at most 2 mV. Note
 that vos1 and vos2 come from the same circuit runs, so the comparison
-checks how the blocks combine, not the amplifiers.
+checks how the blocks combine, not the amplifiers. The last row runs the
+same fitted card with the resistor TC set to zero against a second circuit
+sweep on the kit as ngspice reads it, which tests the TC part of the model
+with the rest fitted on the other view. The box TC of that model output is
+49.1, 54.7 and 40.0 ppm/C at tt, ss_cold and ff_hot, against 40.69, 44.52
+and 30.51 ppm/C of the transistors (run 1), since the box method turns the
+0.5 mV difference at the ends into about 6 to 10 ppm/C.
 
 8. Layout
 =========
@@ -527,7 +540,9 @@ on the extracted core. One reading at 27 C, 1.8 V and code 16 goes through
 the production trim, and the trimmed output is checked from -40 to 125 C at
 1.62, 1.8 and 1.98 V against 492.5 to 507.5 mV.
 
-The sweep at commit 89ebd57 (run 3) gave the result below. The seeds of
+The sweep at commit 89ebd57 (run 3) gave the result below. Its last step,
+rerun on the same transistor samples and card at ab22ad6 after its file
+reader was shared with the benches, wrote the same summary. The seeds of
 the 20 transistor samples are 1 to 20, and the numpy seed of the draw is 1.
 
 .. list-table::
@@ -614,13 +629,13 @@ cap high) and ff_hot (1.98 V, 125 C, res and cap low).
    * - 1
      - ``bash .ci/run`` in a clean clone, HOME an empty folder, SIGNOFF
        PASS for both configurations
-     - 7a9ec2a
+     - ab22ad6
      - every row of the sign-off at the three corners, the layout checks
        and both planted circuit faults
    * - 2
      - ``signoff sim signoff/pheref.toml model --corner C`` for C in tt,
        ss_cold and ff_hot
-     - 89ebd57
+     - ab22ad6
      - the model's parameters and its agreement (section 7)
    * - 3
      - ``make yield``

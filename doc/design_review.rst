@@ -46,7 +46,9 @@ target given, at the commit given there.
      - tests/test_res_tc.py sweeps one unit from -40 to 125 C and expects
        body ratios of 1.000 within 0.005 as the kit is read, and 0.7839
        and 1.1776 within 0.005 with the copy. tc_kit in ``signoff run``:
-       40.69 ppm/C at tt.
+       40.69 ppm/C at tt. The model bench runs its fitted card once more
+       with the resistor TC at zero against the circuit on the kit as read:
+       error_plain_mv 0.49 mV at tt (section 7, M9).
    * - R3
      - Trim pins drove the switch gates directly, so the output fell with
        the code.
@@ -578,6 +580,14 @@ changed plan was held. The table gives the cases that this work met.
      - The trimmed bench shunts every node with 1 TOhm, as the tc and model
        benches do (doc/failures.rst, note 15).
      - trimmed in ``signoff run``: 60 of 60 samples, 496.44 to 503.09 mV.
+   * - M9
+     - The model carries the kit's resistor TC as a parameter, but no run
+       showed that it predicts the other view.
+     - minor
+     - The model bench runs the card with tc1 and tc2 at zero beside a
+       circuit sweep on the kit as ngspice reads it.
+     - model bench at ab22ad6: error_plain_mv 0.487, 0.480 and 0.487 mV at
+       tt, ss_cold and ff_hot (datasheet, section 7.3).
 
 8. Runs
 =======
@@ -595,12 +605,17 @@ schematic alone.
    * - Command
      - Commit
      - Result
+   * - ``git clone . /tmp/x && cd /tmp/x && bash .ci/run``, HOME an empty
+       folder
+     - ab22ad6
+     - SIGNOFF PASS for signoff/pheref.toml and signoff/pheref_core.toml,
+       16.5 min on 8 cores, all three planted faults caught. The lock was
+       not compared, as no shared folder lay beside the clone. Later
+       commits change documents only
    * - ``bash .ci/run`` in a clean clone beside the shared folder, HOME an
        empty folder
      - 7a9ec2a
-     - SIGNOFF PASS for signoff/pheref.toml and signoff/pheref_core.toml,
-       14.5 min on 8 cores, the lock compared and all three planted faults
-       caught. Later commits change documents only
+     - The same verdicts and table, 14.5 min, with the lock compared
    * - ``bash .ci/run`` as above
      - 089f8d6
      - The same verdicts and table, 15.3 min
@@ -626,9 +641,10 @@ schematic alone.
        492.78 to 507.59 mV (section 7, M7)
    * - ``signoff sim signoff/pheref.toml model --corner C``, C in tt,
        ss_cold and ff_hot
-     - 89ebd57
+     - ab22ad6
      - error_mv 0.090, 0.090 and 0.152 mV, pnp_ratio 7.923, 7.925 and
-       7.921 (section 7)
+       7.921, error_plain_mv 0.487, 0.480 and 0.487 mV (section 7). At
+       89ebd57 the same runs gave the same figures, without error_plain_mv
    * - ``signoff run signoff/pheref.toml --only faults``
      - e84f230, with document and yield-summary edits not yet committed
      - both circuit faults caught, pnp_ratio 6.936 with the 1:7 pair

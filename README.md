@@ -88,12 +88,14 @@ view, kept for comparison as a stretch row. The model rows compare the
 Verilog-A model, fitted in the same run, with the extracted core. The one
 missed row, a stretch row, stands in signoff/pending with its reason.
 
-The run was `bash .ci/run` in a clean clone beside the shared folder at
-commit 7a9ec2a, with HOME an empty folder. It ended in SIGNOFF PASS for
-signoff/pheref.toml and for signoff/pheref_core.toml after 15 minutes on
-8 cores, with the lock compared and the three planted faults caught (the
-start-up injector, the 1:7 pnp pair and the open via). The later commits
-change documents only.
+The run was `git clone . /tmp/x && cd /tmp/x && bash .ci/run` at commit
+ab22ad6, with HOME an empty folder. It ended in SIGNOFF PASS for
+signoff/pheref.toml and for signoff/pheref_core.toml after 17 minutes on
+8 cores, with the three planted faults caught (the start-up injector, the
+1:7 pnp pair and the open via). No shared folder lay beside that clone, so
+the lock was not compared there. The same run in a clone beside the shared
+folder at 7a9ec2a, where the lock check passed, gave the same table. The
+later commits change documents only.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core | Resistor TC |
 |---|---|---|---|---|---|---|---|---|---|
