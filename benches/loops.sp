@@ -50,6 +50,7 @@ Iinj2 0 ctat_drive DC 0 AC 0
 + v(unit_emitter)=0.76 v(ctat_top)=0.76 v(ptat_gate)={vdd-1.32}
 + v(ctat_gate)={vdd-1.38} v(rout_b4)=0.04 v(rout_b3)=0.02
 + v(rout_b2)=0.01 v(rout_b1)=0.005 v(rout_b0)=0.003
++ v(xa1.drive)=0.63 v(xa2.drive)=0.60
 
 .control
 set num_threads=1

@@ -65,6 +65,8 @@ NODESET = {
     "xdut.rout_b2":          "0.01",
     "xdut.rout_b1":          "0.005",
     "xdut.rout_b0":          "0.003",
+    "xdut.xa1.drive":        "0.63",
+    "xdut.xa2.drive":        "0.60",
 }
 
 

@@ -17,8 +17,8 @@ C {iopin.sym} 2020 240 1 0 {name=p7 lab=ctat_top}
 C {iopin.sym} 1620 240 1 0 {name=p8 lab=vref}
 C {iopin.sym} 600 440 0 0 {name=p9 lab=nbias}
 C {iopin.sym} 80 420 0 1 {name=p10 lab=pbias}
-N 40 0 2680 0 {lab=vdd}
-N 40 840 2680 840 {lab=vss}
+N 40 0 3440 0 {lab=vdd}
+N 40 840 3440 840 {lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 200 120 0 0 {name=MPP L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 220 90 220 0 {lab=vdd}
 N 220 120 300 120 {lab=vdd}
@@ -146,3 +146,34 @@ N 2220 380 2220 430 {lab=ctat_gate}
 N 1940 380 1940 410 {lab=ctat_gate}
 C {capa.sym} 1940 440 0 0 {name=CW_ctat_gate value=40f m=1}
 C {lab_pin.sym} 1940 470 0 0 {name=l5 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 120 0 0 {name=MPD1 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3040 120 0 1 {name=MPD2 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 2820 90 2820 0 {lab=vdd}
+N 3020 90 3020 0 {lab=vdd}
+N 2820 120 3020 120 {lab=vdd}
+N 2920 120 2920 0 {lab=vdd}
+N 2780 120 2760 120 {lab=ptat_gate}
+N 2760 120 2760 200 {lab=ptat_gate}
+N 3060 120 3080 120 {lab=ptat_gate}
+N 3080 120 3080 200 {lab=ptat_gate}
+N 2820 150 2820 200 {lab=ptat_gate}
+N 3020 150 3020 200 {lab=ptat_gate}
+N 2760 200 3080 200 {lab=ptat_gate}
+N 2920 200 2920 240 {lab=ptat_gate}
+C {lab_pin.sym} 2920 240 0 0 {name=l6 sig_type=std_logic lab=ptat_gate}
+T {MPD, ptat_gate diodes, 2 units;
+the output stage of A1 sinks their
+2 uA, so ptat_gate stays one VSG
+below vdd at every frequency} 2780 300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 120 0 0 {name=MCD L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 3320 90 3320 0 {lab=vdd}
+N 3320 120 3400 120 {lab=vdd}
+N 3400 120 3400 0 {lab=vdd}
+N 3280 120 3260 120 {lab=ctat_gate}
+N 3260 120 3260 200 {lab=ctat_gate}
+N 3320 150 3320 200 {lab=ctat_gate}
+N 3260 200 3320 200 {lab=ctat_gate}
+N 3320 200 3320 240 {lab=ctat_gate}
+C {lab_pin.sym} 3320 240 0 0 {name=l7 sig_type=std_logic lab=ctat_gate}
+T {MCD, ctat_gate diode,
+1 unit, 1.3 uA from A2} 3220 560 0 0 0.25 0.25 {}
