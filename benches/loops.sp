@@ -20,9 +20,9 @@ Rtrim0 drive0 trim0 1k
 
 xcore 0 unit_emitter ptat_top ctat_top vref rout_b4 rout_b3 rout_b2 rout_b1 rout_b0
 +     a1_tail a1_drain_p a1_drain_n a2_tail a2_drain_p a2_drain_n pheref_core
-xa1 vdd 0 a1_tail a1_drain_p a1_drain_n ptat_drive ptat_gate pbias start_sense
+xa1 vdd 0 a1_tail a1_drain_p a1_drain_n ptat_drive ptat_gate pbias
 +   pheref_ptat_amp
-xa2 vdd 0 a2_tail a2_drain_p a2_drain_n ctat_drive ptat_gate pbias start_sense
+xa2 vdd 0 a2_tail a2_drain_p a2_drain_n ctat_drive ptat_gate pbias
 +   pheref_ctat_amp
 xmirror vdd 0 ptat_gate ctat_gate unit_emitter ptat_top ctat_top vref nbias pbias
 +       pheref_mirror

@@ -10,9 +10,9 @@ xcore vss unit_emitter ptat_top ctat_top vref rout_b4 rout_b3 rout_b2 rout_b1 ro
 +     a1_tail a1_drain_p a1_drain_n a2_tail a2_drain_p a2_drain_n pheref_core
 
 * A1 closes the PTAT loop, A2 the voltage-to-current converter
-xa1 vdd vss a1_tail a1_drain_p a1_drain_n ptat_gate ptat_gate pbias start_sense
+xa1 vdd vss a1_tail a1_drain_p a1_drain_n ptat_gate ptat_gate pbias
 +   pheref_ptat_amp
-xa2 vdd vss a2_tail a2_drain_p a2_drain_n ctat_gate ptat_gate pbias start_sense
+xa2 vdd vss a2_tail a2_drain_p a2_drain_n ctat_gate ptat_gate pbias
 +   pheref_ctat_amp
 
 * mirror, start-up and trim

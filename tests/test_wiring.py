@@ -24,11 +24,9 @@ PROBES = {"vinj1": ("ptat_drive", "ptat_gate"), "iinj1": ("0", "ptat_drive"),
 # Top-level net of each leaf pin whose net is named otherwise
 RENAMED = {
     "xa1":    {"tail": "a1_tail", "drain_p": "a1_drain_p", "drain_n": "a1_drain_n",
-               "out": "ptat_gate", "tail_bias": "ptat_gate", "load_bias": "pbias",
-               "floor_gate": "start_sense"},
+               "out": "ptat_gate", "tail_bias": "ptat_gate", "load_bias": "pbias"},
     "xa2":    {"tail": "a2_tail", "drain_p": "a2_drain_p", "drain_n": "a2_drain_n",
-               "out": "ctat_gate", "tail_bias": "ptat_gate", "load_bias": "pbias",
-               "floor_gate": "start_sense"},
+               "out": "ctat_gate", "tail_bias": "ptat_gate", "load_bias": "pbias"},
     "xstart": {"sense": "start_sense"},
 }
 
@@ -54,7 +52,7 @@ def cell_pins(cell):
 def test_cell_pins_known_answer():
     assert cell_pins("pheref_start") == ["vdd", "vss", "nbias", "ptat_gate", "sense"]
     assert cell_pins("pheref_ptat_amp") == ["vdd", "vss", "tail", "drain_p", "drain_n", "out",
-                                            "tail_bias", "load_bias", "floor_gate"]
+                                            "tail_bias", "load_bias"]
 
 
 @pytest.mark.parametrize("cell", LEAVES)
@@ -150,8 +148,7 @@ def test_parsing_known_answer():
     top = instances(read("spice/pheref.spice"))
     assert sorted(top) == ["xa1", "xa2", "xcore", "xmirror", "xstart", "xtrim"]
     assert top["xa1"] == ("pheref_ptat_amp", ["vdd", "vss", "a1_tail", "a1_drain_p",
-                                              "a1_drain_n", "ptat_gate", "ptat_gate", "pbias",
-                                              "start_sense"])
+                                              "a1_drain_n", "ptat_gate", "ptat_gate", "pbias"])
     assert len(top["xcore"][1]) == len(cell_pins("pheref_core"))
     assert cell_pins("pheref_ctat_amp").index("out") == 5
 

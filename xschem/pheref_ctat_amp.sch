@@ -13,27 +13,17 @@ C {iopin.sym} 500 440 0 1 {name=p5 lab=drain_n}
 C {iopin.sym} 2080 440 0 0 {name=p6 lab=out}
 C {iopin.sym} 420 120 0 1 {name=p7 lab=tail_bias}
 C {iopin.sym} 1520 120 0 1 {name=p8 lab=load_bias}
-C {iopin.sym} 940 120 0 0 {name=p9 lab=floor_gate}
 N 40 0 2080 0 {lab=vdd}
 N 40 840 2080 840 {lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 500 120 0 0 {name=MT L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 120 0 0 {name=MT L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 420 120 480 120 {lab=tail_bias}
 N 520 90 520 0 {lab=vdd}
 N 520 120 600 120 {lab=vdd}
 N 600 120 600 0 {lab=vdd}
-T {tail, a quarter mirror unit,
-0.25 uA keeps the input
-gm low} 330 160 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 120 0 1 {name=MTF L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 820 120 940 120 {lab=floor_gate}
-N 780 90 780 0 {lab=vdd}
-N 780 120 700 120 {lab=vdd}
-N 700 120 700 0 {lab=vdd}
-T {tail floor, about 0.6 uA while the start-up sense
-is low, carries the first stage through a dip of the
-core current, off in the zero state} 900 150 0 0 0.22 0.22 {}
+T {tail, half a mirror unit,
+0.5 uA keeps the input gm
+low, off in the zero state} 330 160 0 0 0.22 0.22 {}
 N 520 150 520 220 {lab=tail}
-N 780 150 780 220 {lab=tail}
 N 520 220 860 220 {lab=tail}
 N 650 220 650 270 {lab=tail}
 C {capa.sym} 860 250 0 0 {name=CW_tail value=10f m=1}
@@ -67,9 +57,10 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 960 560 0 0 {name=RZ L=12 model=res_xhigh
 N 960 590 960 620 {lab=drain_n}
 N 940 560 920 560 {lab=vss}
 C {lab_pin.sym} 920 560 0 0 {name=l2 sig_type=std_logic lab=vss}
-T {nulling resistor, 69 kOhm, its
-zero below the crossover lifts the
-phase lost at ctat_top and ctat_gate} 860 660 0 0 0.22 0.22 {}
+T {nulling resistor, 69 kOhm, 25 kOhm
+above 1/gm of MS, so its zero near
+0.85 MHz lifts the phase lost at
+ctat_top and ctat_gate} 860 660 0 0 0.22 0.22 {}
 N 960 530 960 490 {lab=comp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 880 430 0 0 {name=CC1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 430 0 0 {name=CC2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
@@ -117,18 +108,19 @@ N 1920 600 1920 840 {lab=vss}
 N 1840 630 1840 670 {lab=nd_source}
 C {lab_wire.sym} 1840 650 3 0 {name=l9 sig_type=std_logic lab=nd_source}
 T {output transconductor, sinks the
-1.3 uA of the ctat_gate diode in
+2.6 uA of the ctat_gate diodes in
 pheref_mirror, so ctat_gate follows
 vdd at every frequency; weak
 inversion keeps it saturated with
 ctat_gate at 0.30 V, ss, -40 C} 1880 470 0 0 0.22 0.22 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1840 700 0 0 {name=RS L=10.5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1840 700 0 0 {name=RS L=5.25 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 1840 730 1840 840 {lab=vss}
 N 1820 700 1800 700 {lab=vss}
 C {lab_pin.sym} 1800 700 0 0 {name=l7 sig_type=std_logic lab=vss}
-T {degeneration, 60 kOhm, output
-gain near 0.5 for the loop margin,
-80 mV drop} 1880 680 0 0 0.22 0.22 {}
+T {degeneration, 30 kOhm, output
+gain near 0.7, 80 mV drop, so MND
+stays saturated at ss, -40 C with
+the resistor corner high} 1880 680 0 0 0.22 0.22 {}
 C {capa.sym} 2020 500 0 0 {name=CW_out value=20f m=1}
 N 2020 440 2020 470 {lab=out}
 N 2020 530 2020 840 {lab=vss}

@@ -17,8 +17,8 @@ C {iopin.sym} 2020 240 1 0 {name=p7 lab=ctat_top}
 C {iopin.sym} 1620 240 1 0 {name=p8 lab=vref}
 C {iopin.sym} 600 440 0 0 {name=p9 lab=nbias}
 C {iopin.sym} 80 420 0 1 {name=p10 lab=pbias}
-N 40 0 3440 0 {lab=vdd}
-N 40 840 3440 840 {lab=vss}
+N 40 0 3680 0 {lab=vdd}
+N 40 840 3680 840 {lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 200 120 0 0 {name=MPP L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 220 90 220 0 {lab=vdd}
 N 220 120 300 120 {lab=vdd}
@@ -166,6 +166,13 @@ the output stage of A1 sinks their
 2 uA, so ptat_gate stays one VSG
 below vdd at every frequency} 2780 300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3300 120 0 0 {name=MCD L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3540 120 0 1 {name=MCD2 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 3520 90 3520 0 {lab=vdd}
+N 3400 120 3520 120 {lab=vdd}
+N 3560 120 3580 120 {lab=ctat_gate}
+N 3580 120 3580 200 {lab=ctat_gate}
+N 3520 150 3520 200 {lab=ctat_gate}
+N 3320 200 3580 200 {lab=ctat_gate}
 N 3320 90 3320 0 {lab=vdd}
 N 3320 120 3400 120 {lab=vdd}
 N 3400 120 3400 0 {lab=vdd}
@@ -175,5 +182,5 @@ N 3320 150 3320 200 {lab=ctat_gate}
 N 3260 200 3320 200 {lab=ctat_gate}
 N 3320 200 3320 240 {lab=ctat_gate}
 C {lab_pin.sym} 3320 240 0 0 {name=l7 sig_type=std_logic lab=ctat_gate}
-T {MCD, ctat_gate diode,
-1 unit, 1.3 uA from A2} 3220 560 0 0 0.25 0.25 {}
+T {MCD, ctat_gate diodes,
+2 units, 2.6 uA from A2} 3220 560 0 0 0.25 0.25 {}

@@ -13,7 +13,6 @@ C {iopin.sym} 500 440 0 1 {name=p5 lab=drain_n}
 C {iopin.sym} 1760 440 0 0 {name=p6 lab=out}
 C {iopin.sym} 420 120 0 1 {name=p7 lab=tail_bias}
 C {iopin.sym} 1200 120 0 1 {name=p8 lab=load_bias}
-C {iopin.sym} 940 120 0 0 {name=p9 lab=floor_gate}
 N 40 0 1760 0 {lab=vdd}
 N 40 840 1760 840 {lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 500 120 0 0 {name=MT L=8 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -22,17 +21,9 @@ N 520 90 520 0 {lab=vdd}
 N 520 120 600 120 {lab=vdd}
 N 600 120 600 0 {lab=vdd}
 T {tail, two mirror units,
-2 uA PTAT} 330 160 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 120 0 1 {name=MTF L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 820 120 940 120 {lab=floor_gate}
-N 780 90 780 0 {lab=vdd}
-N 780 120 700 120 {lab=vdd}
-N 700 120 700 0 {lab=vdd}
-T {tail floor, about 1.2 uA while the start-up sense
-is low, carries the first stage through a dip of the
-core current, off in the zero state} 900 150 0 0 0.22 0.22 {}
+2 uA PTAT, off in the
+zero state} 330 160 0 0 0.22 0.22 {}
 N 520 150 520 220 {lab=tail}
-N 780 150 780 220 {lab=tail}
 N 520 220 860 220 {lab=tail}
 N 650 220 650 270 {lab=tail}
 C {capa.sym} 860 250 0 0 {name=CW_tail value=10f m=1}

@@ -30,16 +30,16 @@ C {lab_wire.sym} 420 160 0 0 {name=l3 sig_type=std_logic lab=pull}
 N 420 160 220 160 {lab=pull}
 C {capa.sym} 220 190 0 0 {name=CW_pull value=2f m=1}
 C {lab_pin.sym} 220 220 0 0 {name=l4 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MSN L=8 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MSN L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 160 400 380 400 {lab=nbias}
 N 420 250 420 370 {lab=sense}
 N 420 430 420 640 {lab=vss}
 N 420 400 500 400 {lab=vss}
 N 500 400 500 640 {lab=vss}
-T {core current sense, 3/4 of the
-nbias diode, trips between a fifth
-and most of the final current,
-always above the injector alone} 160 450 0 0 0.25 0.25 {}
+T {core current sense, a copy of the
+nbias diode, trips at 0.2 to 0.8 of
+the final current over the corners,
+the kit's resistor TC included} 160 450 0 0 0.25 0.25 {}
 C {capa.sym} 560 370 0 0 {name=CW_sense value=5f m=1}
 N 560 310 560 340 {lab=sense}
 N 560 400 560 640 {lab=vss}
@@ -82,13 +82,13 @@ N 1160 420 1160 440 {lab=injg}
 N 1160 500 1160 640 {lab=vss}
 N 1220 420 1220 480 {lab=injg}
 N 1220 480 1280 480 {lab=injg}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 480 0 0 {name=MINJ L=8 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 480 0 0 {name=MINJ L=8 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1320 450 1320 400 {lab=ptat_gate}
 N 1320 400 1500 400 {lab=ptat_gate}
 N 1320 510 1320 640 {lab=vss}
 N 1320 480 1400 480 {lab=vss}
 N 1400 480 1400 640 {lab=vss}
-T {injector, 1.5 times the pull-up,
-about half the trip current, so
-the core never runs above its final
-current before A1 takes over} 1120 540 0 0 0.25 0.25 {}
+T {injector, 1.2 times the pull-up,
+0.6 of the trip current, so the core
+never runs above its final current
+before A1 takes over} 1120 540 0 0 0.25 0.25 {}
