@@ -1,6 +1,6 @@
 pheref psrr: supply rejection at mid-code
 * ----------------------------------------------------------------------
-* psrr.sp    AC from vdd to vref, 10 Hz to 10 MHz
+* psrr.sp    AC from vdd to vref, 10 Hz to 10 MHz, 40 points a decade
 * ----------------------------------------------------------------------
 .include $ROOT/spice/pheref.spice
 
@@ -40,7 +40,7 @@ print @m.xdut.xmirror.xmp2a.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xmirror.xmp3a.msky130_fd_pr__pfet_01v8[id] > branches.txt
 
 reset
-ac dec 10 10 10meg
+ac dec 40 10 10meg
 print @m.xdut.xmirror.xmp2a.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xmirror.xmp3a.msky130_fd_pr__pfet_01v8[id] >> branches.txt
 wrdata psrr.dat v(vref) v(vdd)

@@ -24,11 +24,33 @@ VREF_WINDOW_V   = (0.460, 0.540)     # at mid-code
 TRIM_TABLE      = "build/trim_table.csv"
 NODE_MARGIN_V   = 0.1
 STEADY_WINDOW_S = (150e-6, 200e-6)
-STEP_TIMES_S    = (100e-6, 200e-6, 300e-6)   # step up, step down, end
-STEP_SUPPLIES_V = (1.98, 1.62)
 SETTLE_BAND     = 0.01
 PSRR_FREQ_HZ    = 1e3
+PSRR_SWEEP_HZ   = (10.0, 10e6)
+PSRR_PER_DECADE = 40         # least points a decade, so that the dip is not missed
 BRANCH_REL      = 1e-6       # branch currents of a repeated op
+OP_MATCH_V      = 1e-4       # first point of a transient against the op checked
+
+# supply_step.sp: settled at 1.62 V, 1 us steps up at 5 us and back at 46 us
+STEP_EDGES_S    = (5e-6, 46e-6)
+STEP_RAMP_S     = 1e-6
+STEP_END_S      = 87e-6
+STEP_SUPPLIES_V = (1.62, 1.98, 1.62)   # before each edge and at the end
+STEP_SETTLED_S  = 4e-6       # window before each edge and the end
+STEP_DRIFT_V    = 1e-4       # between the two halves of that window
+SUPPLY_TOL_V    = 0.01       # vdd against the deck's waveform, 10 Ohm drop included
+
+# ripple.sp: settled at 1.8 V, 100 mV of sine from 5 us to 17 us
+RIPPLE_SUPPLY_V    = 1.8
+RIPPLE_AMPLITUDE_V = 0.1
+RIPPLE_START_S     = 5e-6
+RIPPLE_STOP_S      = 17e-6
+RIPPLE_FAST_HZ     = 10e6
+RIPPLE_BEFORE_S    = 4e-6    # whole periods inside this, before the ripple
+RIPPLE_WINDOW_S    = 2e-6    # each of the two last windows, whole periods
+RIPPLE_MIN_HZ      = 250e3   # lowest dip whose windows fit the transient
+RIPPLE_DRIFT_V     = 20e-6   # between the two last windows
+RIPPLE_TOL_V       = 0.005   # vdd against the sine, 10 Ohm drop included
 
 TRAN_NODES = ["vref", "vdd", "ptat_top", "unit_emitter", "q2_emitter",
               "ctat_top", "ptat_gate", "ctat_gate"]
@@ -198,14 +220,28 @@ def trim(folder, vdd):
             "vout_code0_mv": vref[0], "vout_code31_mv": vref[31]}
 
 
+OP_NODES = ["vref", "ptat_top", "q2_emitter", "unit_emitter", "ctat_top",
+            "ptat_gate", "ctat_gate"]
+
+
 def _op_checks(folder, vdd):
-    names = ["vref", "ptat_top", "q2_emitter", "unit_emitter", "ctat_top",
-             "ptat_gate", "ctat_gate"]
-    data = read_wrdata(folder / "op.dat", names)
+    """The checked op of op.dat, node by node."""
+    data = read_wrdata(folder / "op.dat", OP_NODES)
     if len(data["scale"]) != 1:
         raise BenchError("op.dat must hold one operating point")
     current = core_current(data["ptat_top"], data["q2_emitter"])
-    check_operating_point(data["vref"], current, {n: data[n] for n in names}, vdd)
+    nodes = {n: data[n] for n in OP_NODES}
+    check_operating_point(data["vref"], current, nodes, vdd)
+    return {n: float(v[0]) for n, v in nodes.items()}
+
+
+def check_starts_on_op(data, op, source):
+    """A transient that recomputes its op must start on the op that was checked."""
+    for name, value in op.items():
+        start = float(data[name][0])
+        if abs(start - value) > OP_MATCH_V:
+            raise BenchError(f"{source} starts with {name} at {start:.6f} V, not on the "
+                             f"checked op at {value:.6f} V")
 
 
 def check_branches(folder, analyses):
@@ -241,14 +277,28 @@ def check_branches(folder, analyses):
                                  f"{value:.6g} A against {expected:.6g} A at the checked op")
 
 
+def rejection_sweep(folder, file):
+    """Frequencies and supply rejection in dB of an ac from vdd, checked to span
+    10 Hz to 10 MHz with at least 40 points a decade."""
+    data = read_wrdata(folder / file, ["vref", "vdd"], complex_values=True)
+    freq = data["scale"]
+    if freq[0] > PSRR_FREQ_HZ or freq[-1] < PSRR_FREQ_HZ:
+        raise BenchError(f"{file}: the AC sweep does not reach 1 kHz")
+    low, high = PSRR_SWEEP_HZ
+    if freq[0] > low * (1 + 1e-6) or freq[-1] < high * (1 - 1e-6):
+        raise BenchError(f"{file}: the AC sweep runs from {freq[0]:.4g} to {freq[-1]:.4g} Hz, "
+                         f"not over {low:g} Hz to {high:g} Hz")
+    steps = np.diff(np.log10(freq))
+    if np.any(steps <= 0) or steps.max() > 1 / PSRR_PER_DECADE * (1 + 1e-6):
+        raise BenchError(f"{file}: the AC sweep has fewer than {PSRR_PER_DECADE} points "
+                         f"a decade somewhere, and may miss the dip")
+    return freq, -20 * np.log10(np.abs(data["vref"] / data["vdd"]))
+
+
 def psrr(folder, vdd):
     _op_checks(folder, vdd)
     check_branches(folder, 2)
-    data = read_wrdata(folder / "psrr.dat", ["vref", "vdd"], complex_values=True)
-    freq = data["scale"]
-    if freq[0] > PSRR_FREQ_HZ or freq[-1] < PSRR_FREQ_HZ:
-        raise BenchError("the AC sweep does not reach 1 kHz")
-    rejection = -20 * np.log10(np.abs(data["vref"] / data["vdd"]))
+    freq, rejection = rejection_sweep(folder, "psrr.dat")
     np.savetxt(folder / "psrr_curve.csv", np.column_stack([freq, rejection]),
                delimiter=",", header="freq_hz,psrr_db", comments="")
     at_1k = float(np.interp(np.log10(PSRR_FREQ_HZ), np.log10(freq), rejection))
@@ -272,33 +322,151 @@ def startup(folder, vdd, window=VREF_WINDOW_V):
             "vref_peak_mv": float(data["vref"].max()) * 1e3}
 
 
-def supply_step(folder, vdd):
-    """Peak, dip and 1% settling of vref after the supply steps up and back."""
-    data = read_wrdata(folder / "supply_step.dat", TRAN_NODES)
+def _settled_means(data, windows, supply, drift, source):
+    """Mean vref over each of the given windows, after checking the op over all
+    of them and that the means of the last two differ by at most drift."""
     time, vref = data["scale"], data["vref"]
-    up, down, end = STEP_TIMES_S
-    if time[-1] < end - 1e-12:
-        raise BenchError(f"transient ends at {time[-1] * 1e6:.1f} us, before {end * 1e6:.0f} us")
+    start, stop = windows[0][0], windows[-1][1]
+    inside = _window(data, start, stop)
+    nodes = {node: data[node][inside] for node in TRAN_NODES}
+    current = core_current(nodes["ptat_top"], nodes["q2_emitter"])
+    try:
+        check_operating_point(nodes["vref"], current, nodes, supply)
+    except BenchError as error:
+        raise BenchError(f"{source}, {start * 1e6:.2f} to {stop * 1e6:.2f} us: {error}") from None
+    means = [measure.time_average(time, vref, *window) for window in windows]
+    if abs(means[-1] - means[-2]) > drift:
+        raise BenchError(f"{source}: vref still moves, its mean goes from "
+                         f"{means[-2] * 1e3:.4f} to {means[-1] * 1e3:.4f} mV between "
+                         f"{windows[-2][0] * 1e6:.2f} and {windows[-1][1] * 1e6:.2f} us")
+    return means
+
+
+def halves(start, stop):
+    middle = (start + stop) / 2
+    return [(start, middle), (middle, stop)]
+
+
+def check_supply(time, vdd, expected, tolerance, source):
+    """vdd as the deck's source makes it, less the drop on its resistance."""
+    error = np.abs(vdd - expected)
+    worst = int(np.argmax(error))
+    if error[worst] > tolerance:
+        raise BenchError(f"{source}: vdd is {vdd[worst]:.4f} V at {time[worst] * 1e6:.3f} us, "
+                         f"where the supply waveform gives {expected[worst]:.4f} V")
+
+
+def step_supply(time):
+    """The supply of supply_step.sp."""
+    (up, down), ramp = STEP_EDGES_S, STEP_RAMP_S
+    low, high, _ = STEP_SUPPLIES_V
+    return np.interp(time, [0, up, up + ramp, down, down + ramp, STEP_END_S],
+                     [low, low, high, high, low, low])
+
+
+def supply_step(folder, vdd):
+    """Deviation of vref from its settled value before each supply edge, and
+    its 1% settling to the value it settles to before the next edge."""
+    op = _op_checks(folder, STEP_SUPPLIES_V[0])
+    source = "supply_step.dat"
+    data = read_wrdata(folder / source, TRAN_NODES)
+    time, vref = data["scale"], data["vref"]
+    if time[0] != 0 or time[-1] < STEP_END_S - 1e-12:
+        raise BenchError(f"{source} runs from {time[0] * 1e6:.2f} to {time[-1] * 1e6:.2f} us, "
+                         f"not from 0 to {STEP_END_S * 1e6:.0f} us")
+    check_starts_on_op(data, op, source)
+    check_supply(time, data["vdd"], step_supply(time), SUPPLY_TOL_V, source)
+
+    # settled value before each edge and at the end, the op checked there
+    bounds = (*STEP_EDGES_S, STEP_END_S)
+    settled = []
+    for stop, supply in zip(bounds, STEP_SUPPLIES_V):
+        means = _settled_means(data, halves(stop - STEP_SETTLED_S, stop), supply,
+                               STEP_DRIFT_V, source)
+        settled.append(sum(means) / 2)
 
     figures = {}
-    for name, start, stop, supply, extreme in (("up", up, down, STEP_SUPPLIES_V[0], np.max),
-                                               ("down", down, end, STEP_SUPPLIES_V[1], np.min)):
-        # the op before the step and the one it settles to must both pass
-        for window in ((start - 10e-6, start), (stop - 10e-6, stop)):
-            inside = (time >= window[0]) & (time <= window[1])
-            nodes = {node: data[node][inside] for node in TRAN_NODES}
-            current = core_current(nodes["ptat_top"], nodes["q2_emitter"])
-            check_operating_point(nodes["vref"], current, nodes, max(STEP_SUPPLIES_V))
-        settled = (time >= stop - 10e-6) & (time <= stop)
-        final = float(np.mean(vref[settled]))
-        if abs(float(np.mean(data["vdd"][settled])) - supply) > 0.01:
-            raise BenchError(f"vdd is not at {supply:g} V before {stop * 1e6:.0f} us")
+    for index, name in enumerate(("up", "down")):
+        start, stop = bounds[index], bounds[index + 1]
         span = (time >= start) & (time <= stop)
-        label = "peak" if name == "up" else "dip"
-        figures[f"step_{name}_{label}_mv"] = float(extreme(vref[span])) * 1e3
+        figures[f"step_{name}_dev_mv"] = measure.largest_deviation(
+            time[span], vref[span], settled[index]) * 1e3
         figures[f"step_{name}_settle_us"] = measure.settle_time(
-            time[span], vref[span], start, final, SETTLE_BAND) * 1e6
+            time[span], vref[span], start, settled[index + 1], SETTLE_BAND) * 1e6
+    figures["step_dev_mv"] = max(abs(figures["step_up_dev_mv"]),
+                                 abs(figures["step_down_dev_mv"]))
+    figures["step_settle_us"] = max(figures["step_up_settle_us"],
+                                    figures["step_down_settle_us"])
     return figures
+
+
+def read_ripple_freq(folder):
+    """The dip frequency that ripple.sp chose and used, as it printed it."""
+    path = Path(folder) / "ripple_freq.txt"
+    if not path.exists():
+        raise BenchError("ripple_freq.txt is missing, the simulation did not finish")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    match = re.fullmatch(r"\s*ripple_hz\s*=\s*(\S+)\s*", lines[0]) if len(lines) == 1 else None
+    try:
+        value = float(match[1]) if match else float("nan")
+    except ValueError:
+        value = float("nan")
+    if not np.isfinite(value) or value <= 0:
+        raise BenchError(f"ripple_freq.txt is garbled: {path.read_text()!r}")
+    return value
+
+
+def ripple_supply(time, freq):
+    """The supply of ripple.sp: 1.8 V, then the sine from RIPPLE_START_S."""
+    phase = 2 * np.pi * freq * (time - RIPPLE_START_S)
+    return RIPPLE_SUPPLY_V + np.where(time > RIPPLE_START_S,
+                                      RIPPLE_AMPLITUDE_V * np.sin(phase), 0.0)
+
+
+def ripple_shift(folder, file, freq, op):
+    """Mean vref over the last whole ripple periods less its mean over whole
+    periods before the ripple, in V."""
+    data = read_wrdata(folder / file, TRAN_NODES)
+    time = data["scale"]
+    if time[0] != 0 or time[-1] < RIPPLE_STOP_S - 1e-12:
+        raise BenchError(f"{file} runs from {time[0] * 1e6:.2f} to {time[-1] * 1e6:.2f} us, "
+                         f"not from 0 to {RIPPLE_STOP_S * 1e6:.0f} us")
+    check_starts_on_op(data, op, file)
+    check_supply(time, data["vdd"], ripple_supply(time, freq), RIPPLE_TOL_V, file)
+
+    # before: whole periods up to the start of the ripple, in two halves
+    period = 1 / freq
+    count = np.floor(RIPPLE_BEFORE_S / period + 1e-9)
+    before = _settled_means(data, halves(RIPPLE_START_S - count * period, RIPPLE_START_S),
+                            RIPPLE_SUPPLY_V, RIPPLE_DRIFT_V, file)
+    # after: the last of two windows of whole periods each at the end
+    length = np.ceil(RIPPLE_WINDOW_S / period - 1e-9) * period
+    stop = RIPPLE_STOP_S
+    after = _settled_means(data, [(stop - 2 * length, stop - length), (stop - length, stop)],
+                           RIPPLE_SUPPLY_V + RIPPLE_AMPLITUDE_V, RIPPLE_DRIFT_V, file)
+    return after[-1] - sum(before) / 2
+
+
+def ripple(folder, vdd):
+    """Shift of the mean vref under 100 mV of supply ripple at the frequency of
+    the lowest rejection and at 10 MHz."""
+    op = _op_checks(folder, RIPPLE_SUPPLY_V)
+    check_branches(folder, 2)
+    freq, rejection = rejection_sweep(folder, "ripple_ac.dat")
+    dip = float(freq[int(np.argmin(rejection))])
+    used = read_ripple_freq(folder)
+    if abs(used - dip) > 1e-6 * dip:
+        raise BenchError(f"ripple_freq.txt: the deck rippled at {used:.6g} Hz, but the "
+                         f"lowest rejection of ripple_ac.dat lies at {dip:.6g} Hz")
+    if dip < RIPPLE_MIN_HZ:
+        raise BenchError(f"the lowest rejection lies at {dip / 1e3:.4g} kHz, below "
+                         f"{RIPPLE_MIN_HZ / 1e3:g} kHz: the transients of ripple.sp are too "
+                         f"short for whole periods of it")
+    at_dip = ripple_shift(folder, "ripple_dip.dat", dip, op) * 1e3
+    at_fast = ripple_shift(folder, "ripple_10meg.dat", RIPPLE_FAST_HZ, op) * 1e3
+    return {"ripple_dip_khz": dip / 1e3, "ripple_dip_shift_mv": at_dip,
+            "ripple_10meg_shift_mv": at_fast,
+            "ripple_shift_mv": max(abs(at_dip), abs(at_fast))}
 
 
 def loops(folder, vdd):
@@ -320,7 +488,8 @@ def loops(folder, vdd):
 
 
 BENCHES = {"function": function, "tc": tc, "trim": trim, "psrr": psrr,
-           "startup": startup, "loops": loops, "supply_step": supply_step}
+           "startup": startup, "loops": loops, "supply_step": supply_step,
+           "ripple": ripple}
 
 
 def main(argv=None):

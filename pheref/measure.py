@@ -218,3 +218,18 @@ def tian_return_ratio(vx_run1, iprobe_run1, vx_run2, iprobe_run2):
     if np.any(np.abs(denominator) <= 1e-12 * np.maximum(1.0, np.abs(s))):
         raise MeasureError("probe data give 1 - S = 0; T is undefined there")
     return s / denominator
+
+
+# ----------------------------------------------------------------------
+# Deviation from a level
+# ----------------------------------------------------------------------
+def largest_deviation(times, values, level):
+    """The deviation from level of largest magnitude, with its sign.
+
+    Taken over the samples, so the waveform must be sampled finely enough
+    to hold its extremes. Where a rise and a fall are equally large, the
+    first one is returned."""
+    times, values = _waveform(times, values)
+    level = _scalar("level", level)
+    deviation = values - level
+    return float(deviation[int(np.argmax(np.abs(deviation)))])

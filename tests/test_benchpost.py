@@ -48,9 +48,12 @@ BENCH_FILES = {
     "psrr":     ["op.dat", "psrr.dat"],
     "startup":  ["startup.dat"],
     "loops":    ["op.dat", "a1_vinj.dat", "a1_iinj.dat", "a2_vinj.dat", "a2_iinj.dat"],
+    "supply_step": ["op.dat", "supply_step.dat"],
+    "ripple":   ["op.dat", "ripple_ac.dat", "ripple_dip.dat", "ripple_10meg.dat"],
 }
 
-COMPLEX_FILES = {"psrr.dat", "a1_vinj.dat", "a1_iinj.dat", "a2_vinj.dat", "a2_iinj.dat"}
+COMPLEX_FILES = {"psrr.dat", "a1_vinj.dat", "a1_iinj.dat", "a2_vinj.dat", "a2_iinj.dat",
+                 "ripple_ac.dat"}
 
 
 def operating_point(**changes):
@@ -141,7 +144,10 @@ def falling_rejection(freq):
     return 80 - 10 * np.log10(freq / 10)
 
 
-def write_psrr(folder, op=NOMINAL, rejection=rising_rejection, freq=np.logspace(1, 7, 61)):
+AC_FREQ = np.logspace(1, 7, 241)     # 40 points a decade, as the decks sweep
+
+
+def write_psrr(folder, op=NOMINAL, rejection=rising_rejection, freq=AC_FREQ):
     write_op(folder, "psrr.sp", op)
     write_branches(folder, "psrr.sp")
     vdd  = 0.9 * np.exp(-0.2j * np.ones_like(freq))
@@ -164,6 +170,75 @@ def write_startup(folder, op=NOMINAL, knots=OVERSHOOT, time=STARTUP_TIME):
     waves["vdd"]  = VDD * level
     waves["vref"] = op["vref"] * np.interp(time, *knots)
     write_deck_file(folder, "startup.sp", "startup.dat", time, waves)
+
+
+STEP_TIME = np.arange(4351) * 20e-9      # 0 to 87 us, as the deck's maximum step
+
+
+def step_vdd(time):
+    """supply_step.sp's supply: 1.62 V, up to 1.98 V from 5 to 6 us, back from 46 to 47 us."""
+    return np.interp(time, [0, 5e-6, 6e-6, 46e-6, 47e-6, 87e-6],
+                     [1.62, 1.62, 1.98, 1.98, 1.62, 1.62])
+
+
+# vref knots, in mV from the op: a 30 mV kick after the step up that settles
+# 2 mV higher, a dip 22 mV below that after the step down, back to the op
+STEP_KNOTS = ([0, 5e-6, 5.5e-6, 7.5e-6, 46e-6, 46.5e-6, 48.5e-6, 87e-6],
+              [0, 0, 30, 2, 2, -20, 0, 0])
+
+
+def write_supply_step(folder, op=NOMINAL, knots=STEP_KNOTS, time=STEP_TIME, vdd=step_vdd,
+                      changes=None):
+    """changes: node -> function of time added to that node's level."""
+    write_op(folder, "supply_step.sp", op)
+    waves = {name: np.full(time.shape, value) for name, value in op.items()}
+    waves["vdd"]  = vdd(time)
+    waves["vref"] = op["vref"] + np.interp(time, knots[0], knots[1]) / 1e3
+    for name, change in (changes or {}).items():
+        waves[name] = waves[name] + change(time)
+    write_deck_file(folder, "supply_step.sp", "supply_step.dat", time, waves)
+
+
+RIPPLE_DIP_HZ = 10 ** 5.7                # a point of AC_FREQ
+
+
+def v_rejection(freq, dip_hz=RIPPLE_DIP_HZ):
+    return 22 + 15 * np.abs(np.log10(freq / dip_hz))
+
+
+def ripple_time(freq, per_period=50, stop=17e-6):
+    step = 1 / (per_period * freq)
+    return np.append(np.arange(int(np.ceil(stop / step - 1e-9))) * step, stop)
+
+
+def sine_supply(time, freq, amplitude=0.1, start=5e-6):
+    return 1.8 + np.where(time > start, amplitude * np.sin(2 * np.pi * freq * (time - start)), 0)
+
+
+def ripple_vref(time, freq, shift, tau):
+    """A shift of the mean that settles with tau, under 2 mV of ripple, from 5 us."""
+    after = time - 5e-6
+    wave  = shift * (1 - np.exp(-after / tau)) + 2e-3 * np.sin(2 * np.pi * freq * after + 0.7)
+    return np.where(after > 0, wave, 0)
+
+
+def write_ripple(folder, op=NOMINAL, shifts=(-0.3e-3, 0.6e-3), tau=1e-6,
+                 rejection=v_rejection, ac_freq=AC_FREQ, used_hz=None, supply=sine_supply):
+    """shifts at the dip and at 10 MHz in V; used_hz the frequency the deck says it used."""
+    write_op(folder, "ripple.sp", op)
+    write_branches(folder, "ripple.sp")
+    vdd  = 0.9 * np.exp(-0.2j) * np.ones_like(ac_freq)
+    vref = vdd * 10 ** (-rejection(ac_freq) / 20) * np.exp(1j * np.arctan(ac_freq / 1e4))
+    write_deck_file(folder, "ripple.sp", "ripple_ac.dat", ac_freq, {"vref": vref, "vdd": vdd})
+    dip  = float(ac_freq[np.argmin(rejection(ac_freq))]) if used_hz is None else used_hz
+    (folder / "ripple_freq.txt").write_text(f"ripple_hz = {dip:.12e}\n")
+    for file, freq, shift in (("ripple_dip.dat", dip, shifts[0]),
+                              ("ripple_10meg.dat", 10e6, shifts[1])):
+        time  = ripple_time(freq)
+        waves = {name: np.full(time.shape, value) for name, value in op.items()}
+        waves["vdd"]  = supply(time, freq)
+        waves["vref"] = op["vref"] + ripple_vref(time, freq, shift, tau)
+        write_deck_file(folder, "ripple.sp", file, time, waves)
 
 
 LOOP_FREQ = np.logspace(1, 8, 141)
@@ -224,7 +299,8 @@ def write_loops(folder, op=NOMINAL, freq=LOOP_FREQ):
 
 
 WRITERS = {"function": write_function, "tc": write_tc, "trim": write_trim,
-           "psrr": write_psrr, "startup": write_startup, "loops": write_loops}
+           "psrr": write_psrr, "startup": write_startup, "loops": write_loops,
+           "supply_step": write_supply_step, "ripple": write_ripple}
 
 
 @pytest.fixture(scope="module")
@@ -493,12 +569,24 @@ def test_trim_code_count_rejected(tmp_path):
 # ----------------------------------------------------------------------
 # psrr
 # ----------------------------------------------------------------------
+def dip_rejection(freq, dip=5.7):
+    # 60 dB up to 10^3.1 Hz, a V down to 21 dB at 10^dip Hz, 15 dB a decade on either side
+    return np.minimum(60, 21 + 15 * np.abs(np.log10(freq) - dip))
+
+
+def dip_between_points(freq):
+    # The dip halfway between 10^5.7 and 10^5.725 Hz, 0.1875 dB below both
+    return dip_rejection(freq, dip=5.7125)
+
+
 # Rejection curve, sweep, worst by hand
 @pytest.mark.parametrize("rejection, freq, worst", [
-    (rising_rejection,  np.logspace(1, 7, 61),       40.0),
-    (falling_rejection, np.logspace(1, 7, 61),       20.0),
-    (rising_rejection,  np.logspace(1.05, 7.05, 61), 40.5),
-])
+    (rising_rejection,  AC_FREQ,                            40.0),
+    (falling_rejection, AC_FREQ,                            20.0),
+    (rising_rejection,  np.logspace(0.95, 7.05, 245),       39.5),
+    (dip_rejection,     AC_FREQ,                            21.0),
+    (dip_between_points, AC_FREQ,                           21.1875),
+], ids=["rising", "falling", "wider", "dip", "dip_between_points"])
 def test_psrr_known_answer(tmp_path, rejection, freq, worst):
     write_psrr(tmp_path, rejection=rejection, freq=freq)
     figures = benchpost.psrr(tmp_path, VDD)
@@ -511,10 +599,23 @@ def test_psrr_curve_written(tmp_path):
     benchpost.psrr(tmp_path, VDD)
     lines = (tmp_path / "psrr_curve.csv").read_text().splitlines()
     assert lines[0] == "freq_hz,psrr_db"
-    assert len(lines) == 62
-    freq, rejection = map(float, lines[21].split(","))
+    assert len(lines) == 242
+    freq, rejection = map(float, lines[81].split(","))
     assert freq == pytest.approx(1e3)
     assert rejection == pytest.approx(60.0, abs=1e-5)
+
+
+# A sweep of 10 points a decade, one with a gap, and two that stop short
+@pytest.mark.parametrize("freq, message", [
+    (np.logspace(1, 7, 61),                              "40 points"),
+    (np.delete(AC_FREQ, 150),                            "40 points"),
+    (np.logspace(1, 6.9, 237),                           "not over"),
+    (np.logspace(1.1, 7, 237),                           "not over"),
+], ids=["ten_a_decade", "gap", "short_of_10meg", "from_12hz"])
+def test_psrr_sweep_rejected(tmp_path, freq, message):
+    write_psrr(tmp_path, rejection=dip_rejection, freq=freq)
+    with pytest.raises(BenchError, match=message):
+        benchpost.psrr(tmp_path, VDD)
 
 
 def test_psrr_sweep_short_of_1khz(tmp_path):
@@ -827,8 +928,9 @@ def test_code_on_another_bench_fails(good_folders, monkeypatch, capsys):
 # ----------------------------------------------------------------------
 def test_decks_print_both_branches_after_every_analysis():
     assert deck_branches("psrr.sp")[1] == 2
+    assert deck_branches("ripple.sp")[1] == 2
     assert deck_branches("loops.sp")[1] == 5
-    for deck in ("psrr.sp", "loops.sp"):
+    for deck in ("psrr.sp", "ripple.sp", "loops.sp"):
         names = deck_branches(deck)[0]
         assert [name.split(".")[-2] for name in names] == ["xmp2a", "xmp3a"]
 
@@ -836,6 +938,7 @@ def test_decks_print_both_branches_after_every_analysis():
 # One current 2% off, in the first ac, the last ac and in either branch
 @pytest.mark.parametrize("bench, moved", [
     ("psrr", (1, 0)), ("psrr", (1, 1)), ("loops", (1, 0)), ("loops", (4, 1)),
+    ("ripple", (1, 0)), ("ripple", (1, 1)),
 ])
 def test_ac_at_another_op_fails(copy_good, bench, moved):
     folder = copy_good(bench)
@@ -845,7 +948,7 @@ def test_ac_at_another_op_fails(copy_good, bench, moved):
 
 
 @pytest.mark.parametrize("case", ["missing", "garbled", "short", "dead", "renamed"])
-@pytest.mark.parametrize("bench", ["psrr", "loops"])
+@pytest.mark.parametrize("bench", ["psrr", "loops", "ripple"])
 def test_branches_file_rejected(copy_good, bench, case):
     folder = copy_good(bench)
     path   = folder / "branches.txt"
@@ -875,55 +978,341 @@ def test_branches_small_drift_passes(copy_good):
 # ----------------------------------------------------------------------
 # supply_step
 # ----------------------------------------------------------------------
-STEP_TIME = np.arange(0, 15001) * 20e-9
-
-# vref knots: a kick to 1.8 V after the step up, a dip to 0.3 V after the step down
-STEP_KNOTS = ([0, 100e-6, 101e-6, 105e-6, 200e-6, 201e-6, 203e-6, 300e-6],
-              [0.5, 0.5, 1.8, 0.5, 0.5, 0.3, 0.5, 0.5])
-
-
-def write_supply_step(folder, knots=STEP_KNOTS, time=STEP_TIME, op=NOMINAL):
-    supply = np.interp(time, [0, 100e-6, 101e-6, 200e-6, 201e-6, 300e-6],
-                       [1.62, 1.62, 1.98, 1.98, 1.62, 1.62])
-    waves = {name: np.full(time.shape, value) for name, value in op.items()}
-    waves["vdd"]  = supply
-    waves["vref"] = np.interp(time, *knots)
-    columns = ["vref", "vdd", "ptat_top", "unit_emitter", "q2_emitter", "ctat_top",
-               "ptat_gate", "ctat_gate"]
-    write_wrdata(folder / "supply_step.dat", time, [waves[name] for name in columns])
+def spice_number(word):
+    match = re.fullmatch(r"([-+0-9.e]+)(meg|[munpkf]?)", word.lower())
+    scale = {"": 1, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+             "f": 1e-15}[match[2]]
+    return float(match[1]) * scale
 
 
-def test_supply_step_known_answer(tmp_path):
-    write_supply_step(tmp_path)
-    figures = benchpost.supply_step(tmp_path, VDD)
-    # band entry at 0.505 V on the fall from 1.8 V, at 0.495 V on the rise from 0.3 V
-    assert figures["step_up_peak_mv"]    == pytest.approx(1800.0, abs=1e-6)
-    assert figures["step_up_settle_us"]  == pytest.approx(1 + 4 * 1.295 / 1.3, abs=1e-6)
-    assert figures["step_down_dip_mv"]   == pytest.approx(300.0, abs=1e-6)
-    assert figures["step_down_settle_us"] == pytest.approx(1 + 2 * 0.195 / 0.2, abs=1e-6)
+def test_supply_step_deck_matches_the_post():
+    text = (ROOT / "benches/supply_step.sp").read_text()
+    grid = np.linspace(0, 87e-6, 8701)
+    for source in ("Vsup", "Vtrim4"):
+        match = re.search(rf"^{source}\s+\S+\s+0\s+PWL\(([^)]*)\)", text, re.M)
+        assert match, f"supply_step.sp has no PWL source {source}"
+        values = [spice_number(word) for word in match[1].split()]
+        deck   = np.interp(grid, values[0::2], values[1::2])
+        assert deck == pytest.approx(benchpost.step_supply(grid), abs=1e-12)
+        assert values[-2] == pytest.approx(benchpost.STEP_END_S)
+    assert step_vdd(grid) == pytest.approx(benchpost.step_supply(grid), abs=1e-12)
+    assert re.search(r"^tran 20n 87u 0 20n$", text, re.M)
 
 
-def test_supply_step_swapped_kicks(tmp_path):
-    knots = (STEP_KNOTS[0], [0.5, 0.5, 0.3, 0.5, 0.5, 1.8, 0.5, 0.5])
+# Per edge: deviation from the value settled before it, and 1% settling to
+# the value settled before the next edge or the end, by hand; the worst of
+# both edges picked from either edge
+@pytest.mark.parametrize("knots, up_dev, up_settle, down_dev, down_settle, dev, settle", [
+    # a 30 mV kick that settles 2 mV higher by 7.5 us, a 22 mV dip back to 500 mV by 48.5 us
+    (STEP_KNOTS, 30.0, 0.5 + 2 * 22.98 / 28, -22.0, 0.5 + 2 * 15 / 20, 30.0, 0.5 + 2 * 22.98 / 28),
+    # a 10 mV kick settled by 6.5 us, a 32 mV dip back by 49.5 us: the step down is worse
+    (([0, 5e-6, 5.5e-6, 6.5e-6, 46e-6, 46.5e-6, 49.5e-6, 87e-6], [0, 0, 10, 2, 2, -30, 0, 0]),
+     10.0, 0.5 + 2.98 / 8, -32.0, 0.5 + 3 * 25 / 30, 32.0, 0.5 + 3 * 25 / 30),
+    # a 40 mV kick settled by 6 us, a slow 12 mV dip back by 50.5 us: one worst from each edge
+    (([0, 5e-6, 5.5e-6, 6e-6, 46e-6, 46.5e-6, 50.5e-6, 87e-6], [0, 0, 40, 2, 2, -10, 0, 0]),
+     40.0, 0.5 + 0.5 * 32.98 / 38, -12.0, 0.5 + 4 * 5 / 10, 40.0, 0.5 + 4 * 5 / 10),
+    # the step up pulls vref 30 mV down and settles 2 mV lower, the step down pushes it 22 mV up
+    (([0, 5e-6, 5.5e-6, 7.5e-6, 46e-6, 46.5e-6, 48.5e-6, 87e-6], [0, 0, -30, -2, -2, 20, 0, 0]),
+     -30.0, 0.5 + 2 * 23.02 / 28, 22.0, 0.5 + 2 * 15 / 20, 30.0, 0.5 + 2 * 23.02 / 28),
+], ids=["up_worse", "down_worse", "one_each", "reversed"])
+def test_supply_step_known_answer(tmp_path, knots, up_dev, up_settle, down_dev, down_settle,
+                                  dev, settle):
     write_supply_step(tmp_path, knots=knots)
     figures = benchpost.supply_step(tmp_path, VDD)
-    assert figures["step_up_peak_mv"]  == pytest.approx(500.0, abs=1e-6)
-    assert figures["step_down_dip_mv"] == pytest.approx(500.0, abs=1e-6)
-    assert figures["step_up_settle_us"] == pytest.approx(1 + 4 * 0.195 / 0.2, abs=1e-6)
+    assert figures["step_up_dev_mv"]      == pytest.approx(up_dev, abs=1e-6)
+    assert figures["step_up_settle_us"]   == pytest.approx(up_settle, abs=1e-6)
+    assert figures["step_down_dev_mv"]    == pytest.approx(down_dev, abs=1e-6)
+    assert figures["step_down_settle_us"] == pytest.approx(down_settle, abs=1e-6)
+    assert figures["step_dev_mv"]         == pytest.approx(dev, abs=1e-6)
+    assert figures["step_settle_us"]      == pytest.approx(settle, abs=1e-6)
 
 
-def test_supply_step_cut_short(tmp_path):
-    write_supply_step(tmp_path, time=STEP_TIME[STEP_TIME < 250e-6])
-    with pytest.raises(BenchError, match="ends at"):
+def test_supply_step_no_kick(tmp_path):
+    # vref holds its op through both edges: no deviation, settled at once
+    write_supply_step(tmp_path, knots=([0, 87e-6], [0, 0]))
+    figures = benchpost.supply_step(tmp_path, VDD)
+    assert figures["step_dev_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["step_settle_us"] == 0.0
+
+
+# vref still creeping 0.3 mV over the 4 us before an edge or the end fails;
+# 0.1 mV passes (the halves of the window differ by 0.15 and 0.05 mV)
+@pytest.mark.parametrize("stop, creep, fails", [
+    (5e-6, 0.3, True), (46e-6, 0.3, True), (87e-6, 0.3, True), (46e-6, 0.1, False),
+])
+def test_supply_step_unsettled(tmp_path, stop, creep, fails):
+    def ramp(time):
+        return np.interp(time, [stop - 4e-6, stop, stop + 20e-9], [0, creep, 0]) / 1e3
+    write_supply_step(tmp_path, changes={"vref": ramp})
+    if fails:
+        with pytest.raises(BenchError, match="still moves"):
+            benchpost.supply_step(tmp_path, VDD)
+    else:
+        # the settled value is the mean of the whole window, 0.05 mV up the creep
+        figures = benchpost.supply_step(tmp_path, VDD)
+        assert figures["step_down_dev_mv"] == pytest.approx(-22.05, abs=1e-6)
+
+
+# Supply waveforms other than the deck's: steps 1 us late, to 1.8 V only,
+# and a supply that never comes back down
+@pytest.mark.parametrize("vdd", [
+    lambda time: step_vdd(time - 1e-6),
+    lambda time: np.minimum(step_vdd(time), 1.8),
+    lambda time: np.where(time > 46e-6, 1.98, step_vdd(time)),
+], ids=["late", "to_1v8", "stays_high"])
+def test_supply_step_other_supply(tmp_path, vdd):
+    write_supply_step(tmp_path, vdd=vdd)
+    with pytest.raises(BenchError, match="vdd is"):
         benchpost.supply_step(tmp_path, VDD)
 
 
-def test_supply_step_dead_core(tmp_path):
-    write_supply_step(tmp_path, op={**NOMINAL, "q2_emitter": NOMINAL["ptat_top"]})
+def test_supply_step_starts_off_the_op(tmp_path):
+    # the transient recomputed its op and found another one, 1 mV off
+    write_supply_step(tmp_path, op=NOMINAL)
+    write_op(tmp_path, "supply_step.sp", operating_point(vref=0.501))
+    with pytest.raises(BenchError, match="not on the checked op"):
+        benchpost.supply_step(tmp_path, VDD)
+
+
+def test_supply_step_core_dies_after_the_step(tmp_path):
+    # the core current drops to 0.5 uA after the step up and stays there
+    def drop(time):
+        return np.where(time > 6e-6, 1.5e-6 * R1_OHM, 0.0)
+    write_supply_step(tmp_path, changes={"q2_emitter": drop})
     with pytest.raises(BenchError, match="core current"):
         benchpost.supply_step(tmp_path, VDD)
 
 
-def test_supply_step_missing_file(tmp_path):
-    with pytest.raises(BenchError, match="missing"):
+def ring(wave):
+    """8 mV of 1 MHz ringing after the step down, to the end."""
+    def change(time):
+        return np.where(time > 46e-6, 8e-3 * wave(2 * np.pi * 1e6 * (time - 46e-6)), 0.0)
+    return change
+
+
+def test_supply_step_ringing_to_the_end(tmp_path):
+    # The ring averages out in the settled window and leaves the 5 mV band for
+    # the last time where -8 sin = 5 mV in the last half period: 86.5 us + asin(5/8)
+    write_supply_step(tmp_path, knots=([0, 87e-6], [0, 0]), changes={"vref": ring(np.sin)})
+    figures = benchpost.supply_step(tmp_path, VDD)
+    last = 40.5 + (math.pi - math.asin(5 / 8)) / (2 * math.pi)
+    assert figures["step_down_settle_us"] == pytest.approx(last, abs=0.01)
+    assert figures["step_settle_us"] == figures["step_down_settle_us"]
+
+
+def test_supply_step_never_settles(tmp_path):
+    # the same ring as a cosine ends outside the band
+    write_supply_step(tmp_path, knots=([0, 87e-6], [0, 0]), changes={"vref": ring(np.cos)})
+    with pytest.raises(MeasureError, match="never settled"):
         benchpost.supply_step(tmp_path, VDD)
+
+
+@pytest.mark.parametrize("time", [STEP_TIME[STEP_TIME < 80e-6], STEP_TIME[1:]],
+                         ids=["cut_short", "late_start"])
+def test_supply_step_transient_span(tmp_path, time):
+    write_supply_step(tmp_path, time=time)
+    with pytest.raises(BenchError, match="runs from"):
+        benchpost.supply_step(tmp_path, VDD)
+
+
+def test_supply_step_op_rails_at_1v62(tmp_path):
+    # ctat_top at 1.75 V lies inside the rails at 1.8 V, outside at 1.62 V
+    write_supply_step(tmp_path, op=operating_point(ctat_top=1.75))
+    with pytest.raises(BenchError, match="ctat_top"):
+        benchpost.supply_step(tmp_path, VDD)
+
+
+# ----------------------------------------------------------------------
+# ripple
+# ----------------------------------------------------------------------
+def test_ripple_deck_matches_the_post():
+    text = re.sub(r"\n\+", " ", (ROOT / "benches/ripple.sp").read_text())
+    alters = re.findall(r"^alter @vsup\[sin\] = \[ (\S+) (\S+) (\S+) (\S+) \]$", text, re.M)
+    assert [freq for *_, freq, _ in alters] == ["$&ripple_hz", "10meg"]
+    for offset, amplitude, freq, delay in alters:
+        assert spice_number(offset) == benchpost.RIPPLE_SUPPLY_V
+        assert spice_number(amplitude) == benchpost.RIPPLE_AMPLITUDE_V
+        assert spice_number(delay) == pytest.approx(benchpost.RIPPLE_START_S)
+    assert spice_number("10meg") == benchpost.RIPPLE_FAST_HZ
+    stops = re.findall(r"^tran \S+ (\S+) 0 \S+$", text, re.M)
+    assert [spice_number(stop) for stop in stops] == pytest.approx([benchpost.RIPPLE_STOP_S] * 2)
+    # the supply is 1.8 V at every corner, the trim pin's driver too
+    assert re.search(r"^Vsup\s+supply 0 DC 1\.8 AC 1 SIN", text, re.M)
+    assert re.search(r"^Vtrim4\s+drive4 0 DC 1\.8$", text, re.M)
+    # the sweeps of both ac decks, as the post checks them
+    for deck in ("ripple.sp", "psrr.sp"):
+        sweep = re.findall(r"^ac dec (\S+) (\S+) (\S+)$", (ROOT / "benches" / deck).read_text(), re.M)
+        assert [tuple(map(spice_number, words)) for words in sweep] == [
+            (benchpost.PSRR_PER_DECADE, *benchpost.PSRR_SWEEP_HZ)]
+
+
+def test_ripple_probe_runs_the_deck_lines():
+    # the dip search, the alter of the sine and the transients of ripple.sp
+    deck  = (ROOT / "benches/ripple.sp").read_text().splitlines()
+    probe = (CASES / "ripple_probe.sp").read_text().splitlines()
+    start = deck.index("let gain = mag(v(vref)) / mag(v(vdd))")
+    stop  = deck.index("print ripple_hz > ripple_freq.txt")
+    block = deck[start:stop + 1]
+    assert "\n".join(block) in "\n".join(probe)
+    for line in deck:
+        if line.startswith(("alter ", "tran ", "let tmax", "ac ", "set numdgt")):
+            assert line in probe, line
+
+
+def test_ripple_probe_in_ngspice(tmp_path):
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not on PATH; the ripple probe cannot run")
+    shutil.copy(CASES / "ripple_probe.sp", tmp_path)
+    result = subprocess.run([ngspice, "-b", "ripple_probe.sp"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    # the band-pass passes most at 10^5.7 Hz, the lowest rejection of the sweep
+    freq, rejection = benchpost.rejection_sweep(tmp_path, "ripple_ac.dat")
+    assert len(freq) == 241
+    assert freq[np.argmin(rejection)] == pytest.approx(10**5.7, rel=1e-9)
+    assert benchpost.read_ripple_freq(tmp_path) == pytest.approx(10**5.7, rel=1e-9)
+    # the altered sine, after the reset, at the frequency found and at 10 MHz
+    for file, freq in (("ripple_dip.dat", 10**5.7), ("ripple_10meg.dat", 10e6)):
+        data = read_wrdata(tmp_path / file, ["vdd"])
+        time = data["scale"]
+        assert time[-1] == pytest.approx(benchpost.RIPPLE_STOP_S)
+        assert np.diff(time).max() <= 1 / (100 * freq) * 1.001
+        # $&ripple_hz passes the frequency with 7 digits, a few uV over 12 periods
+        assert data["vdd"] == pytest.approx(benchpost.ripple_supply(time, freq), abs=1e-5)
+        assert data["vdd"].max() == pytest.approx(1.9, abs=1e-3)
+        assert sine_supply(time, freq) == pytest.approx(benchpost.ripple_supply(time, freq))
+
+
+def test_ripple_freq_ngspice_case():
+    # as ngspice prints a scalar with numdgt 12 (ripple_probe.sp)
+    assert (CASES / "ripple_freq.txt").read_text() == "ripple_hz = 5.011872336273e+05\n"
+    assert benchpost.read_ripple_freq(CASES) == pytest.approx(10**5.7, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", [
+    "", "ripple_hz = \n", "ripple_hz = 5.01q+05\n", "ripple_hz = nan\n", "ripple_hz = -5e5\n",
+    "ripple_hz = 0\n", "gain_max = 5e5\n", "ripple_hz = 5e5\nripple_hz = 5e5\n",
+    "ripple_hz = 5e5 Hz\n",
+], ids=["empty", "no_value", "garbled", "nan", "negative", "zero", "other_name", "twice",
+        "unit"])
+def test_ripple_freq_garbled(copy_good, text):
+    folder = copy_good("ripple")
+    (folder / "ripple_freq.txt").write_text(text)
+    with pytest.raises(BenchError, match="ripple_freq.txt is garbled"):
+        benchpost.ripple(folder, VDD)
+
+
+def test_ripple_freq_missing(copy_good, monkeypatch, capsys):
+    folder = copy_good("ripple")
+    (folder / "ripple_freq.txt").unlink()
+    with pytest.raises(BenchError, match="ripple_freq.txt is missing"):
+        benchpost.ripple(folder, VDD)
+    code, output = run_main(monkeypatch, capsys, "ripple", folder)
+    assert code == 1 and output.out == "" and "ripple_freq.txt" in output.err
+
+
+# Shifts at the dip and at 10 MHz in mV, with their signs; the worst is the
+# larger magnitude, from either run, never negative
+@pytest.mark.parametrize("dip, fast, worst", [
+    (-0.3, 0.6, 0.6), (0.6, -0.3, 0.6), (-0.6, 0.3, 0.6), (0.3, -0.6, 0.6), (-0.5, -0.2, 0.5),
+])
+def test_ripple_known_answer(tmp_path, dip, fast, worst):
+    write_ripple(tmp_path, shifts=(dip / 1e3, fast / 1e3))
+    figures = benchpost.ripple(tmp_path, VDD)
+    assert figures["ripple_dip_khz"]        == pytest.approx(10**2.7, rel=1e-9)
+    assert figures["ripple_dip_shift_mv"]   == pytest.approx(dip, abs=2e-3)
+    assert figures["ripple_10meg_shift_mv"] == pytest.approx(fast, abs=2e-3)
+    assert figures["ripple_shift_mv"]       == pytest.approx(worst, abs=2e-3)
+
+
+def test_ripple_dip_between_the_ends(tmp_path):
+    # the dip of dip_rejection at 10^5.7 Hz, and one at 10^6.5 Hz
+    write_ripple(tmp_path, rejection=dip_rejection)
+    assert benchpost.ripple(tmp_path, VDD)["ripple_dip_khz"] == pytest.approx(10**2.7, rel=1e-9)
+    write_ripple(tmp_path, rejection=lambda freq: dip_rejection(freq, dip=6.5))
+    assert benchpost.ripple(tmp_path, VDD)["ripple_dip_khz"] == pytest.approx(10**3.5, rel=1e-9)
+
+
+def test_ripple_mean_over_whole_periods(tmp_path):
+    # 2 mV of ripple with no shift reads no shift; a window short of or past
+    # whole periods would read up to 2 mV * 0.5 / 20 periods = 50 uV
+    write_ripple(tmp_path, shifts=(0.0, 0.0))
+    figures = benchpost.ripple(tmp_path, VDD)
+    assert abs(figures["ripple_dip_shift_mv"]) < 2e-3
+    assert abs(figures["ripple_10meg_shift_mv"]) < 1e-6
+
+
+@pytest.mark.parametrize("tau, fails", [(1e-6, False), (2e-6, True), (10e-6, True)])
+def test_ripple_mean_still_moving(tmp_path, tau, fails):
+    # With 0.6 mV settling with tau, the last two windows of the dip run
+    # (9.0 to 13.0 and 13.0 to 17 us) differ by 0.2 uV at 1 us, 40 uV at 2 us
+    write_ripple(tmp_path, shifts=(0.6e-3, 0.6e-3), tau=tau)
+    if fails:
+        with pytest.raises(BenchError, match="ripple_dip.dat: vref still moves"):
+            benchpost.ripple(tmp_path, VDD)
+    else:
+        assert benchpost.ripple(tmp_path, VDD)["ripple_shift_mv"] == pytest.approx(0.6, abs=2e-3)
+
+
+def test_ripple_deck_used_another_frequency(tmp_path):
+    write_ripple(tmp_path, used_hz=10**5.725)
+    with pytest.raises(BenchError, match="lowest rejection of ripple_ac.dat"):
+        benchpost.ripple(tmp_path, VDD)
+
+
+def test_ripple_dip_too_low(tmp_path):
+    # a dip at 100 kHz has 10 us periods, longer than the settled part
+    write_ripple(tmp_path, rejection=lambda freq: dip_rejection(freq, dip=5.0))
+    with pytest.raises(BenchError, match="below 250 kHz"):
+        benchpost.ripple(tmp_path, VDD)
+
+
+@pytest.mark.parametrize("supply, file", [
+    (lambda time, freq: sine_supply(time, freq, amplitude=0.05), "ripple_dip.dat"),
+    (lambda time, freq: sine_supply(time, freq / 2), "ripple_dip.dat"),
+    (lambda time, freq: sine_supply(time, 5e6 if freq == 10e6 else freq), "ripple_10meg.dat"),
+    (lambda time, freq: sine_supply(time, freq, start=6e-6), "ripple_dip.dat"),
+    (lambda time, freq: sine_supply(time, freq) - 0.18, "ripple_dip.dat"),
+], ids=["half_amplitude", "half_frequency", "fast_at_5meg", "late", "on_1v62"])
+def test_ripple_other_supply(tmp_path, supply, file):
+    write_ripple(tmp_path, supply=supply)
+    with pytest.raises(BenchError, match=f"{file}: vdd is"):
+        benchpost.ripple(tmp_path, VDD)
+
+
+def test_ripple_starts_off_the_op(tmp_path):
+    write_ripple(tmp_path)
+    write_op(tmp_path, "ripple.sp", operating_point(ptat_gate=0.49))
+    with pytest.raises(BenchError, match="ripple_dip.dat starts with ptat_gate"):
+        benchpost.ripple(tmp_path, VDD)
+
+
+def test_ripple_op_during_the_ripple(tmp_path, monkeypatch):
+    # a core current of 0.9 uA in the last windows of the 10 MHz run
+    write_ripple(tmp_path)
+    path  = tmp_path / "ripple_10meg.dat"
+    table = np.loadtxt(path)
+    late  = table[:, 0] > 10e-6
+    table[late, 9] = NOMINAL["ptat_top"] - 0.9e-6 * R1_OHM
+    np.savetxt(path, table, fmt="% .8e", delimiter=" ", newline=" \n")
+    with pytest.raises(BenchError, match="ripple_10meg.dat, .*core current"):
+        benchpost.ripple(tmp_path, VDD)
+
+
+@pytest.mark.parametrize("file", ["ripple_dip.dat", "ripple_10meg.dat"])
+def test_ripple_transient_cut_short(tmp_path, file):
+    write_ripple(tmp_path)
+    keep_rows(tmp_path / file, len((tmp_path / file).read_text().splitlines()) - 5)
+    with pytest.raises(BenchError, match=f"{file} runs from"):
+        benchpost.ripple(tmp_path, VDD)
+
+
+@pytest.mark.parametrize("freq, message", [
+    (np.logspace(1, 7, 61), "40 points"),
+    (np.logspace(1, 6.5, 221), "not over"),
+], ids=["ten_a_decade", "to_3meg"])
+def test_ripple_sweep_rejected(tmp_path, freq, message):
+    write_ripple(tmp_path, ac_freq=freq)
+    with pytest.raises(BenchError, match=f"ripple_ac.dat: .*{message}"):
+        benchpost.ripple(tmp_path, VDD)

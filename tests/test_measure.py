@@ -9,8 +9,8 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from pheref.measure import (MeasureError, box_tc_ppm, phase_margin, settle_time,
-                            tian_return_ratio, time_average)
+from pheref.measure import (MeasureError, box_tc_ppm, largest_deviation, phase_margin,
+                            settle_time, tian_return_ratio, time_average)
 
 
 # ----------------------------------------------------------------------
@@ -158,6 +158,53 @@ def test_time_average_uneven_ramp():
 def test_time_average_bad_input(times, values, t_from, t_to):
     with pytest.raises(MeasureError):
         time_average(times, values, t_from, t_to)
+
+
+# ----------------------------------------------------------------------
+# Largest deviation
+# ----------------------------------------------------------------------
+KICK_TIMES = np.arange(7.0)
+
+
+# A rise and a fall about 0.5 V of unequal size, in both orders, and a
+# waveform that never crosses the level
+@pytest.mark.parametrize("values, level, expected", [
+    ([0.5, 0.53, 0.49, 0.5, 0.5, 0.5, 0.5],  0.5,  0.03),
+    ([0.5, 0.49, 0.53, 0.5, 0.5, 0.5, 0.5],  0.5,  0.03),
+    ([0.5, 0.47, 0.52, 0.5, 0.5, 0.5, 0.5],  0.5, -0.03),
+    ([0.5, 0.52, 0.47, 0.5, 0.5, 0.5, 0.5],  0.5, -0.03),
+    ([0.6, 0.7, 0.65, 0.6, 0.6, 0.6, 0.6],   0.5,  0.2),
+    ([0.5, 0.53, 0.49, 0.5, 0.5, 0.5, 0.5],  0.52, -0.03),
+], ids=["rise_first", "rise_last", "fall_first", "fall_last", "above", "level_moved"])
+def test_largest_deviation_known_answer(values, level, expected):
+    assert largest_deviation(KICK_TIMES, values, level) == pytest.approx(expected, abs=1e-12)
+
+
+def test_largest_deviation_equal_rise_and_fall():
+    # the first of two equal excursions, whichever its sign
+    assert largest_deviation(KICK_TIMES, [0, 1, -1, 0, 0, 0, 0], 0) == 1
+    assert largest_deviation(KICK_TIMES, [0, -1, 1, 0, 0, 0, 0], 0) == -1
+
+
+def test_largest_deviation_first_order_step():
+    # a 0.36 V step through a first-order response, from 0.5 V
+    times = np.linspace(0, 10e-6, 1001)
+    assert largest_deviation(times, 0.5 + 0.36 * (1 - np.exp(-times / 1e-6)), 0.5) == \
+        pytest.approx(0.36 * (1 - math.exp(-10)), rel=1e-12)
+
+
+@pytest.mark.parametrize("times, values, level", [
+    ([], [], 0.5),
+    (KICK_TIMES, np.full(6, 0.5), 0.5),
+    (KICK_TIMES, np.append(np.full(6, 0.5), math.nan), 0.5),
+    (KICK_TIMES, np.full(7, 0.5), math.nan),
+    (KICK_TIMES, np.full(7, 0.5), "0.5"),
+    (KICK_TIMES[::-1], np.full(7, 0.5), 0.5),
+    (KICK_TIMES[:1], [0.5], 0.5),
+])
+def test_largest_deviation_bad_input(times, values, level):
+    with pytest.raises(MeasureError):
+        largest_deviation(times, values, level)
 
 
 # ----------------------------------------------------------------------
