@@ -9,13 +9,12 @@ import numpy as np
 
 from pheref.benchpost import BenchError as PostError, read_wrdata, vref_window
 from pheref.measure import MeasureError, box_tc_ppm
-from pheref.tc import TEMPS_C, control_ops, POINTS, reference_point
+from pheref.tc import TEMPS_C, temperature_sweep
 from pheref.trim import CODES, MID_CODE
 from pheref.trimmed import (RUN_TIMEOUT, TRIM_SUPPLY, TRIM_TEMP_C, VREF, NODES, BenchError,
                             bench_setup, check_points, check_smooth, check_temperatures,
-                            circuit_text, control_point, deck_text, input_file, mend_points,
-                            read_points, run_ngspice, run_bench, signed_worst, suspect_points,
-                            trim_levels)
+                            circuit_text, control_point, control_setup, deck_text, input_file,
+                            read_points, run_ngspice, run_bench, signed_worst, trim_levels)
 
 OSDI       = "build/model/pheref.osdi"
 SOURCE     = "model/pheref.va"
@@ -431,27 +430,17 @@ EXTRA_POINTS = [("code0", TRIM_SUPPLY, 0), ("code31", TRIM_SUPPLY, CODES - 1),
 
 def circuit_sweep(folder, circuit):
     """Node voltages of the whole circuit at mid-code and 1.8 V over TEMPS_C."""
-    log, texts = run_ngspice(folder, "circuit", deck_text(circuit, control_ops(TEMPS_C, TRIM_SUPPLY)),
-                             [POINTS], RUN_TIMEOUT, overflow_ok=True)
-    check_temperatures(log, TEMPS_C)
-    points = read_points(texts[POINTS], len(TEMPS_C))
-
     window = tuple(volts * 1e3 for volts in vref_window(None))
-    sweeps = {TRIM_SUPPLY: points}
-    suspects = suspect_points(points, TRIM_SUPPLY, window, TEMPS_C, scaled=True)
-    reference = reference_point(points, suspects, TRIM_SUPPLY)
-    mend_points(folder, circuit, MID_CODE, sweeps, window, reference, scaled=True,
-                temps_c=TEMPS_C)
+    points, _ = temperature_sweep(folder, circuit, TRIM_SUPPLY, window)
     labels = [f"{TRIM_SUPPLY:g} V, {temp} C" for temp in TEMPS_C]
-    check_points(sweeps[TRIM_SUPPLY], TRIM_SUPPLY, window, labels, TEMPS_C)
-    check_smooth(TEMPS_C, sweeps[TRIM_SUPPLY][:, VREF], labels)
-    return sweeps[TRIM_SUPPLY]
+    check_points(points, TRIM_SUPPLY, window, labels, TEMPS_C)
+    check_smooth(TEMPS_C, points[:, VREF], labels)
+    return points
 
 
 def circuit_corners(folder, circuit):
     """vref of the whole circuit at 27 C at the code and supply ends."""
-    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set appendwrite",
-               f"save {' '.join(f'v({node})' for node in NODES)}"]
+    control = control_setup()
     files = []
     for name, supply, code in EXTRA_POINTS:
         files.append(f"{name}.dat")

@@ -4,17 +4,21 @@
 import os
 import sys
 
+import numpy as np
+
 from pheref.benchpost import VREF_WINDOW_V, tc_figures
 from pheref.measure import MeasureError
 from pheref.trim import MID_CODE
-from pheref.trimmed import (RUN_TIMEOUT, TEMPS_C as SWEEP_TEMPS_C, VREF, BenchError,
-                            Reference, bench_setup, check_points, check_smooth,
-                            check_temperatures, circuit_text, control_point, control_start, deck_text,
-                            mend_points, read_points, run_ngspice, run_bench, suspect_points)
+from pheref.trimmed import (TEMPS_C as SWEEP_TEMPS_C, TRIM_TEMP_C, VREF, BenchError, Chain,
+                            Leg, Reference, STATE, Step, bench_setup, check_points, check_repeat,
+                            check_smooth, circuit_text, join_legs, mend_leg, mend_sweep,
+                            run_bench, run_chain, sweep_legs, write_mended)
 
-TEMPS_C   = tuple(sorted({*SWEEP_TEMPS_C, 27}))
+TEMPS_C   = tuple(sorted({*SWEEP_TEMPS_C, TRIM_TEMP_C}))
 WINDOW_MV = tuple(volts * 1e3 for volts in VREF_WINDOW_V)
 POINTS    = "tc_points.dat"
+STEM      = "tc"
+COLD_STEM = "tc_cold"
 
 
 def corner_supply():
@@ -28,25 +32,47 @@ def corner_supply():
     return supply
 
 
-def control_ops(temps, supply):
-    """One op a temperature from the guess, each appended to the points file."""
-    lines = ["set appendwrite", *control_start(POINTS, temps[0]), "destroy all"]
-    for temp in temps[1:]:
-        lines += control_point(supply, temp, POINTS)
-    return lines
-
-
-def reference_point(points, failed, supply):
-    """The op nearest 27 C that passed its checks, to repeat before every retry."""
-    passed = [index for index in range(len(TEMPS_C)) if index not in failed]
-    if not passed:
-        raise BenchError("no op of the sweep passed its checks")
-    index = min(passed, key=lambda index: abs(TEMPS_C[index] - 27))
-    return Reference(TEMPS_C[index], supply, WINDOW_MV, float(points[index, VREF]))
-
-
 def point_labels(supply):
     return [f"{supply:g} V, {temp} C" for temp in TEMPS_C]
+
+
+def temperature_sweep(folder, circuit, supply, window_mv):
+    """Points over TEMPS_C at mid-code and one supply, and the (supply,
+    temperature) of every point that was run again."""
+    # run 1: the reference op at 27 C, then a chain of ops down to -40 C
+    _, down = sweep_legs()[0]
+    cold = run_chain(folder, COLD_STEM, circuit,
+                     Leg([Step(supply, MID_CODE, temp) for temp in down]), supply=supply)
+    check_points([cold.reference], supply, window_mv, [f"{supply:g} V, {TRIM_TEMP_C} C"],
+                 [TRIM_TEMP_C])
+    reference = Reference(TRIM_TEMP_C, supply, window_mv, float(cold.reference[VREF]))
+
+    # run 2: one op a temperature from -40 C up, each from the one before, so
+    # that tc.log and the points file hold the whole curve in order. A run
+    # that fails is run again in fine steps. Its op at 27 C must repeat the
+    # reference op.
+    leg  = Leg([Step(supply, MID_CODE, temp) for temp in TEMPS_C],
+               dict(zip(STATE, cold.states[-1])))
+    legs = {STEM: leg}
+    try:
+        results = {STEM: run_chain(folder, STEM, circuit, leg, supply=supply,
+                                   with_reference=False, data=POINTS)}
+        again = []
+    except BenchError:
+        points, states = mend_leg(folder, circuit, reference, STEM, leg, None,
+                                  0, len(leg.steps) - 1, "again")
+        results = {STEM: Chain(None, points, states)}
+        again = [(supply, temp) for temp in TEMPS_C]
+    check_repeat(reference.vref_v, float(results[STEM].points[TEMPS_C.index(TRIM_TEMP_C), VREF]))
+
+    # points off: run again in fine steps from the point before
+    mended = list(dict.fromkeys(again + mend_sweep(folder, circuit, reference, legs, results,
+                                                   window_mv, scaled=True)))
+    write_mended(folder, mended)
+    temps, points = join_legs(legs, results)[supply]
+    if temps != TEMPS_C:
+        raise BenchError(f"sweep holds {list(temps)} C")
+    return np.asarray(points), mended
 
 
 def figures(points, supply, mended):
@@ -63,20 +89,8 @@ def sweep():
     supply  = corner_supply()
     corner  = os.environ.get("SIGNOFF_CORNER", "unnamed corner")
     circuit = circuit_text(f"pheref tc at {corner}", header, netlist, leaves, top, supply)
-
-    # one op a point
-    log, texts = run_ngspice(folder, "tc", deck_text(circuit, control_ops(TEMPS_C, supply)),
-                             [POINTS], RUN_TIMEOUT, overflow_ok=True)
-    check_temperatures(log, TEMPS_C)
-    points = read_points(texts[POINTS], len(TEMPS_C))
-
-    # points off: an op from the guess, then a power-up
-    sweeps    = {supply: points}
-    suspects  = suspect_points(points, supply, WINDOW_MV, TEMPS_C, scaled=True)
-    reference = reference_point(points, suspects, supply)
-    mended    = mend_points(folder, circuit, MID_CODE, sweeps, WINDOW_MV, reference,
-                            scaled=True, temps_c=TEMPS_C)
-    return figures(sweeps[supply], supply, len(mended))
+    points, mended = temperature_sweep(folder, circuit, supply, WINDOW_MV)
+    return figures(points, supply, len(mended))
 
 
 if __name__ == "__main__":

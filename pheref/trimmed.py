@@ -20,12 +20,8 @@ TRIM_SUPPLY  = 1.8
 SUPPLIES     = (1.62, 1.8, 1.98)
 TEMPS_C      = tuple(range(-40, 126, 5))
 START_C      = 25
-ROUNDS       = 3
-POWER_UP_S   = 150e-6
-RAMP_S       = 10e-6
-SETTLED_S    = 20e-6
-SETTLED_V    = 0.2e-3
-MAX_RETRIES  = 40
+MEND_STEP_C  = 1
+ROUNDS       = 2
 BITS         = 5
 TARGET_MV    = 500.0
 READING_MV   = (460.0, 540.0)
@@ -38,36 +34,57 @@ RELTOL       = 1e-6
 TABLE        = "build/trim_table.csv"
 TOP_LEVEL    = "spice/pheref.spice"
 LEAF_CELLS   = "build/netlist/{cell}.spice"
-READ_TIMEOUT = 300
 RUN_TIMEOUT  = 1500
+
+# Starting guess of the first op of every run, at 27 C and mid-code, from the
+# typical op. It holds every named node of the core, amplifiers, mirror and
+# start-up: left without the transconductor sources and the mirror gates, the
+# first Newton iteration did not converge, and source stepping then found
+# false solutions of the res_xhigh_po strings. Nodes that follow the supply
+# are written relative to it.
+GUESS = {
+    "vref":                  "0.50",
+    "xdut.ptat_top":         "0.70",
+    "xdut.xcore.q2_emitter": "0.643",
+    "xdut.unit_emitter":     "0.70",
+    "xdut.ctat_top":         "0.70",
+    "xdut.ptat_gate":        "{supply_v-1.20}",
+    "xdut.ctat_gate":        "{supply_v-1.23}",
+    "xdut.rout_b4":          "0.046",
+    "xdut.rout_b3":          "0.0001",
+    "xdut.rout_b2":          "0.0001",
+    "xdut.rout_b1":          "0.0001",
+    "xdut.rout_b0":          "0.0001",
+    "xdut.xcore.rfix_half":  "0.0486",
+    "xdut.a1_tail":          "1.12",
+    "xdut.a1_drain_p":       "0.46",
+    "xdut.a1_drain_n":       "0.42",
+    "xdut.xa1.comp":         "0.42",
+    "xdut.xa1.drive":        "0.62",
+    "xdut.xa1.nd_source":    "0.102",
+    "xdut.a2_tail":          "1.08",
+    "xdut.a2_drain_p":       "0.45",
+    "xdut.a2_drain_n":       "0.42",
+    "xdut.xa2.comp":         "0.42",
+    "xdut.xa2.drive":        "0.60",
+    "xdut.xa2.nd_source":    "0.101",
+    "xdut.pbias":            "{supply_v-1.20}",
+    "xdut.nbias":            "0.655",
+    "xdut.start_sense":      "0.035",
+    "xdut.xstart.pull":      "{supply_v-0.22}",
+    "xdut.xstart.pullb":     "{supply_v}",
+    "xdut.xstart.refb":      "{supply_v}",
+    "xdut.xstart.injg":      "0.009",
+}
 
 NODES   = ["vref", "vdd", "xdut.ptat_top", "xdut.xcore.q2_emitter", "xdut.unit_emitter",
            "xdut.ctat_top", "xdut.ptat_gate", "xdut.ctat_gate"]
 VECTORS = [f"v({node})" for node in NODES]
+STATE   = list(GUESS)
+STATE_VECTORS = [f"v({node})" for node in STATE]
 VREF    = NODES.index("vref")
 PTAT    = NODES.index("xdut.ptat_top")
 EMITTER = NODES.index("xdut.xcore.q2_emitter")
-
-
-# Starting guess for every op, between the ends of the sweep. The gates
-# follow the supply; a guess set for 1.8 V leaves the first Newton step far
-# in strong inversion at 1.98 V.
-NODESET = {
-    "vref":                  "0.50",
-    "xdut.ptat_top":         "0.76",
-    "xdut.xcore.q2_emitter": "0.71",
-    "xdut.unit_emitter":     "0.76",
-    "xdut.ctat_top":         "0.76",
-    "xdut.ptat_gate":        "{supply_v-1.32}",
-    "xdut.ctat_gate":        "{supply_v-1.38}",
-    "xdut.rout_b4":          "0.04",
-    "xdut.rout_b3":          "0.02",
-    "xdut.rout_b2":          "0.01",
-    "xdut.rout_b1":          "0.005",
-    "xdut.rout_b0":          "0.003",
-    "xdut.xa1.drive":        "0.63",
-    "xdut.xa2.drive":        "0.60",
-}
 
 
 class BenchError(RuntimeError):
@@ -75,11 +92,25 @@ class BenchError(RuntimeError):
 
 
 class Reference(NamedTuple):
-    """An op that passed its checks, repeated before the power-ups."""
+    """The first op of every run, from the guess at 27 C and mid-code."""
     temp_c:    float
     supply:    float
     window_mv: tuple
     vref_v:    float
+
+
+class Step(NamedTuple):
+    """One op of a chain: supply, trim code and temperature."""
+    supply: float
+    code:   int
+    temp_c: float
+
+
+class Leg(NamedTuple):
+    """Steps of one run, the first from start ({node: volts}) when given, or
+    else from the run's reference op."""
+    steps: list
+    start: dict = None
 
 
 # ----------------------------------------------------------------------
@@ -101,7 +132,7 @@ def supply_tag(supply):
 # ----------------------------------------------------------------------
 # Simulated points
 # ----------------------------------------------------------------------
-def read_points(text, count):
+def read_points(text, count, vectors=VECTORS):
     """Node voltages from appended wrdata blocks: one header and one row per op."""
     lines = [line.split() for line in text.splitlines() if line.strip()]
     if len(lines) != 2 * count:
@@ -110,10 +141,10 @@ def read_points(text, count):
     points = []
     for index in range(count):
         header, row = lines[2 * index], lines[2 * index + 1]
-        if [word.lower() for word in header[1:]] != VECTORS:
+        if [word.lower() for word in header[1:]] != vectors:
             raise BenchError(f"point {index + 1}: header {' '.join(header)!r}")
-        if len(row) != len(VECTORS) + 1:
-            raise BenchError(f"point {index + 1}: {len(row)} values, expected {len(VECTORS) + 1}")
+        if len(row) != len(vectors) + 1:
+            raise BenchError(f"point {index + 1}: {len(row)} values, expected {len(vectors) + 1}")
         try:
             values = [float(word) for word in row[1:]]
         except ValueError:
@@ -122,38 +153,6 @@ def read_points(text, count):
             raise BenchError(f"point {index + 1}: NaN or infinite value")
         points.append(values)
     return np.array(points)
-
-
-def read_table(text, label):
-    """Rows of one wrdata file with a single scale: a header, then numbers."""
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if len(lines) < 2 or [word.lower() for word in lines[0][1:]] != VECTORS:
-        header = " ".join(lines[0]) if lines else ""
-        raise BenchError(f"{label}: header {header!r} or no rows")
-    rows = []
-    for index, row in enumerate(lines[1:]):
-        if len(row) != len(VECTORS) + 1:
-            raise BenchError(f"{label}, row {index + 1}: {len(row)} values, "
-                             f"expected {len(VECTORS) + 1}")
-        try:
-            values = [float(word) for word in row]
-        except ValueError:
-            raise BenchError(f"{label}, row {index + 1}: garbled {' '.join(row)!r}") from None
-        if not all(np.isfinite(values)):
-            raise BenchError(f"{label}, row {index + 1}: NaN or infinite value")
-        rows.append(values)
-    return np.array(rows)
-
-
-def read_sweep(text, temps):
-    """Node voltages from one wrdata of a dc temp sweep, one row a temperature."""
-    table = read_table(text, "sweep")
-    if len(table) != len(temps):
-        raise BenchError(f"{len(table)} sweep points written, expected {len(temps)}")
-    for index, (scale, temp) in enumerate(zip(table[:, 0], temps)):
-        if abs(scale - temp) > 1e-6:
-            raise BenchError(f"sweep point {index + 1} ran at {scale:g} C, not {temp:g} C")
-    return table[:, 1:]
 
 
 def core_current(points):
@@ -200,6 +199,19 @@ def failed_points(points, supply, window_mv, temps_c=None):
     return failed
 
 
+def check_states(states, supplies, labels):
+    """Fail on the first op with a carried node outside the rails, such as a
+    false solution of the res_xhigh_po strings that the checked nodes miss."""
+    states = np.atleast_2d(np.asarray(states, dtype=float))
+    if states.shape != (len(labels), len(STATE)) or len(supplies) != len(labels):
+        raise BenchError(f"{states.shape[0]} states for {len(labels)} labels")
+    for values, supply, label in zip(states, supplies, labels):
+        for node, volts in zip(STATE, values):
+            if not -NODE_SLACK <= volts <= supply + NODE_SLACK:
+                raise BenchError(f"{label}: v({node}) = {volts:.6g} V outside "
+                                 f"{-NODE_SLACK:g} to {supply + NODE_SLACK:g} V")
+
+
 def curve_offsets(temps_c, vref_v, skip=()):
     """{index: offset} of each kept point from the line through its nearest
     kept neighbours, or through the next two at either end."""
@@ -237,49 +249,12 @@ def suspect_points(points, supply, window_mv, temps_c, scaled=False):
 
 
 def check_smooth(temps_c, vref_v, labels):
-    """Fail when a point still lies off the curve after its power-up."""
+    """Fail when a point still lies off the curve of its neighbours after mending."""
     offsets = curve_offsets(temps_c, vref_v)
     index   = max(offsets, key=lambda index: abs(offsets[index]))
     if abs(offsets[index]) > OUTLIER_V:
         raise BenchError(f"{labels[index]}: vref {vref_v[index] * 1e3:.3f} mV lies "
                          f"{offsets[index] * 1e3:+.3f} mV off the curve of its neighbours")
-
-
-def control_power_up(code, retries):
-    """Control lines that power the circuit up at each (supply, temperature)."""
-    # The supply and the trim pins ramp from 0 V in 10 us, as in the startup
-    # row. The nodes do not start at 0 V: with the .nodeset of the circuit,
-    # vref reads about 0.49 V at the first step, so this is a recovery from a
-    # disturbed state, and a point counts only once it has settled.
-    vectors = " ".join(VECTORS)
-    lines   = ["destroy all", "option reltol=1e-5"]
-    for index, (supply, temp) in enumerate(retries):
-        levels = trim_levels(code, supply)
-        lines.append(f"alter @vsup[pwl] = [ 0 0 {RAMP_S * 1e6:g}u {supply:g} ]")
-        lines += [f"alter @vtrim{bit}[pwl] = [ 0 0 {RAMP_S * 1e6:g}u {levels[bit]:g} ]"
-                  for bit in range(BITS)]
-        lines += [
-            f"option temp={temp}",
-            f"tran 0.2u {POWER_UP_S * 1e6:g}u 0 0.2u uic",
-            f"wrdata power_up_{index + 1}.dat {vectors}",
-            "destroy all",
-        ]
-    return lines
-
-
-def read_power_up(text, label):
-    """Final node voltages of one power-up transient, which must have settled."""
-    table = read_table(text, label)
-    if len(table) < 2:
-        raise BenchError(f"{label}: power-up file has too few rows")
-    time = table[:, 0]
-    if time[-1] < POWER_UP_S * (1 - 1e-6):
-        raise BenchError(f"{label}: power-up stops at {time[-1] * 1e6:.1f} us")
-    tail = table[time >= time[-1] - SETTLED_S, 1 + VREF]
-    if tail.max() - tail.min() > SETTLED_V:
-        raise BenchError(f"{label}: vref still moves {1e3 * (tail.max() - tail.min()):.3f} mV "
-                         f"in the last {SETTLED_S * 1e6:g} us of the power-up")
-    return table[-1, 1:]
 
 
 def check_repeat(reading_v, repeat_v, tolerance=REPEAT_V):
@@ -390,26 +365,34 @@ def check_header(text, seed):
 # ----------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------
+def guess_name(node):
+    """Parameter that holds the starting guess of a node."""
+    return "guess_" + node.removeprefix("xdut.").replace(".", "_")
+
+
 def circuit_text(title, header, netlist, leaves, top, supply=TRIM_SUPPLY):
     """Circuit part, the same text in every run so the mismatch draw repeats.
-    The supply and the trim bits are parameters, so a reset keeps them."""
+    The supply, the trim bits and the starting guess are parameters, so a
+    reset keeps them."""
     cells    = "\n".join(f'.include "{leaf}"' for leaf in leaves)
     levels   = trim_levels(MID_CODE, 1)
     bits     = " ".join(f"trim_bit{bit}={levels[bit]:g}" for bit in range(BITS))
     sources  = "\n".join(f"Vtrim{bit} drive{bit} 0 {{supply_v*trim_bit{bit}}}"
                          for bit in range(BITS))
     loads    = "\n".join(f"Rtrim{bit} drive{bit} trim{bit} 1k" for bit in range(BITS))
-    guesses  = " ".join(f"v({node})={volts}" for node, volts in NODESET.items())
+    guesses  = "\n".join(f".param {guess_name(node)}={volts}" for node, volts in GUESS.items())
+    nodeset  = "\n+ ".join(f"v({node})={{{guess_name(node)}}}" for node in GUESS)
     # At the default reltol of 1e-3 the op stops up to 0.5 mV away from the
-    # solution here, a sixth of a trim step. An op that needs help steps the
-    # sources, since gmin stepping drives the res_xhigh_po strings to 1e158 V
-    # on the way and ngspice reports it as an error. A card, not a control
-    # line, so that a reset keeps both.
+    # solution here, a sixth of a trim step. No op may fall back to gmin or
+    # source stepping: both drive the res_xhigh_po strings to their false
+    # solutions at kilovolts, and an op that does not converge from its
+    # guess fails the run instead. A card, not a control line, so that a
+    # reset keeps it.
     # A 1 TOhm shunt on every node keeps ctat_top off a false solution at ff
-    # and 1.62 V, and keeps the dc sweeps going: without it the sweep of one
-    # mismatch sample at ff_hot lost its op at 0 C and 1.62 V, with
-    # singular-matrix warnings at internal nodes of the core's pnps.
-    settings = " ".join(("gminsteps=0", f"reltol={RELTOL:g}", "rshunt=1e12"))
+    # and 1.62 V, and keeps the ops going: without it one op of a mismatch
+    # sample at ff_hot, 0 C and 1.62 V failed with singular-matrix warnings
+    # at internal nodes of the core's pnps.
+    settings = " ".join(("gminsteps=0", "srcsteps=0", f"reltol={RELTOL:g}", "rshunt=1e12"))
     return f"""{title}
 .include "{header}"
 .include "{netlist}"
@@ -427,17 +410,33 @@ Rsup  supply vdd 10
 Xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 pheref
 Cload vref 0 2p
 
-* Start every op near the working point. Without this, gmin stepping takes
-* seconds a point and can end on a false solution of the res_xhigh_po strings,
-* such as vref at -42 kV.
-.nodeset {guesses}
+* starting guess, replaced by the last op before each op of a chain
+{guesses}
+.nodeset {nodeset}
 """
 
 
+def control_setup():
+    """Control lines ahead of the first op, the same in every run."""
+    # ngspice falls back on a transient op when an op does not converge;
+    # optran with a zero step turns that off, so such an op fails the run.
+    return [
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set appendwrite",
+        "optran 1 0 0 0 1n 0",
+        f"save {' '.join(dict.fromkeys(VECTORS + STATE_VECTORS))}",
+    ]
+
+
+def control_write(data, state):
+    """Control lines that append the last op to the points and state files."""
+    return [f"wrdata {data} {' '.join(VECTORS)}", f"wrdata {state} {' '.join(STATE_VECTORS)}"]
+
+
 def control_point(supply, temp_c, data, code=None):
-    """Control lines of one op from the guess: supply, code, reset, temperature.
-    An op that starts from the last solution can fail its source stepping and
-    end on a transient op, or follow a false branch of the resistor strings."""
+    """Control lines of one op from the guess: supply, code, reset, temperature."""
     vectors = " ".join(VECTORS)
     lines   = [f"alterparam supply_v={supply:g}"]
     if code is not None:
@@ -447,62 +446,58 @@ def control_point(supply, temp_c, data, code=None):
                     "destroy all"]
 
 
-def control_start(data, temp_c=TRIM_TEMP_C):
-    """Control lines up to the first op, the same in every run."""
-    vectors = " ".join(VECTORS)
-    return [
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"save {vectors}",
-        f"option temp={temp_c}",
-        "op",
-        f"wrdata {data} {vectors}",
-    ]
-
-
-def sweep_legs():
-    """(file tag, temperatures in sweep order) of the two legs at each supply."""
-    down = [temp for temp in reversed(TEMPS_C) if temp <= START_C]
-    up   = [temp for temp in TEMPS_C if temp >= START_C]
-    return [("down", down), ("up", up)]
-
-
-def control_sweep(code):
-    """Control lines that apply the code and sweep temperature at every supply."""
-    # Each supply gets two dc sweeps of temp that start at 25 C and run out to
-    # either end, so every point starts from its neighbour. A lone op at -40 C
-    # can land on an unstable state with A1 out of balance, and a sweep that
-    # starts at -40 C follows it. Source stepping replaces gmin stepping, which
-    # drives the res_xhigh_po strings to overflow.
-    vectors = " ".join(VECTORS)
-    lines   = ["destroy all", "option itl2=500"]
-    for supply in SUPPLIES:
-        lines.append(f"alter vsup dc = {supply:g}")
-        levels = trim_levels(code, supply)
-        lines += [f"alter vtrim{bit} dc = {levels[bit]:g}" for bit in range(BITS)]
-        for tag, temps in sweep_legs():
-            step = temps[1] - temps[0]
-            lines += [
-                f"dc temp {temps[0]} {temps[-1]} {step}",
-                f"wrdata sweep_{supply_tag(supply)}_{tag}.dat {vectors}",
-                "destroy all",
-            ]
+def control_carry():
+    """Control lines that make the last op the starting guess of the next."""
+    lines = []
+    for node in STATE:
+        name = guess_name(node)
+        lines += [f"let {name} = v({node})", f"alterparam {name} = $&{name}"]
     return lines
 
 
-def sweep_files():
-    """{supply: {leg tag: file name}} of run 2."""
-    return {supply: {tag: f"sweep_{supply_tag(supply)}_{tag}.dat" for tag, _ in sweep_legs()}
-            for supply in SUPPLIES}
+def control_guess(values):
+    """Control lines that make given node voltages the next starting guess."""
+    missing = [node for node in STATE if node not in values]
+    if missing:
+        raise BenchError(f"no starting value for {', '.join(missing)}")
+    lines = []
+    for node in STATE:
+        try:
+            volts = float(values[node])
+        except (TypeError, ValueError):
+            volts = float("nan")
+        if not np.isfinite(volts):
+            raise BenchError(f"starting value {values[node]!r} of {node} is not a voltage")
+        lines.append(f"alterparam {guess_name(node)} = {volts:.10g}")
+    return lines
 
 
-def join_legs(texts, files):
-    """One supply's points over TEMPS_C from its two legs; 25 C from the up leg."""
-    (_, down_temps), (_, up_temps) = sweep_legs()
-    down = read_sweep(texts[files["down"]], down_temps)
-    up   = read_sweep(texts[files["up"]], up_temps)
-    return np.vstack([down[::-1][:-1], up])
+def control_chain(steps, data, state, start=None, reference=True):
+    """Control lines of one run: the reference op from the guess, then an op
+    at each step, started from the op before it. With start ({node: volts})
+    the first step starts from those node voltages instead, and without the
+    reference op the run holds the steps alone."""
+    # Each op starts from the node voltages of the last one through the
+    # .nodeset, which a reset applies again. A dc temperature sweep steps
+    # from the last point as well, but its steps failed to converge even
+    # 0.1 C apart, and each failure fell back to a whole op from the guess.
+    lines = control_setup()
+    if reference:
+        lines += [f"option temp={TRIM_TEMP_C}", "op", *control_write(data, state)]
+        lines += control_carry() if start is None else control_guess(start)
+        lines.append("destroy all")
+    elif start is None:
+        raise BenchError("a run without its reference op needs a start")
+    else:
+        lines += control_guess(start)
+
+    for step in steps:
+        levels = trim_levels(step.code, 1)
+        lines.append(f"alterparam supply_v={step.supply:g}")
+        lines += [f"alterparam trim_bit{bit}={levels[bit]:g}" for bit in range(BITS)]
+        lines += ["reset", f"option temp={step.temp_c:g}", "op", *control_write(data, state),
+                  *control_carry(), "destroy all"]
+    return lines
 
 
 def deck_text(circuit, control):
@@ -513,9 +508,9 @@ def deck_text(circuit, control):
 # ----------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------
-# A Newton iteration that diverges inside an op or a dc sweep can overflow
-# the res_xhigh_po voltage coefficient. ngspice reports it and carries on,
-# and the point it ends on is checked like any other.
+# A Newton iteration that diverges inside an op can overflow the res_xhigh_po
+# voltage coefficient. ngspice reports it and carries on; the blocks of the
+# model bench allow it, and the point it ends on is checked like any other.
 OVERFLOW_LINE = re.compile(r"(?m)^Error: \S+, 2 out of range for \^\s*$")
 
 
@@ -553,83 +548,166 @@ def run_ngspice(folder, stem, text, outputs, timeout, overflow_ok=False):
     return log, texts
 
 
-def check_reference(text, reference, scaled, before):
+def check_reference(values, reference, label):
     """The reference op repeated in a later run, so a draw that differs fails."""
-    repeat = read_points(text, 1)
-    check_points(repeat, reference.supply, reference.window_mv,
-                 [f"op repeated before {before}, {reference.temp_c} C"],
-                 [reference.temp_c] if scaled else None)
-    check_repeat(reference.vref_v, float(repeat[0, VREF]))
+    check_points([values], reference.supply, reference.window_mv,
+                 [f"{label}, {reference.temp_c:g} C"])
+    check_repeat(reference.vref_v, float(values[VREF]))
 
 
-def power_up(folder, circuit, code, asked, reference, scaled=False):
-    """Settled node voltages of a power-up at each (supply, temperature) asked."""
-    # The reference op is repeated first, so a draw that differs from the
-    # earlier runs fails here.
-    if len(asked) > MAX_RETRIES:
-        raise BenchError(f"{len(asked)} points failed their checks, more than the "
-                         f"{MAX_RETRIES} that may be powered up again")
-    names   = [f"power_up_{number}.dat" for number in range(1, len(asked) + 1)]
-    control = (control_start("repeat_power_up.dat", reference.temp_c)
-               + control_power_up(code, asked))
-    log, texts = run_ngspice(folder, "power_up", deck_text(circuit, control),
-                             ["repeat_power_up.dat", *names], RUN_TIMEOUT, overflow_ok=True)
-    check_temperatures(log, [reference.temp_c] + [temp for _, temp in asked])
-
-    check_reference(texts["repeat_power_up.dat"], reference, scaled, "the power-ups")
-
-    (folder / "power_up_points.txt").write_text(
-        "".join(f"{supply:g} V {temp} C\n" for supply, temp in asked))
-    return [read_power_up(texts[name], f"code {code}, {supply:g} V, {temp} C, power-up")
-            for (supply, temp), name in zip(asked, names)]
+class Chain(NamedTuple):
+    """Results of one run: the reference op, then the points and the carried
+    node voltages of every step."""
+    reference: object
+    points:    np.ndarray
+    states:    np.ndarray
 
 
-def reset_ops(folder, circuit, code, asked, reference, scaled=False):
-    """Node voltages of one op from the guess at each (supply, temperature)
-    asked, after the reference op has been repeated, or None when the run fails."""
-    names   = [f"reset_op_{number}.dat" for number in range(1, len(asked) + 1)]
-    control = ["set appendwrite", *control_start("repeat_reset.dat", reference.temp_c),
-               "destroy all"]
-    for (supply, temp), name in zip(asked, names):
-        control += control_point(supply, temp, name, code)
-    try:
-        log, texts = run_ngspice(folder, "reset_ops", deck_text(circuit, control),
-                                 ["repeat_reset.dat", *names], RUN_TIMEOUT, overflow_ok=True)
-    except BenchError:
-        # A run that fails, for instance on an overflow other than the one
-        # allowed, leaves every point to the power-ups.
-        return None
-    check_temperatures(log, [reference.temp_c] + [temp for _, temp in asked])
-    check_reference(texts["repeat_reset.dat"], reference, scaled, "the reset ops")
-    return [read_points(texts[name], 1)[0] for name in names]
+def run_chain(folder, stem, circuit, leg, reference=None, supply=TRIM_SUPPLY,
+              with_reference=True, data=None):
+    """Run the steps of one leg. Given a reference, the run's own reference op
+    (at supply) must repeat it."""
+    data  = data or f"{stem}.dat"
+    state = f"{stem}_state.dat"
+    control = control_chain(leg.steps, data, state, leg.start, with_reference)
+    log, texts = run_ngspice(folder, stem, deck_text(circuit, control), [data, state],
+                             RUN_TIMEOUT)
+    first = [TRIM_TEMP_C] if with_reference else []
+    check_temperatures(log, first + [step.temp_c for step in leg.steps])
+    count    = len(first) + len(leg.steps)
+    points   = read_points(texts[data], count)
+    states   = read_points(texts[state], count, STATE_VECTORS)
+    supplies = [supply] * len(first) + [step.supply for step in leg.steps]
+    labels   = [f"{stem}, op {index + 1}" for index in range(count)]
+    check_states(states, supplies, labels)
+
+    if not with_reference:
+        return Chain(None, points, states)
+    if reference is not None:
+        check_reference(points[0], reference, f"{stem}: reference op")
+    return Chain(points[0], points[1:], states[1:])
 
 
-def mend_points(folder, circuit, code, sweeps, window_mv, reference, scaled=False,
-                temps_c=TEMPS_C):
-    """Replace every point that fails its checks or lies off the curve, first by
-    an op from the guess, then by a power-up, for up to ROUNDS rounds.
-    sweeps is {supply: points over temps_c} and is changed in place; the
-    (supply, temperature) of every replaced point is returned."""
-    mended = []
-    for _ in range(ROUNDS):
-        asked = [(supply, temps_c[index]) for supply, points in sweeps.items()
-                 for index in suspect_points(points, supply, window_mv, temps_c, scaled)]
-        if not asked:
+# ----------------------------------------------------------------------
+# Sweeps
+# ----------------------------------------------------------------------
+def sweep_legs():
+    """(tag, temperatures in sweep order) of the two legs at each supply."""
+    down = [temp for temp in reversed(TEMPS_C) if temp <= START_C]
+    up   = [temp for temp in TEMPS_C if temp >= START_C]
+    return [("down", down), ("up", up)]
+
+
+def leg_steps(supply, code):
+    """{run stem: leg} of the two legs at one supply, each from 25 C outwards."""
+    return {f"leg_{supply_tag(supply)}_{tag}": Leg([Step(supply, code, temp) for temp in temps])
+            for tag, temps in sweep_legs()}
+
+
+def fine_steps(start_c, steps, step_c=MEND_STEP_C):
+    """(the steps with ops at most step_c apart in between, the index of each
+    given step among them), counted from start_c."""
+    result, kept = [], []
+    previous = start_c
+    for step in steps:
+        count = max(1, int(np.ceil(abs(step.temp_c - previous) / step_c - 1e-9)))
+        for index in range(1, count):
+            temp = previous + (step.temp_c - previous) * index / count
+            result.append(step._replace(temp_c=round(temp, 6)))
+        kept.append(len(result))
+        result.append(step)
+        previous = step.temp_c
+    return result, kept
+
+
+def join_legs(legs, results, fixed=None):
+    """{supply: (temperatures, points)} sorted by temperature. Where legs share
+    a temperature, the point of the later leg is taken; fixed holds points
+    that belong to no leg, {supply: {temperature: values}}."""
+    by_supply = {supply: dict(points) for supply, points in (fixed or {}).items()}
+    for stem, leg in legs.items():
+        points = results[stem].points
+        if len(points) != len(leg.steps):
+            raise BenchError(f"{stem}: {len(points)} points for {len(leg.steps)} steps")
+        for step, values in zip(leg.steps, points):
+            by_supply.setdefault(step.supply, {})[step.temp_c] = values
+    joined = {}
+    for supply, points in by_supply.items():
+        temps = tuple(sorted(points))
+        joined[supply] = (temps, np.array([points[temp] for temp in temps]))
+    return joined
+
+
+def mend_leg(folder, circuit, reference, stem, leg, result, first, last, label):
+    """The chain of steps first to last of a leg, run again in fine steps
+    from the state before them."""
+    if first > 0:
+        start, start_c = dict(zip(STATE, result.states[first - 1])), leg.steps[first - 1].temp_c
+    elif leg.start is not None:
+        start, start_c = leg.start, leg.steps[0].temp_c
+    else:
+        start, start_c = None, reference.temp_c
+    fine, kept = fine_steps(start_c, leg.steps[first:last + 1])
+    chain = run_chain(folder, f"mend_{stem}_{label}", circuit, Leg(fine, start), reference,
+                      reference.supply)
+    return chain.points[kept], chain.states[kept]
+
+
+def mend_sweep(folder, circuit, reference, legs, results, window_mv, scaled=False, fixed=None):
+    """Run again in fine steps, from the point before it, every point that
+    fails its checks or lies off the curve, for up to ROUNDS rounds. results
+    ({stem: Chain}) is changed in place; returns the (supply, temperature)
+    of every point run again."""
+    # A point that the fine steps bring back to within REPEAT_V is the
+    # circuit's own solution and is not run a third time; it still fails
+    # its check afterwards.
+    mended, confirmed = [], set()
+    for round_number in range(1, ROUNDS + 1):
+        curves  = join_legs(legs, results, fixed)
+        suspect = {supply: {temps[index] for index in
+                            suspect_points(points, supply, window_mv, temps, scaled)
+                            if (supply, temps[index]) not in confirmed}
+                   for supply, (temps, points) in curves.items()}
+        if not any(suspect.values()):
             break
-        mended += [point for point in asked if point not in mended]
-        values  = reset_ops(folder, circuit, code, asked, reference, scaled)
-        if values is not None:
-            for (supply, temp), point in zip(asked, values):
-                sweeps[supply][temps_c.index(temp)] = point
-            asked = [(supply, temps_c[index]) for supply, points in sweeps.items()
-                     for index in suspect_points(points, supply, window_mv, temps_c, scaled)]
-        if asked:
-            settled = power_up(folder, circuit, code, asked, reference, scaled)
-            for (supply, temp), point in zip(asked, settled):
-                sweeps[supply][temps_c.index(temp)] = point
+        for stem, leg in legs.items():
+            positions = [index for index, step in enumerate(leg.steps)
+                         if step.temp_c in suspect[step.supply]]
+            if not positions:
+                continue
+            first, last = positions[0], positions[-1]
+            points, states = mend_leg(folder, circuit, reference, stem, leg, results[stem],
+                                      first, last, str(round_number))
+            before = results[stem].points[first:last + 1, VREF].copy()
+            results[stem].points[first:last + 1] = points
+            results[stem].states[first:last + 1] = states
+            for index in positions:
+                step = leg.steps[index]
+                mended.append((step.supply, step.temp_c))
+                if abs(points[index - first, VREF] - before[index - first]) <= REPEAT_V:
+                    confirmed.add((step.supply, step.temp_c))
+    return list(dict.fromkeys(mended))
+
+
+def run_legs(folder, circuit, reference, legs):
+    """{stem: Chain} of every leg, each run from the reference op; a leg whose
+    run fails is run again in fine steps. Returns it with the (supply,
+    temperature) of every point run again."""
+    results, mended = {}, []
+    for stem, leg in legs.items():
+        try:
+            results[stem] = run_chain(folder, stem, circuit, leg, reference, reference.supply)
+        except BenchError:
+            points, states = mend_leg(folder, circuit, reference, stem, leg, None,
+                                      0, len(leg.steps) - 1, "again")
+            results[stem] = Chain(None, points, states)
+            mended += [(step.supply, step.temp_c) for step in leg.steps]
+    return results, mended
+
+
+def write_mended(folder, mended):
     (folder / "mended_points.txt").write_text(
-        "".join(f"{supply:g} V {temp} C\n" for supply, temp in mended))
-    return mended
+        "".join(f"{supply:g} V {temp:g} C\n" for supply, temp in mended))
 
 
 def bench_setup():
@@ -671,37 +749,27 @@ def sample():
     circuit = circuit_text(f"pheref trimmed at {corner}", header, netlist, leaves, top)
 
     # run 1: the one production reading
-    log, texts = run_ngspice(folder, "reading", deck_text(circuit, control_start("reading.dat")),
-                             ["reading.dat"], READ_TIMEOUT, overflow_ok=True)
-    check_temperatures(log, [TRIM_TEMP_C])
-    reading = read_points(texts["reading.dat"], 1)
-    check_points(reading, TRIM_SUPPLY, READING_MV,
+    reading = run_chain(folder, "reading", circuit, Leg([])).reference
+    check_points([reading], TRIM_SUPPLY, READING_MV,
                  [f"reading at {TRIM_TEMP_C} C, {TRIM_SUPPLY:g} V"])
-    reading_v = float(reading[0, VREF])
+    reading_v = float(reading[VREF])
     code      = choose_code(reading_v * 1e3, ratios)
 
-    # run 2: the reading repeated, then the trimmed sweep
-    files      = sweep_files()
-    outputs    = [name for legs in files.values() for name in legs.values()]
-    control    = control_start("repeat.dat") + control_sweep(code)
-    log, texts = run_ngspice(folder, "sweep", deck_text(circuit, control),
-                             ["repeat.dat", *outputs], RUN_TIMEOUT, overflow_ok=True)
-    # the dc sweeps report the circuit temperature; their scale is checked
-    check_temperatures(log, [TRIM_TEMP_C] * (1 + len(outputs)))
-    repeat = read_points(texts["repeat.dat"], 1)
-    check_points(repeat, TRIM_SUPPLY, READING_MV,
-                 [f"repeated reading at {TRIM_TEMP_C} C, {TRIM_SUPPLY:g} V"])
-    check_repeat(reading_v, float(repeat[0, VREF]))
-
-    # runs 3 and on: ops from the guess, then power-ups, at points off
-    sweeps    = {supply: join_legs(texts, files[supply]) for supply in SUPPLIES}
+    # runs 2 to 7: the reading repeated, then one leg from 25 C outwards
     reference = Reference(TRIM_TEMP_C, TRIM_SUPPLY, READING_MV, reading_v)
-    mend_points(folder, circuit, code, sweeps, SWEEP_MV, reference)
+    legs      = {stem: leg for supply in SUPPLIES for stem, leg in leg_steps(supply, code).items()}
+    results, mended = run_legs(folder, circuit, reference, legs)
+    mended   += mend_sweep(folder, circuit, reference, legs, results, SWEEP_MV)
+    write_mended(folder, list(dict.fromkeys(mended)))
 
-    for supply in SUPPLIES:
+    sweeps = {}
+    for supply, (temps, points) in join_legs(legs, results).items():
+        if temps != TEMPS_C:
+            raise BenchError(f"sweep at {supply:g} V holds {list(temps)} C")
         labels = [f"code {code}, {supply:g} V, {temp} C" for temp in TEMPS_C]
-        check_points(sweeps[supply], supply, SWEEP_MV, labels)
-        check_smooth(TEMPS_C, sweeps[supply][:, VREF], labels)
+        check_points(points, supply, SWEEP_MV, labels)
+        check_smooth(TEMPS_C, points[:, VREF], labels)
+        sweeps[supply] = points
     return figures(reading_v, code, sweeps)
 
 

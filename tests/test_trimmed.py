@@ -8,14 +8,15 @@ import numpy as np
 import pytest
 
 from pheref import trimmed
-from pheref.trimmed import (MAX_RETRIES, POWER_UP_S, NODES, SUPPLIES, TEMPS_C, VECTORS, BenchError,
-                            Reference, bench_setup, check_header, power_up,
-                            check_points, check_repeat, check_temperatures, circuit_text, control_point,
-                            control_start, control_sweep, core_current, deck_text, figures,
-                            control_power_up, failed_points, format_figures, input_file,
-                            join_legs, missing_cells, read_power_up,
-                            read_points, read_sweep, signed_worst, sweep_files, sweep_legs,
-                            trim_levels)
+from pheref.trimmed import (GUESS, NODES, ROUNDS, STATE, STATE_VECTORS, SUPPLIES,
+                            TEMPS_C, VECTORS, BenchError, Chain, Leg, Reference, Step,
+                            bench_setup, check_header, check_points, check_repeat, check_states,
+                            check_temperatures, circuit_text, control_carry, control_chain,
+                            control_guess, control_point, control_setup, core_current, deck_text,
+                            failed_points, figures, fine_steps, format_figures, guess_name,
+                            input_file, join_legs, leg_steps, mend_leg, mend_sweep,
+                            missing_cells, read_points, run_chain, run_legs, signed_worst,
+                            sweep_legs, trim_levels, write_mended)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -27,6 +28,15 @@ def point(**changes):
     values = list(GOOD)
     for node, volts in changes.items():
         values[NODES.index(node.replace("__", "."))] = volts
+    return values
+
+
+def guess_values(supply):
+    """The static guess at one supply, as the carried node voltages."""
+    values = []
+    for node in STATE:
+        text = GUESS[node].strip("{}")
+        values.append(eval(text, {"supply_v": supply}) if "supply_v" in text else float(text))
     return values
 
 
@@ -49,8 +59,8 @@ def test_trim_levels_rejects(code):
 # ----------------------------------------------------------------------
 # wrdata blocks
 # ----------------------------------------------------------------------
-def block(values, header=None):
-    header = header or " vref " + " ".join(VECTORS)
+def block(values, header=None, vectors=VECTORS):
+    header = header or " vref " + " ".join(vectors)
     return header + "\n" + " ".join(f"{value:.10e}" for value in [values[0], *values]) + "\n"
 
 
@@ -76,6 +86,16 @@ def test_read_points_rejects(case):
     }[case]
     with pytest.raises(BenchError):
         read_points(text, 2)
+
+
+def test_read_points_of_the_carried_nodes():
+    values = guess_values(1.8)
+    states = read_points(block(values, vectors=STATE_VECTORS) * 2, 2, STATE_VECTORS)
+    assert states.shape == (2, len(STATE))
+    assert states[1, STATE.index("xdut.xa2.nd_source")] == pytest.approx(0.101)
+    assert states[0, STATE.index("xdut.ptat_gate")] == pytest.approx(0.60)
+    with pytest.raises(BenchError, match="header"):
+        read_points(block(GOOD) * 2, 2, STATE_VECTORS)
 
 
 # ----------------------------------------------------------------------
@@ -137,6 +157,55 @@ def test_check_temperatures():
         check_temperatures(log, [27, -40, 125])
     with pytest.raises(BenchError, match="0 analyses"):
         check_temperatures("no analysis here", [27])
+
+
+def test_failed_points_in_either_order():
+    bad = list(GOOD)
+    bad[0] = 1.565
+    assert failed_points([GOOD, bad, GOOD], 1.8, (400, 600)) == [1]
+    assert failed_points([bad, GOOD, GOOD], 1.8, (400, 600)) == [0]
+    assert failed_points([GOOD, GOOD], 1.8, (400, 600)) == []
+
+
+def test_check_points_refers_current_to_27c():
+    hot = point(xdut__xcore__q2_emitter=GOOD[2] - 4.5e-6 * 26.8e3)
+    check_points([hot], 1.8, (460, 540), ["hot"], [125])
+    with pytest.raises(BenchError, match="core current"):
+        check_points([hot], 1.8, (460, 540), ["hot"])
+    with pytest.raises(BenchError, match="core current"):
+        check_points([hot], 1.8, (460, 540), ["cold"], [-40])
+    with pytest.raises(BenchError, match="temperatures"):
+        check_points([hot], 1.8, (460, 540), ["hot"], [125, 27])
+
+
+def test_check_states_passes_the_guess():
+    check_states([guess_values(1.62), guess_values(1.98)], [1.62, 1.98], ["low", "high"])
+
+
+@pytest.mark.parametrize("node, volts", [("xdut.xa2.nd_source", 3.1e7),
+                                         ("xdut.xa1.nd_source", -0.11),
+                                         ("xdut.xstart.pullb", 1.7301)])
+def test_check_states_rejects_a_node_off_the_rails(node, volts):
+    bad = guess_values(1.62)
+    bad[STATE.index(node)] = volts
+    with pytest.raises(BenchError, match=re.escape(f"v({node})")):
+        check_states([guess_values(1.62), bad], [1.62, 1.62], ["first", "second"])
+    with pytest.raises(BenchError, match="^first:"):
+        check_states([bad, guess_values(1.62)], [1.62, 1.62], ["first", "second"])
+
+
+def test_check_states_window_follows_supply():
+    high = guess_values(1.98)
+    check_states([high], [1.98], ["x"])
+    with pytest.raises(BenchError, match="pullb"):
+        check_states([high], [1.8], ["x"])
+
+
+def test_check_states_needs_a_supply_and_label_per_state():
+    with pytest.raises(BenchError):
+        check_states([guess_values(1.8)] * 2, [1.8], ["a", "b"])
+    with pytest.raises(BenchError):
+        check_states([guess_values(1.8)[:-1]], [1.8], ["a"])
 
 
 # ----------------------------------------------------------------------
@@ -263,18 +332,41 @@ def test_missing_cells_of_the_top_level():
 # ----------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------
-def test_runs_share_the_circuit_and_the_reading(tmp_path):
+def test_guess_covers_the_checked_nodes():
+    assert set(NODES) - set(GUESS) == {"vdd"}
+    names = [guess_name(node) for node in GUESS]
+    assert len(set(names)) == len(names)
+    assert all(re.fullmatch(r"guess_\w+", name) for name in names)
+    assert guess_name("xdut.xa2.nd_source") == "guess_xa2_nd_source"
+    assert guess_name("vref") == "guess_vref"
+
+
+def test_circuit_steps_no_source_and_starts_from_the_guess(tmp_path):
     circuit = circuit_text("title", tmp_path / "h", tmp_path / "n", [tmp_path / "l"], tmp_path / "t")
-    first   = deck_text(circuit, control_start("same.dat"))
-    second  = deck_text(circuit, control_start("same.dat") + control_sweep(14))
-    assert second.startswith(first.removesuffix(".endc\n.end\n"))
-    assert "set num_threads=1" in first
+    assert ".option gminsteps=0 srcsteps=0 reltol=1e-06 rshunt=1e12\n" in circuit
     assert ".param supply_v=1.8 trim_bit0=0 trim_bit1=0 trim_bit2=0 trim_bit3=0 trim_bit4=1" \
         in circuit
     assert "Vtrim4 drive4 0 {supply_v*trim_bit4}" in circuit
     assert "Vsup  supply 0 {supply_v}" in circuit
-    assert ".option gminsteps=0 reltol=1e-06" in circuit
-    assert "v(xdut.ptat_gate)={supply_v-1.32}" in circuit and "v(xdut.rout_b4)=0.04" in circuit
+    assert ".param guess_ptat_gate={supply_v-1.20}\n" in circuit
+    assert ".param guess_xa1_nd_source=0.102\n" in circuit
+    nodeset = re.search(r"(?m)^\.nodeset (.*(?:\n\+.*)*)", circuit)[1]
+    entries = re.findall(r"v\(([\w.]+)\)=\{(\w+)\}", nodeset)
+    assert entries == [(node, guess_name(node)) for node in GUESS]
+
+
+def test_circuit_follows_the_supply(tmp_path):
+    circuit = circuit_text("t", tmp_path / "h", tmp_path / "n", [], tmp_path / "t", 1.62)
+    assert ".param supply_v=1.62 " in circuit
+
+
+def test_setup_has_one_thread_and_no_transient_op():
+    lines = control_setup()
+    assert lines[0] == "set num_threads=1"
+    assert "optran 1 0 0 0 1n 0" in lines and "set appendwrite" in lines
+    saved = lines[-1].split()[1:]
+    assert saved[:len(VECTORS)] == VECTORS and set(STATE_VECTORS) <= set(saved)
+    assert len(saved) == len(set(saved))
 
 
 def test_point_from_the_guess():
@@ -285,176 +377,448 @@ def test_point_from_the_guess():
     assert control_point(1.62, 27, "point.dat")[:2] == ["alterparam supply_v=1.62", "reset"]
 
 
-def test_sweep_applies_the_code_at_every_supply():
-    lines = control_sweep(14)
-    for supply in SUPPLIES:
-        start = lines.index(f"alter vsup dc = {supply:g}")
-        alters = lines[start + 1:start + 6]
-        assert alters == [f"alter vtrim{bit} dc = {level:g}"
-                          for bit, level in enumerate([0, supply, supply, supply, 0])]
-    sweeps = [line.split()[2:] for line in lines if line.startswith("dc temp")]
-    assert sweeps == [["25", "-40", "-5"], ["25", "125", "5"]] * len(SUPPLIES)
+def test_carry_makes_the_last_op_the_guess():
+    lines = control_carry()
+    assert len(lines) == 2 * len(STATE)
+    assert lines[:2] == ["let guess_vref = v(vref)", "alterparam guess_vref = $&guess_vref"]
+    assert "let guess_xstart_injg = v(xdut.xstart.injg)" in lines
+
+
+def test_guess_from_given_voltages():
+    values = dict(zip(STATE, guess_values(1.8)))
+    values["xdut.xa2.drive"] = 0.6123456789012
+    lines = control_guess(values)
+    assert lines[0] == "alterparam guess_vref = 0.5"
+    assert "alterparam guess_xa2_drive = 0.6123456789" in lines
+    assert "alterparam guess_xstart_pullb = 1.8" in lines
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "nan"])
+def test_guess_rejects(case):
+    values = dict(zip(STATE, guess_values(1.8)))
+    if case == "missing":
+        del values["xdut.nbias"]
+    else:
+        values["xdut.nbias"] = "0.6q" if case == "garbled" else float("nan")
+    with pytest.raises(BenchError, match="nbias"):
+        control_guess(values)
+
+
+def test_chain_from_the_reference_op():
+    steps = [Step(1.62, 18, 25), Step(1.62, 18, 20)]
+    lines = control_chain(steps, "leg.dat", "leg_state.dat")
+    assert lines[:len(control_setup())] == control_setup()
+    first = lines.index("op")
+    assert lines[first - 1] == "option temp=27"
+    assert lines[first + 1:first + 3] == [f"wrdata leg.dat {' '.join(VECTORS)}",
+                                         f"wrdata leg_state.dat {' '.join(STATE_VECTORS)}"]
+    assert lines[first + 3:first + 3 + len(control_carry())] == control_carry()
+    assert lines.count("op") == 3 and lines.count("reset") == 2
+    second = lines.index("alterparam supply_v=1.62")
+    assert lines[second + 1:second + 9] == \
+        [f"alterparam trim_bit{bit}={level}" for bit, level in enumerate([0, 1, 0, 0, 1])] + \
+        ["reset", "option temp=25", "op"]
+    assert [line for line in lines if line.startswith("option temp=")] == \
+        ["option temp=27", "option temp=25", "option temp=20"]
+    assert lines[-1] == "destroy all" and lines[-2] == control_carry()[-1]
+
+
+def test_chain_from_given_voltages():
+    start = dict(zip(STATE, guess_values(1.98)))
+    lines = control_chain([Step(1.98, 3, 24)], "m.dat", "m_state.dat", start)
+    first = lines.index("op")
+    assert lines[first + 3:first + 3 + len(STATE)] == control_guess(start)
+    assert lines.count("op") == 2
+
+    alone = control_chain([Step(1.98, 3, 24)], "m.dat", "m_state.dat", start, reference=False)
+    assert alone.count("op") == 1 and "option temp=27" not in alone
+    assert alone[len(control_setup()):len(control_setup()) + len(STATE)] == control_guess(start)
+    with pytest.raises(BenchError, match="needs a start"):
+        control_chain([Step(1.98, 3, 24)], "m.dat", "m_state.dat", reference=False)
+
+
+def test_runs_share_the_circuit_and_the_reading(tmp_path):
+    circuit = circuit_text("title", tmp_path / "h", tmp_path / "n", [tmp_path / "l"], tmp_path / "t")
+    first   = deck_text(circuit, control_chain([], "reading.dat", "reading_state.dat"))
+    second  = deck_text(circuit, control_chain(list(leg_steps(1.8, 14).values())[0].steps,
+                                               "reading.dat", "reading_state.dat"))
+    assert second.startswith(first.removesuffix(".endc\n.end\n"))
+
+
+# ----------------------------------------------------------------------
+# Runs on a stand-in for ngspice
+# ----------------------------------------------------------------------
+class FakeSpice:
+    """Stands in for run_ngspice: follows a deck's control lines and writes an
+    op's points on a circuit whose vref is vref_of(supply, code, temp)."""
+
+    def __init__(self, vref_of, fails=lambda supply, code, temp: False, state_of=None):
+        self.vref_of  = vref_of
+        self.fails    = fails
+        self.state_of = state_of or (lambda supply, code, temp: guess_values(supply))
+        self.runs     = []
+
+    def values(self, vectors, supply, code, temp):
+        if vectors == VECTORS:
+            values = list(GOOD)
+            values[NODES.index("vdd")] = supply - 0.0002
+            values[0] = self.vref_of(supply, code, temp)
+            return values
+        return list(self.state_of(supply, code, temp))
+
+    def __call__(self, folder, stem, text, outputs, timeout, overflow_ok=False):
+        self.runs.append((stem, text))
+        circuit, control = text.split("\n.control\n")
+        supply = float(re.search(r"\.param supply_v=(\S+)", circuit)[1])
+        bits = {int(bit): float(level) for bit, level in
+                re.findall(r"trim_bit(\d)=(\S+)", circuit.split(".param supply_v=")[1].splitlines()[0])}
+        temp, log, texts, last = None, "", {name: "" for name in outputs}, None
+        for line in control.splitlines():
+            if line.startswith("alterparam supply_v="):
+                supply = float(line.split("=")[1])
+            elif found := re.fullmatch(r"alterparam trim_bit(\d)=(\S+)", line):
+                bits[int(found[1])] = float(found[2])
+            elif line.startswith("option temp="):
+                temp = float(line.split("=")[1])
+            elif line == "op":
+                code = sum(int(bits[bit]) << bit for bit in range(5))
+                log += f"Doing analysis at TEMP = {temp:f} and TNOM = 27.000000\n"
+                if self.fails(supply, code, temp):
+                    raise BenchError(f"{stem}: ngspice reported: op simulation(s) aborted")
+                last = (supply, code, temp)
+            elif line.startswith("wrdata "):
+                _, name, *vectors = line.split()
+                values = self.values(vectors, *last)
+                texts[name] += (" scale " + " ".join(vectors) + "\n " +
+                                " ".join(f"{value:.10e}" for value in [values[0], *values]) + "\n")
+        return log, texts
+
+
+def flat(supply, code, temp):
+    return 0.5 + 1e-6 * temp
+
+
+def ops_of(fake, stem):
+    text = dict(fake.runs)[stem]
+    return [float(line.split("=")[1]) for line in text.split("\n.control\n")[1].splitlines()
+            if line.startswith("option temp=")]
+
+
+REFERENCE = Reference(27, 1.8, (460.0, 540.0), flat(1.8, 16, 27))
+
+
+def test_run_chain_returns_reference_points_and_states(tmp_path, monkeypatch):
+    fake = FakeSpice(lambda supply, code, temp: 0.49 + 1e-4 * code + 1e-6 * temp + supply / 1e3)
+    monkeypatch.setattr(trimmed, "run_ngspice", fake)
+    leg = Leg([Step(1.62, 18, 25), Step(1.62, 18, 20)])
+    chain = run_chain(tmp_path, "leg", "circuit\n.param supply_v=1.8 trim_bit0=0 trim_bit1=0 "
+                      "trim_bit2=0 trim_bit3=0 trim_bit4=1\n", leg)
+    assert chain.reference[0] == pytest.approx(0.49 + 16e-4 + 27e-6 + 1.8e-3)
+    assert chain.points[:, 0] == pytest.approx([0.49 + 18e-4 + 25e-6 + 1.62e-3,
+                                                0.49 + 18e-4 + 20e-6 + 1.62e-3])
+    assert chain.states.shape == (2, len(STATE))
+    assert chain.states[0, STATE.index("xdut.ptat_gate")] == pytest.approx(0.42)
+
+
+CIRCUIT = ("circuit\n.param supply_v=1.8 trim_bit0=0 trim_bit1=0 trim_bit2=0 trim_bit3=0 "
+           "trim_bit4=1\n")
+
+
+def test_run_chain_repeats_the_reference(tmp_path, monkeypatch):
+    monkeypatch.setattr(trimmed, "run_ngspice", FakeSpice(flat))
+    run_chain(tmp_path, "leg", CIRCUIT, Leg([Step(1.8, 16, 25)]), REFERENCE)
+    for shift in (11e-6, -11e-6):
+        other = REFERENCE._replace(vref_v=REFERENCE.vref_v + shift)
+        with pytest.raises(BenchError, match="a later run"):
+            run_chain(tmp_path, "leg", CIRCUIT, Leg([Step(1.8, 16, 25)]), other)
+
+
+def test_run_chain_fails_on_a_false_solution(tmp_path, monkeypatch):
+    def state_of(supply, code, temp):
+        values = guess_values(supply)
+        if temp == 20:
+            values[STATE.index("xdut.xa2.nd_source")] = 3.1e7
+        return values
+    monkeypatch.setattr(trimmed, "run_ngspice", FakeSpice(flat, state_of=state_of))
+    with pytest.raises(BenchError, match=r"leg, op 3: v\(xdut.xa2.nd_source\)"):
+        run_chain(tmp_path, "leg", CIRCUIT, Leg([Step(1.8, 16, 25), Step(1.8, 16, 20)]))
+
+
+def test_run_chain_without_its_reference_op(tmp_path, monkeypatch):
+    fake = FakeSpice(flat)
+    monkeypatch.setattr(trimmed, "run_ngspice", fake)
+    start = dict(zip(STATE, guess_values(1.8)))
+    chain = run_chain(tmp_path, "tc", CIRCUIT, Leg([Step(1.8, 16, -40), Step(1.8, 16, -35)], start),
+                      with_reference=False, data="tc_points.dat")
+    assert chain.reference is None and chain.points[:, 0] == pytest.approx([0.5 - 40e-6, 0.5 - 35e-6])
+    assert ops_of(fake, "tc") == [-40, -35]
+
+
+def test_run_chain_fails_on_a_wrong_temperature(tmp_path, monkeypatch):
+    fake = FakeSpice(flat)
+    def shifted(*args, **kwargs):
+        log, texts = fake(*args, **kwargs)
+        return log.replace("TEMP = 20.000000", "TEMP = 21.000000"), texts
+    monkeypatch.setattr(trimmed, "run_ngspice", shifted)
+    with pytest.raises(BenchError, match="analysis 3 ran at 21"):
+        run_chain(tmp_path, "leg", CIRCUIT, Leg([Step(1.8, 16, 25), Step(1.8, 16, 20)]))
+
+
+def test_run_chain_fails_on_a_missing_point(tmp_path, monkeypatch):
+    fake = FakeSpice(flat)
+    def short(*args, **kwargs):
+        log, texts = fake(*args, **kwargs)
+        name = args[3][0]
+        texts[name] = "\n".join(texts[name].splitlines()[:-2]) + "\n"
+        return log, texts
+    monkeypatch.setattr(trimmed, "run_ngspice", short)
+    with pytest.raises(BenchError, match="2 points written, expected 3"):
+        run_chain(tmp_path, "leg", CIRCUIT, Leg([Step(1.8, 16, 25), Step(1.8, 16, 20)]))
+
+
+# ----------------------------------------------------------------------
+# Legs and mending
+# ----------------------------------------------------------------------
+def test_legs_run_from_25c_outwards():
+    (down_tag, down), (up_tag, up) = sweep_legs()
+    assert (down_tag, up_tag) == ("down", "up")
+    assert down == list(range(25, -41, -5)) and up == list(range(25, 126, 5))
+    legs = leg_steps(1.98, 14)
+    assert list(legs) == ["leg_1p98_down", "leg_1p98_up"]
+    assert legs["leg_1p98_up"].steps[-1] == Step(1.98, 14, 125)
+    assert all(leg.start is None for leg in legs.values())
     assert TEMPS_C[0] == -40 and TEMPS_C[-1] == 125 and len(TEMPS_C) == 34
 
 
+def test_fine_steps_known_answers():
+    steps, kept = fine_steps(27, [Step(1.62, 18, 25)])
+    assert [step.temp_c for step in steps] == [26, 25] and kept == [1]
+    steps, kept = fine_steps(25, [Step(1.8, 9, 20), Step(1.8, 9, 15)])
+    assert [step.temp_c for step in steps] == [24, 23, 22, 21, 20, 19, 18, 17, 16, 15]
+    assert kept == [4, 9] and {step.code for step in steps} == {9}
+    steps, kept = fine_steps(100, [Step(1.8, 9, 105)], 2.5)
+    assert [step.temp_c for step in steps] == [102.5, 105] and kept == [1]
+    steps, kept = fine_steps(-40, [Step(1.8, 9, -40)])
+    assert [step.temp_c for step in steps] == [-40] and kept == [0]
+
+
+def chain_of(leg, vref_of):
+    points = np.tile(GOOD, (len(leg.steps), 1))
+    points[:, 0] = [vref_of(step.supply, step.code, step.temp_c) for step in leg.steps]
+    points[:, NODES.index("vdd")] = [step.supply - 0.0002 for step in leg.steps]
+    states = np.array([guess_values(step.supply) for step in leg.steps])
+    return Chain(None, points, states)
+
+
+def test_join_takes_the_later_leg_and_fixed_points():
+    legs = leg_steps(1.8, 16)
+    results = {stem: chain_of(leg, lambda supply, code, temp: 0.5 + 1e-6 * temp)
+               for stem, leg in legs.items()}
+    results["leg_1p80_up"].points[0, 0] = 0.6
+    joined = join_legs(legs, results, {1.8: {27: np.array(point(vref=0.7))}})
+    temps, points = joined[1.8]
+    assert temps == tuple(sorted({*TEMPS_C, 27}))
+    assert points[temps.index(25), 0] == 0.6 and points[temps.index(27), 0] == 0.7
+    assert points[0, 0] == pytest.approx(0.5 - 40e-6)
+
+    results["leg_1p80_down"] = Chain(None, results["leg_1p80_down"].points[:-1], None)
+    with pytest.raises(BenchError, match="13 points for 14 steps"):
+        join_legs(legs, results)
+
+
+def test_mend_leg_starts_from_the_point_before(tmp_path, monkeypatch):
+    fake = FakeSpice(flat)
+    monkeypatch.setattr(trimmed, "run_ngspice", fake)
+    leg = leg_steps(1.98, 16)["leg_1p98_down"]
+    result = chain_of(leg, flat)
+    result.states[2, STATE.index("xdut.nbias")] = 0.6543
+    points, states = mend_leg(tmp_path, CIRCUIT, REFERENCE, "leg_1p98_down", leg, result, 3, 4, "1")
+    assert points[:, 0] == pytest.approx([flat(1.98, 16, 10), flat(1.98, 16, 5)])
+    assert states.shape == (2, len(STATE))
+    stem, text = fake.runs[-1]
+    assert stem == "mend_leg_1p98_down_1"
+    assert "alterparam guess_nbias = 0.6543" in text
+    assert ops_of(fake, stem) == [27, 14, 13, 12, 11, 10, 9, 8, 7, 6, 5]
+
+
+def test_mend_leg_from_the_reference_or_the_leg_start(tmp_path, monkeypatch):
+    fake = FakeSpice(flat)
+    monkeypatch.setattr(trimmed, "run_ngspice", fake)
+    leg = leg_steps(1.62, 16)["leg_1p62_up"]
+    mend_leg(tmp_path, CIRCUIT, REFERENCE, "leg_1p62_up", leg, None, 0, 1, "again")
+    assert ops_of(fake, "mend_leg_1p62_up_again") == [27, 26, 25, 26, 27, 28, 29, 30]
+    assert "let guess_vref = v(vref)" in fake.runs[-1][1].split("option temp=26")[0]
+
+    start = dict(zip(STATE, guess_values(1.62)))
+    start["xdut.nbias"] = 0.6611
+    tc_leg = Leg([Step(1.62, 16, -40), Step(1.62, 16, -35)], start)
+    mend_leg(tmp_path, CIRCUIT, REFERENCE, "tc", tc_leg, None, 0, 0, "1")
+    assert ops_of(fake, "mend_tc_1") == [27, -40]
+    assert "alterparam guess_nbias = 0.6611" in fake.runs[-1][1]
+
+
+def kinked(place, size):
+    """vref with one point off a smooth curve at (supply, temperature)."""
+    def vref_of(supply, code, temp):
+        return 0.5 + 1e-6 * temp + (size if (supply, temp) == place else 0.0)
+    return vref_of
+
+
+def test_mend_sweep_replaces_a_point_off_the_curve(tmp_path, monkeypatch):
+    fake = FakeSpice(flat)
+    monkeypatch.setattr(trimmed, "run_ngspice", fake)
+    legs = leg_steps(1.98, 16)
+    results = {stem: chain_of(leg, kinked((1.98, -20), 0.8e-3)) for stem, leg in legs.items()}
+    mended = mend_sweep(tmp_path, CIRCUIT, REFERENCE, legs, results, (400, 600))
+    assert mended == [(1.98, -20)]
+    assert results["leg_1p98_down"].points[9, 0] == pytest.approx(flat(1.98, 16, -20))
+    assert [stem for stem, _ in fake.runs] == ["mend_leg_1p98_down_1"]
+    assert ops_of(fake, "mend_leg_1p98_down_1") == [27, -16, -17, -18, -19, -20]
+
+
+def test_mend_sweep_runs_a_cluster_from_before_its_first_point(tmp_path, monkeypatch):
+    # a 2 mV bump puts both neighbours off the line through theirs as well
+    fake = FakeSpice(flat)
+    monkeypatch.setattr(trimmed, "run_ngspice", fake)
+    legs = leg_steps(1.98, 16)
+    results = {stem: chain_of(leg, kinked((1.98, -20), 2e-3)) for stem, leg in legs.items()}
+    mended = mend_sweep(tmp_path, CIRCUIT, REFERENCE, legs, results, (400, 600))
+    assert mended == [(1.98, -15), (1.98, -20), (1.98, -25)]
+    assert ops_of(fake, "mend_leg_1p98_down_1")[1:] == list(range(-11, -26, -1))
+    assert results["leg_1p98_down"].points[8:11, 0] == pytest.approx(
+        [flat(1.98, 16, temp) for temp in (-15, -20, -25)])
+
+
+@pytest.mark.parametrize("place", [(1.62, 25), (1.62, 125), (1.62, -40)])
+def test_mend_sweep_at_either_end_and_the_shared_point(tmp_path, monkeypatch, place):
+    fake = FakeSpice(flat)
+    monkeypatch.setattr(trimmed, "run_ngspice", fake)
+    legs = leg_steps(1.62, 16)
+    results = {stem: chain_of(leg, kinked(place, -0.8e-3)) for stem, leg in legs.items()}
+    assert mend_sweep(tmp_path, CIRCUIT, REFERENCE, legs, results, (400, 600)) == [place]
+    temps, points = join_legs(legs, results)[1.62]
+    assert points[:, 0] == pytest.approx([flat(1.62, 16, temp) for temp in temps])
+    runs = [stem for stem, _ in fake.runs]
+    assert runs == (["mend_leg_1p62_down_1", "mend_leg_1p62_up_1"] if place[1] == 25 else
+                    [f"mend_leg_1p62_{'up' if place[1] > 25 else 'down'}_1"])
+
+
+def test_mend_sweep_stops_on_the_circuit_own_point(tmp_path, monkeypatch):
+    kink = kinked((1.98, -25), 0.8e-3)
+    fake = FakeSpice(kink)
+    monkeypatch.setattr(trimmed, "run_ngspice", fake)
+    legs = leg_steps(1.98, 16)
+    results = {stem: chain_of(leg, kink) for stem, leg in legs.items()}
+    assert mend_sweep(tmp_path, CIRCUIT, REFERENCE, legs, results, (400, 600)) == [(1.98, -25)]
+    assert [stem for stem, _ in fake.runs] == ["mend_leg_1p98_down_1"]
+    assert results["leg_1p98_down"].points[10, 0] == pytest.approx(kink(1.98, 16, -25))
+
+
+def test_mend_sweep_gives_up_after_its_rounds(tmp_path, monkeypatch):
+    # every run lands the point somewhere else, so it is never confirmed
+    count = iter(range(100))
+    def moving(supply, code, temp):
+        return 0.5 + 1e-6 * temp + (0.8e-3 + 1e-5 * next(count) if temp == 60 else 0.0)
+    fake = FakeSpice(moving)
+    monkeypatch.setattr(trimmed, "run_ngspice", fake)
+    legs = leg_steps(1.8, 16)
+    results = {stem: chain_of(leg, kinked((1.8, 60), 0.7e-3)) for stem, leg in legs.items()}
+    assert mend_sweep(tmp_path, CIRCUIT, REFERENCE, legs, results, (400, 600)) == [(1.8, 60)]
+    assert len(fake.runs) == ROUNDS
+
+
+def test_mend_sweep_leaves_a_clean_sweep(tmp_path, monkeypatch):
+    fake = FakeSpice(flat)
+    monkeypatch.setattr(trimmed, "run_ngspice", fake)
+    legs = leg_steps(1.8, 16)
+    results = {stem: chain_of(leg, flat) for stem, leg in legs.items()}
+    assert mend_sweep(tmp_path, CIRCUIT, REFERENCE, legs, results, (400, 600)) == []
+    assert fake.runs == []
+
+
+def test_run_legs_runs_a_failed_leg_again_in_fine_steps(tmp_path, monkeypatch):
+    tries = []
+    def fails(supply, code, temp):
+        tries.append(temp)
+        return temp == 95 and tries.count(95) == 1
+    fake = FakeSpice(flat, fails)
+    monkeypatch.setattr(trimmed, "run_ngspice", fake)
+    legs = leg_steps(1.8, 16)
+    results, mended = run_legs(tmp_path, CIRCUIT, REFERENCE, legs)
+    assert [stem for stem, _ in fake.runs] == ["leg_1p80_down", "leg_1p80_up",
+                                               "mend_leg_1p80_up_again"]
+    assert mended == [(1.8, temp) for temp in range(25, 126, 5)]
+    assert results["leg_1p80_up"].points[:, 0] == pytest.approx(
+        [flat(1.8, 16, temp) for temp in range(25, 126, 5)])
+
+    monkeypatch.setattr(trimmed, "run_ngspice", FakeSpice(flat, lambda supply, code, temp: temp == 95))
+    with pytest.raises(BenchError, match="mend_leg_1p80_up_again"):
+        run_legs(tmp_path, CIRCUIT, REFERENCE, legs)
+
+
+def test_write_mended(tmp_path):
+    write_mended(tmp_path, [(1.98, -20), (1.62, 2.5)])
+    assert (tmp_path / "mended_points.txt").read_text() == "1.98 V -20 C\n1.62 V 2.5 C\n"
+    write_mended(tmp_path, [])
+    assert (tmp_path / "mended_points.txt").read_text() == ""
+
+
 # ----------------------------------------------------------------------
-# Sweep files
+# Whole sample on the stand-in
 # ----------------------------------------------------------------------
-def sweep_text(temps, vref_of):
-    header = "temp-sweep " + " ".join(VECTORS)
-    rows = []
-    for temp in temps:
-        values = list(GOOD)
-        values[0] = vref_of(temp)
-        rows.append(" ".join(f"{value:.10e}" for value in [temp, *values]))
-    return "\n".join([header, *rows]) + "\n"
+@pytest.fixture
+def stand_in(tmp_path, monkeypatch):
+    """The sample's inputs, with ngspice replaced by a FakeSpice."""
+    def install(vref_of, fails=lambda supply, code, temp: False):
+        fake = FakeSpice(vref_of, fails)
+        setup = (tmp_path, tmp_path / "header_tc.spice", tmp_path / "core.spice", [],
+                 tmp_path / "top.spice")
+        monkeypatch.setattr(trimmed, "bench_setup", lambda: setup)
+        monkeypatch.setattr(trimmed, "run_ngspice", fake)
+        monkeypatch.chdir(ROOT)
+        if not (ROOT / trimmed.TABLE).is_file():
+            pytest.fail(f"{trimmed.TABLE} is missing; run make all")
+        return fake
+    return install
 
 
-def test_legs_cover_the_range_once_joined():
-    (down_tag, down), (up_tag, up) = sweep_legs()
-    assert (down_tag, up_tag) == ("down", "up")
-    assert down[0] == up[0] == 25 and down[-1] == -40 and up[-1] == 125
-    files = sweep_files()[1.8]
-    texts = {files["down"]: sweep_text(down, lambda temp: 0.5 + temp * 1e-5),
-             files["up"]:   sweep_text(up, lambda temp: 0.5 + temp * 1e-5)}
-    points = join_legs(texts, files)
-    assert points.shape == (len(TEMPS_C), len(VECTORS))
-    assert np.allclose(points[:, 0], [0.5 + temp * 1e-5 for temp in TEMPS_C])
+def trimmed_curve(reading_v):
+    """A sample reading reading_v untrimmed, about 500 mV once trimmed."""
+    table = trimmed.load_table(ROOT / trimmed.TABLE)
+    def vref_of(supply, code, temp):
+        gain = table[code] / table[16]
+        return reading_v * gain + 2e-6 * (temp - 27) - 4e-8 * (temp - 27) ** 2 + 1e-3 * (supply - 1.8)
+    return vref_of
 
 
-def test_read_sweep_rejects_a_wrong_temperature():
-    _, down = sweep_legs()[0]
-    text = sweep_text(down, lambda temp: 0.5).replace("-4.0000000000e+01", "-4.5000000000e+01")
-    with pytest.raises(BenchError, match="ran at -45"):
-        read_sweep(text, down)
+def test_sample_known_answer(stand_in, tmp_path):
+    fake = stand_in(trimmed_curve(0.5071))
+    values = trimmed.sample()
+    code = trimmed.choose_code(507.1, trimmed.load_table(ROOT / trimmed.TABLE))
+    assert values["code"] == code and values["reading_mv"] == pytest.approx(507.1)
+    vref_of = trimmed_curve(0.5071)
+    every = [vref_of(supply, code, temp) * 1e3 for supply in SUPPLIES for temp in TEMPS_C]
+    assert values["vout_min_mv"] == pytest.approx(min(every), abs=1e-6)
+    assert values["vout_max_mv"] == pytest.approx(max(every), abs=1e-6)
+    assert [stem for stem, _ in fake.runs] == ["reading"] + \
+        [f"leg_{tag}_{leg}" for tag in ("1p62", "1p80", "1p98") for leg in ("down", "up")]
+    assert (tmp_path / "mended_points.txt").read_text() == ""
 
 
-@pytest.mark.parametrize("case", ["short", "garbled", "header", "nan"])
-def test_read_sweep_rejects(case):
-    _, up = sweep_legs()[1]
-    text = sweep_text(up, lambda temp: 0.5)
-    lines = text.splitlines()
-    if case == "short":
-        lines = lines[:-1]
-    elif case == "garbled":
-        lines[3] = lines[3].replace("e-01", "e-0x", 1)
-    elif case == "header":
-        lines[0] = lines[0].replace("v(vref)", "v(vout)")
-    else:
-        lines[2] = lines[2].replace(lines[2].split()[1], "nan")
-    with pytest.raises(BenchError):
-        read_sweep("\n".join(lines), up)
+def test_sample_fails_on_a_kink_it_cannot_mend(stand_in, tmp_path):
+    base = trimmed_curve(0.5)
+    fake = stand_in(lambda supply, code, temp: base(supply, code, temp) +
+                    (1.5e-3 if supply == 1.98 and temp <= -25 else 0.0))
+    with pytest.raises(BenchError, match="1.98 V, -2[05] C: vref .* off the curve"):
+        trimmed.sample()
+    assert (tmp_path / "mended_points.txt").read_text() == "1.98 V -20 C\n1.98 V -25 C\n"
+    assert [stem for stem, _ in fake.runs][-1] == "mend_leg_1p98_down_1"
 
 
-# ----------------------------------------------------------------------
-# Power-up retries
-# ----------------------------------------------------------------------
-def test_failed_points_in_either_order():
-    bad = list(GOOD)
-    bad[0] = 1.565
-    assert failed_points([GOOD, bad, GOOD], 1.8, (400, 600)) == [1]
-    assert failed_points([bad, GOOD, GOOD], 1.8, (400, 600)) == [0]
-    assert failed_points([GOOD, GOOD], 1.8, (400, 600)) == []
-
-
-def test_power_up_lines_apply_code_supply_and_temperature():
-    lines = control_power_up(14, [(1.62, -25), (1.98, 45)])
-    first = lines.index("alter @vsup[pwl] = [ 0 0 10u 1.62 ]")
-    assert lines[first + 1:first + 6] == [f"alter @vtrim{bit}[pwl] = [ 0 0 10u {level:g} ]"
-                                          for bit, level in enumerate([0, 1.62, 1.62, 1.62, 0])]
-    assert "option temp=-25" in lines and "option temp=45" in lines
-    trans = [line for line in lines if line.startswith("tran ")]
-    assert len(trans) == 2 and all(line.endswith(" uic") for line in trans)
-    assert [line.split()[1] for line in lines if line.startswith("wrdata")] == \
-        ["power_up_1.dat", "power_up_2.dat"]
-
-
-def power_up_text(vref_of_time, stop=POWER_UP_S, step=0.5e-6):
-    times = np.arange(0, stop + step / 2, step)
-    rows = []
-    for time in times:
-        values = list(GOOD)
-        values[0] = vref_of_time(time)
-        rows.append(" ".join(f"{value:.10e}" for value in [time, *values]))
-    return "\n".join(["time " + " ".join(VECTORS), *rows]) + "\n"
-
-
-def test_read_power_up_takes_the_settled_end():
-    text = power_up_text(lambda time: 0.498 * (1 - np.exp(-time / 10e-6)))
-    values = read_power_up(text, "case")
-    assert values[0] == pytest.approx(0.498, abs=1e-6)
-    assert values[1:] == pytest.approx(GOOD[1:])
-
-
-@pytest.mark.parametrize("case", ["ringing", "short", "garbled", "header"])
-def test_read_power_up_rejects(case):
-    if case == "ringing":
-        text = power_up_text(lambda time: 0.4 + 0.2 * np.sin(2 * np.pi * time / 3.5e-6))
-    elif case == "short":
-        text = power_up_text(lambda time: 0.5, stop=POWER_UP_S - 20e-6)
-    elif case == "garbled":
-        text = power_up_text(lambda time: 0.5).replace("e-01", "e-0x", 1)
-    else:
-        text = power_up_text(lambda time: 0.5).replace("v(vref)", "v(vout)")
-    with pytest.raises(BenchError):
-        read_power_up(text, "case")
-
-
-def fake_power_up_run(repeat_vref, settled_vref, calls):
-    def run_ngspice(folder, stem, text, outputs, timeout, overflow_ok=False):
-        calls.append(text)
-        temps = [line.split("=")[1] for line in text.splitlines()
-                 if line.startswith("option temp=")]
-        log = "".join(f"Doing analysis at TEMP = {temp} and TNOM = 27\n" for temp in temps)
-        texts = {outputs[0]: block(point(vref=repeat_vref))}
-        texts.update({name: power_up_text(lambda time: settled_vref) for name in outputs[1:]})
-        return log, texts
-    return run_ngspice
-
-
-def test_power_up_replaces_with_the_settled_end(tmp_path, monkeypatch):
-    calls = []
-    monkeypatch.setattr(trimmed, "run_ngspice", fake_power_up_run(0.5, 0.497, calls))
-    reference = Reference(27, 1.8, (460, 540), 0.5)
-    rows = power_up(tmp_path, "circuit\n", 14, [(1.62, -25), (1.98, 45)], reference)
-    assert len(rows) == 2 and all(row[0] == pytest.approx(0.497) for row in rows)
-    assert (tmp_path / "power_up_points.txt").read_text() == "1.62 V -25 C\n1.98 V 45 C\n"
-    assert calls[0].startswith("circuit\n")
-    assert "alter @vtrim1[pwl] = [ 0 0 10u 1.62 ]" in calls[0]
-
-
-def test_power_up_repeats_the_reference_at_its_temperature(tmp_path, monkeypatch):
-    calls = []
-    monkeypatch.setattr(trimmed, "run_ngspice", fake_power_up_run(0.5, 0.5, calls))
-    power_up(tmp_path, "c\n", 16, [(1.8, 125)], Reference(30, 1.8, (460, 540), 0.5))
-    temps = [line for line in calls[0].splitlines() if line.startswith("option temp=")]
-    assert temps == ["option temp=30", "option temp=125"]
-
-
-def test_power_up_fails_on_another_draw(tmp_path, monkeypatch):
-    monkeypatch.setattr(trimmed, "run_ngspice", fake_power_up_run(0.50002, 0.5, []))
-    with pytest.raises(BenchError, match="a later run"):
-        power_up(tmp_path, "c\n", 14, [(1.8, 0)], Reference(27, 1.8, (460, 540), 0.5))
-
-
-def test_power_up_limits_the_retries(tmp_path, monkeypatch):
-    calls = []
-    monkeypatch.setattr(trimmed, "run_ngspice", fake_power_up_run(0.5, 0.5, calls))
-    with pytest.raises(BenchError, match="more than"):
-        power_up(tmp_path, "c\n", 14, [(1.8, 0)] * (MAX_RETRIES + 1),
-                 Reference(27, 1.8, (460, 540), 0.5))
-    assert calls == []
-
-
-def test_check_points_refers_current_to_27c():
-    hot = point(xdut__xcore__q2_emitter=GOOD[2] - 4.5e-6 * 26.8e3)
-    check_points([hot], 1.8, (460, 540), ["hot"], [125])
-    with pytest.raises(BenchError, match="core current"):
-        check_points([hot], 1.8, (460, 540), ["hot"])
-    with pytest.raises(BenchError, match="core current"):
-        check_points([hot], 1.8, (460, 540), ["cold"], [-40])
-    with pytest.raises(BenchError, match="temperatures"):
-        check_points([hot], 1.8, (460, 540), ["hot"], [125, 27])
+def test_sample_fails_when_the_reading_is_off(stand_in):
+    stand_in(trimmed_curve(0.45))
+    with pytest.raises(BenchError, match="reading at 27 C"):
+        trimmed.sample()
 
 
 # ----------------------------------------------------------------------
