@@ -389,9 +389,9 @@ def circuit_text(title, header, netlist, leaves, top, supply=TRIM_SUPPLY):
     # guess fails the run instead. A card, not a control line, so that a
     # reset keeps it.
     # A 1 TOhm shunt on every node keeps ctat_top off a false solution at ff
-    # and 1.62 V, and keeps the ops going: without it one op of a mismatch
-    # sample at ff_hot, 0 C and 1.62 V failed with singular-matrix warnings
-    # at internal nodes of the core's pnps.
+    # and 1.62 V. Without it a dc sweep of one mismatch sample at ff_hot lost
+    # its op at 0 C and 1.62 V, with singular-matrix warnings at internal
+    # nodes of the core's pnps.
     settings = " ".join(("gminsteps=0", "srcsteps=0", f"reltol={RELTOL:g}", "rshunt=1e12"))
     return f"""{title}
 .include "{header}"
@@ -472,7 +472,7 @@ def control_guess(values):
     return lines
 
 
-def control_chain(steps, data, state, start=None, reference=True):
+def control_chain(steps, data, state, start=None, with_reference=True):
     """Control lines of one run: the reference op from the guess, then an op
     at each step, started from the op before it. With start ({node: volts})
     the first step starts from those node voltages instead, and without the
@@ -482,7 +482,7 @@ def control_chain(steps, data, state, start=None, reference=True):
     # from the last point as well, but its steps failed to converge even
     # 0.1 C apart, and each failure fell back to a whole op from the guess.
     lines = control_setup()
-    if reference:
+    if with_reference:
         lines += [f"option temp={TRIM_TEMP_C}", "op", *control_write(data, state)]
         lines += control_carry() if start is None else control_guess(start)
         lines.append("destroy all")

@@ -7,8 +7,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pheref import model
+from pheref import model, trimmed
+from pheref.trim import MID_CODE, load_table
 from pheref.trimmed import BenchError
+from tests.test_trimmed import FakeSpice
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPS = model.sweep_temps()
@@ -238,3 +240,46 @@ def test_model_follows_its_equations(tmp_path):
         assert data["v(vref_plain)"][row] == pytest.approx(expected_vref(temp, 16, plain),
                                                            abs=1e-6)
         assert abs(data["v(vref_plain)"][row] - data["v(vref16)"][row]) > 1e-3
+
+
+# ---------------------------------------------------------------- circuit runs
+@pytest.fixture
+def stand_in(monkeypatch):
+    def install(vref_of):
+        fake = FakeSpice(vref_of)
+        monkeypatch.setattr(trimmed, "run_ngspice", fake)
+        monkeypatch.setattr(model, "run_ngspice", fake)
+        monkeypatch.chdir(ROOT)
+        return fake
+    return install
+
+
+CIRCUIT = ("circuit\n.param supply_v=1.8 trim_bit0=0 trim_bit1=0 trim_bit2=0 trim_bit3=0 "
+           "trim_bit4=1\n")
+
+
+def test_circuit_sweep_known_answer(stand_in, tmp_path):
+    fake = stand_in(lambda supply, code, temp: 0.5 + 2e-6 * temp)
+    points = model.circuit_sweep(tmp_path, CIRCUIT)
+    assert points[:, model.VREF] == pytest.approx([0.5 + 2e-6 * temp for temp in model.TEMPS_C])
+    assert [stem for stem, _ in fake.runs] == ["tc_cold", "tc"]
+
+
+def test_circuit_sweep_refuses_a_point_still_off(stand_in, tmp_path):
+    stand_in(lambda supply, code, temp: 0.5 + (4e-3 if temp == 60 else 0.0))
+    with pytest.raises(BenchError, match="1.8 V, 60 C: vref .* off the curve"):
+        model.circuit_sweep(tmp_path, CIRCUIT)
+
+
+def test_circuit_corners_read_each_end(stand_in, tmp_path):
+    if not (ROOT / "build/trim_table.csv").is_file():
+        pytest.fail("build/trim_table.csv is missing; run make all")
+    ratios = load_table(ROOT / "build/trim_table.csv")
+    fake = stand_in(lambda supply, code, temp:
+                    0.5 * ratios[code] / ratios[MID_CODE] + (supply - 1.8) / 1e3)
+    ends = model.circuit_corners(tmp_path, CIRCUIT)
+    assert ends["code0"][model.VREF] == pytest.approx(0.5 * ratios[0] / ratios[MID_CODE])
+    assert ends["code31"][model.VREF] == pytest.approx(0.5 * ratios[31] / ratios[MID_CODE])
+    assert ends["low_supply"][model.VREF] == pytest.approx(0.5 - 0.18e-3)
+    assert ends["high_supply"][model.VREF] == pytest.approx(0.5 + 0.18e-3)
+    assert "optran 1 0 0 0 1n 0" in fake.runs[0][1]

@@ -430,11 +430,11 @@ def test_chain_from_given_voltages():
     assert lines[first + 3:first + 3 + len(STATE)] == control_guess(start)
     assert lines.count("op") == 2
 
-    alone = control_chain([Step(1.98, 3, 24)], "m.dat", "m_state.dat", start, reference=False)
+    alone = control_chain([Step(1.98, 3, 24)], "m.dat", "m_state.dat", start, with_reference=False)
     assert alone.count("op") == 1 and "option temp=27" not in alone
     assert alone[len(control_setup()):len(control_setup()) + len(STATE)] == control_guess(start)
     with pytest.raises(BenchError, match="needs a start"):
-        control_chain([Step(1.98, 3, 24)], "m.dat", "m_state.dat", reference=False)
+        control_chain([Step(1.98, 3, 24)], "m.dat", "m_state.dat", with_reference=False)
 
 
 def test_runs_share_the_circuit_and_the_reading(tmp_path):
