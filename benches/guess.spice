@@ -1,11 +1,18 @@
 * ----------------------------------------------------------------------
 * guess.spice    Starting guess of the ops, around Xdut
 * ----------------------------------------------------------------------
-* The gates follow the supply, since a guess set for 1.8 V leaves the first
-* Newton step far in strong inversion at 1.98 V. The trim-string nodes get
-* guesses of their own, or an op at ss, -40 C, 1.98 V can end on vref = 3 V.
-.nodeset v(vref)=0.50 v(xdut.ptat_top)=0.76 v(xdut.xcore.q2_emitter)=0.71
-+ v(xdut.unit_emitter)=0.76 v(xdut.ctat_top)=0.76 v(xdut.ptat_gate)={vdd-1.32}
-+ v(xdut.ctat_gate)={vdd-1.38} v(xdut.rout_b4)=0.04 v(xdut.rout_b3)=0.02
-+ v(xdut.rout_b2)=0.01 v(xdut.rout_b1)=0.005 v(xdut.rout_b0)=0.003
-+ v(xdut.xa1.drive)=0.63 v(xdut.xa2.drive)=0.60
+* Every named node is guessed, as in the trimmed bench: a node left out let
+* the first Newton step miss, and source stepping then found false solutions
+* of the res_xhigh_po strings (vref = 3 V at ss, -40 C, 1.98 V). The nodes
+* that follow the supply are written relative to it.
+.nodeset v(vref)=0.50 v(xdut.ptat_top)=0.70 v(xdut.xcore.q2_emitter)=0.643
++ v(xdut.unit_emitter)=0.70 v(xdut.ctat_top)=0.70 v(xdut.ptat_gate)={vdd-1.20}
++ v(xdut.ctat_gate)={vdd-1.23} v(xdut.rout_b4)=0.046 v(xdut.rout_b3)=0.0001
++ v(xdut.rout_b2)=0.0001 v(xdut.rout_b1)=0.0001 v(xdut.rout_b0)=0.0001
++ v(xdut.xcore.rfix_half)=0.0486 v(xdut.a1_tail)=1.09 v(xdut.a1_drain_p)=0.44
++ v(xdut.a1_drain_n)=0.42 v(xdut.xa1.comp)=0.42 v(xdut.xa1.drive)=0.62
++ v(xdut.xa1.nd_source)=0.102 v(xdut.a2_tail)=1.05 v(xdut.a2_drain_p)=0.43
++ v(xdut.a2_drain_n)=0.42 v(xdut.xa2.comp)=0.42 v(xdut.xa2.drive)=0.64
++ v(xdut.xa2.nd_source)=0.101 v(xdut.pbias)={vdd-1.20} v(xdut.nbias)=0.655
++ v(xdut.start_sense)=0.035 v(xdut.xstart.pull)={vdd-0.22} v(xdut.xstart.pullb)={vdd}
++ v(xdut.xstart.refb)={vdd} v(xdut.xstart.injg)=0.009

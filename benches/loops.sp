@@ -46,11 +46,15 @@ Iinj2 0 ctat_drive DC 0 AC 0
 * analysis, and both branch currents are written after each op to show
 * that the ac ran at the op that was checked.
 .option rshunt=1e12 gminsteps=0
-.nodeset v(vref)=0.50 v(ptat_top)=0.76 v(xcore.q2_emitter)=0.71
-+ v(unit_emitter)=0.76 v(ctat_top)=0.76 v(ptat_gate)={vdd-1.32}
-+ v(ctat_gate)={vdd-1.38} v(rout_b4)=0.04 v(rout_b3)=0.02
-+ v(rout_b2)=0.01 v(rout_b1)=0.005 v(rout_b0)=0.003
-+ v(xa1.drive)=0.63 v(xa2.drive)=0.60
+.nodeset v(vref)=0.50 v(ptat_top)=0.70 v(xcore.q2_emitter)=0.643 v(unit_emitter)=0.70
++ v(ctat_top)=0.70 v(ptat_gate)={vdd-1.20} v(ctat_gate)={vdd-1.23} v(rout_b4)=0.046
++ v(rout_b3)=0.0001 v(rout_b2)=0.0001 v(rout_b1)=0.0001 v(rout_b0)=0.0001
++ v(xcore.rfix_half)=0.0486 v(a1_tail)=1.09 v(a1_drain_p)=0.44 v(a1_drain_n)=0.42
++ v(xa1.comp)=0.42 v(xa1.drive)=0.62 v(xa1.nd_source)=0.102 v(a2_tail)=1.05
++ v(a2_drain_p)=0.43 v(a2_drain_n)=0.42 v(xa2.comp)=0.42 v(xa2.drive)=0.64
++ v(xa2.nd_source)=0.101 v(pbias)={vdd-1.20} v(nbias)=0.655 v(start_sense)=0.035
++ v(xstart.pull)={vdd-0.22} v(xstart.pullb)={vdd} v(xstart.refb)={vdd}
++ v(xstart.injg)=0.009
 
 .control
 set num_threads=1
