@@ -4,17 +4,17 @@ K {}
 V {}
 S {}
 E {}
-T {pheref_ptat_amp: A2 of the voltage-to-current converter, two-stage Miller with a current output, input pair in pheref_core} 40 -140 0 0 0.5 0.5 {}
+T {pheref_ctat_amp: A2 of the voltage-to-current converter, two-stage Miller with a current output, input pair in pheref_core} 40 -140 0 0 0.5 0.5 {}
 C {iopin.sym} 40 0 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 40 840 0 1 {name=p2 lab=vss}
 C {iopin.sym} 650 270 1 0 {name=p3 lab=tail}
 C {iopin.sym} 680 440 0 1 {name=p4 lab=drain_p}
 C {iopin.sym} 500 440 0 1 {name=p5 lab=drain_n}
-C {iopin.sym} 2080 440 0 0 {name=p6 lab=out}
+C {iopin.sym} 2280 440 0 0 {name=p6 lab=out}
 C {iopin.sym} 420 120 0 1 {name=p7 lab=tail_bias}
 C {iopin.sym} 1520 120 0 1 {name=p8 lab=load_bias}
-N 40 0 2080 0 {lab=vdd}
-N 40 840 2080 840 {lab=vss}
+N 40 0 2280 0 {lab=vdd}
+N 40 840 2280 840 {lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 500 120 0 0 {name=MT L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 420 120 480 120 {lab=tail_bias}
 N 520 90 520 0 {lab=vdd}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 1720 330 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 600 0 0 {name=MND L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 1640 600 1800 600 {lab=drive}
 N 1840 570 1840 440 {lab=out}
-N 1840 440 2080 440 {lab=out}
+N 1840 440 2280 440 {lab=out}
 N 1840 600 1920 600 {lab=vss}
 N 1920 600 1920 840 {lab=vss}
 N 1840 630 1840 670 {lab=nd_source}
@@ -112,7 +112,7 @@ T {output transconductor, sinks the
 pheref_mirror, so ctat_gate follows
 vdd at every frequency; weak
 inversion keeps it saturated with
-ctat_gate at 0.30 V, ss, -40 C} 1880 470 0 0 0.22 0.22 {}
+ctat_gate at 0.30 V, ss, -40 C} 1980 470 0 0 0.22 0.22 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1840 700 0 0 {name=RS L=5.25 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 1840 730 1840 840 {lab=vss}
 N 1820 700 1800 700 {lab=vss}
@@ -120,7 +120,7 @@ C {lab_pin.sym} 1800 700 0 0 {name=l7 sig_type=std_logic lab=vss}
 T {degeneration, 30 kOhm, output
 gain near 0.7, 80 mV drop, so MND
 stays saturated at ss, -40 C with
-the resistor corner high} 1880 680 0 0 0.22 0.22 {}
-C {capa.sym} 2020 500 0 0 {name=CW_out value=20f m=1}
-N 2020 440 2020 470 {lab=out}
-N 2020 530 2020 840 {lab=vss}
+the resistor corner high} 1980 680 0 0 0.22 0.22 {}
+C {capa.sym} 2240 500 0 0 {name=CW_out value=20f m=1}
+N 2240 440 2240 470 {lab=out}
+N 2240 530 2240 840 {lab=vss}

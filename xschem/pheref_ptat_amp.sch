@@ -10,11 +10,11 @@ C {iopin.sym} 40 840 0 1 {name=p2 lab=vss}
 C {iopin.sym} 650 270 1 0 {name=p3 lab=tail}
 C {iopin.sym} 680 440 0 1 {name=p4 lab=drain_p}
 C {iopin.sym} 500 440 0 1 {name=p5 lab=drain_n}
-C {iopin.sym} 1760 440 0 0 {name=p6 lab=out}
+C {iopin.sym} 1960 440 0 0 {name=p6 lab=out}
 C {iopin.sym} 420 120 0 1 {name=p7 lab=tail_bias}
 C {iopin.sym} 1200 120 0 1 {name=p8 lab=load_bias}
-N 40 0 1760 0 {lab=vdd}
-N 40 840 1760 840 {lab=vss}
+N 40 0 1960 0 {lab=vdd}
+N 40 840 1960 840 {lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 500 120 0 0 {name=MT L=8 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 420 120 480 120 {lab=tail_bias}
 N 520 90 520 0 {lab=vdd}
@@ -93,7 +93,7 @@ C {lab_pin.sym} 1400 330 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 600 0 0 {name=MND L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 1320 600 1480 600 {lab=drive}
 N 1520 570 1520 440 {lab=out}
-N 1520 440 1760 440 {lab=out}
+N 1520 440 1960 440 {lab=out}
 N 1520 600 1600 600 {lab=vss}
 N 1600 600 1600 840 {lab=vss}
 N 1520 630 1520 670 {lab=nd_source}
@@ -103,14 +103,14 @@ T {output transconductor, sinks the
 pheref_mirror, so ptat_gate follows
 vdd at every frequency; weak
 inversion keeps it saturated with
-ptat_gate at 0.35 V, ss, -40 C} 1560 470 0 0 0.22 0.22 {}
+ptat_gate at 0.35 V, ss, -40 C} 1660 470 0 0 0.22 0.22 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1520 700 0 0 {name=RS L=7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 1520 730 1520 840 {lab=vss}
 N 1500 700 1480 700 {lab=vss}
 C {lab_pin.sym} 1480 700 0 0 {name=l7 sig_type=std_logic lab=vss}
 T {degeneration, 40 kOhm, output
 gain near 0.7 for the loop margin,
-80 mV drop} 1560 680 0 0 0.22 0.22 {}
-C {capa.sym} 1700 500 0 0 {name=CW_out value=20f m=1}
-N 1700 440 1700 470 {lab=out}
-N 1700 530 1700 840 {lab=vss}
+80 mV drop} 1660 680 0 0 0.22 0.22 {}
+C {capa.sym} 1920 500 0 0 {name=CW_out value=20f m=1}
+N 1920 440 1920 470 {lab=out}
+N 1920 530 1920 840 {lab=vss}
