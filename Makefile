@@ -170,6 +170,26 @@ crossings: all
 	done; done; \
 	cat $$summary; exit $$failed
 
+# ---------------------------------------------------------------- slow power-ups
+# Power-up over ramps of 100 us and 1 ms at tt, ss_cold and ff_hot (its
+# mid-code corner in the review configuration), at -40 and 125 C, once
+# outside CI. Every run is kept in the summary, failures too.
+RAMPS := 100e-6 1e-3
+
+.PHONY: ramps
+
+ramps: all
+	@mkdir -p $(REVIEW_OUT)/ramps
+	@summary=$(REVIEW_OUT)/ramps/summary.txt; : > $$summary; failed=0; \
+	for ramp in $(RAMPS); do \
+	    log=$(REVIEW_OUT)/ramps/ramp_$$ramp.log; \
+	    $(RUN) signoff sim review/pheref_review.toml startup_ramp --corner ss_cold,tt,ff_hot_code16 \
+	        --at temp=-40,125 --at tr=$$ramp -j 2 --out $(REVIEW_OUT)/ramps/run_$$ramp > $$log 2>&1 \
+	        || { echo "ramp $$ramp: no figure, see $$log" >> $$summary; failed=1; }; \
+	    grep -E "^startup_ramp " $$log >> $$summary; \
+	done; \
+	cat $$summary; exit $$failed
+
 # ---------------------------------------------------------------- yield
 # Trim yield of 200 model samples, drawn with the offset and tilt spread
 # of the 20 tc samples at tt, run outside CI. The model is fitted afresh by

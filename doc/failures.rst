@@ -12,8 +12,8 @@ and the fix are given with the run that showed them. Unless a make target
 is named, the figures come from single ngspice runs of the bench decks, or
 of the decks that the trimmed bench writes for one sample, made while the
 failure was traced on the trees of commits 622d071 and b3d319a (notes 1 to
-4), 2897121 to 3d1dd88 (notes 5 to 12) or 5fb9326 to b041b44 (notes 14 and
-15) with the change described. Such a run takes the deck that ``signoff
+4), 2897121 to 3d1dd88 (notes 5 to 12), 5fb9326 to b041b44 (notes 14 and
+15) or c601036 to 349c683 (notes 16 to 22) with the change described. Such a run takes the deck that ``signoff
 sim`` leaves in build/signoff and reruns it with the netlist or the include
 line edited by hand. No make target repeats them.
 
@@ -290,7 +290,8 @@ then by a power-up, and the curve is judged again after each round. The
 reset ops first repeat the reference op and must match it within 10 uV,
 which shows that the resets kept the mismatch draw. In the CI run at
 3d1dd88 the 60 trimmed samples mended 143 points, 11 of them by power-ups,
-and no sample failed.
+and no sample failed. The chained ops of note 23 later replaced the dc legs,
+the reset ops and the power-ups.
 
 12. Limit cycle with the supply feed-forward
 ============================================
@@ -343,7 +344,8 @@ Fix: the A1 tail floor is 1/20 um, about 1.2 uA while the core runs. It
 costs 2.3 dB of supply rejection at ss_cold (47.3 dB) and 1.6 degrees of
 A1 margin at ff_hot, and brings the power-up at ss, -40 C down from 36.6 to
 31.5 us. The floor is off in the zero state, so the start-up fault is
-caught as before.
+caught as before. The floors were removed later with the feed-forward
+(note 21).
 
 13. Layout of the core
 ======================
@@ -394,3 +396,103 @@ not help, since the sweep failed within a 5 C step.
 Fix: the trimmed bench shunts every node with 1 TOhm, as the tc and model
 benches and the review decks already do. The same sweep then runs through,
 and reads 498.98, 498.31 and 497.51 mV at those three temperatures.
+
+16. Mirror gates held at vss above the loop crossover
+=====================================================
+
+A 1 us supply step from 1.62 to 1.98 V kicked vref to 1.59 V at ss, -40 C,
+and 100 mV of ripple on 1.8 V moved the mean vref by 8 mV at 10 MHz and
+42 mV at 700 kHz (tt). An ac run from vdd at tt read the source-gate
+voltage of the mirror gates as 0.63 of the supply at 630 kHz and 0.94 at
+1.26 MHz on ctat_gate, and 0.2 to 0.44 between 1.26 and 2.5 MHz on
+ptat_gate. Each amplifier ended in an NMOS common source on vss with its
+Miller capacitor to the first stage, which makes the gate net a low
+impedance to vss above the loop crossover. The feed-forward capacitor into
+the load diode acted only up to gm of that diode over CF, about 130 kHz in
+A2, and on a 0.36 V/us edge CF dV/dt (2.6 uA in A2) exceeded the diode
+current, so it rectified. An extra diode current of 3 uA in A2 moved the
+630 kHz figure only to 0.21, and 10 pF from vdd to each gate removed the
+10 MHz shift (-0.15 mV), which showed where the ripple entered.
+
+Fix: each gate net is the gate and drain of PMOS diodes from vdd, and each
+amplifier ends in an NMOS transconductor that sinks their current. With
+the feed-forward removed the gate nets follow vdd to within 2 to 4 % up to
+10 MHz at tt, and the 10 MHz shift fell to -1.1 mV in the first cut.
+
+17. Return ratio read across the diode
+======================================
+
+With the gate diodes first drawn inside the amplifier cells, the loops
+bench read the A2 return ratio with a phase of -180 degrees below 10 Hz,
+and its post refused the loop, while a dc sweep of the open loop and a
+transient with a 20 nA step into ctat_gate showed negative feedback. The
+10 Ohm source resistance of the supply closes a second path at that break:
+the diode current moves vdd, vdd moves MP3, and the loop returns it to the
+transconductor, so the two-port seen at the break had a negative input
+admittance. Fix: the diodes belong to pheref_mirror, and the probe sits
+between the transconductor's drain and the diode net. The return ratio
+then reads 83 dB at 10 Hz with a phase near 0.
+
+18. Right half-plane zero after the second-stage current was cut
+================================================================
+
+With the second stage cut from 4 to 1 uA, 1/gm of MS rose to about 45
+kOhm while the A2 nulling resistor stayed at 12.6 kOhm. The zero moved into
+the right half-plane near 345 kHz, and a 20 nA step into ctat_gate grew
+into a 1 MHz oscillation within 4 us at tt. Fix: RZ of A2 is 69 kOhm, 25
+kOhm above 1/gm of MS, which puts its zero in the left half-plane near
+0.85 MHz.
+
+19. Transconductor in triode at ss, -40 C
+=========================================
+
+A first transconductor (nfet_01v8 2/8 um) ran in strong inversion with
+0.3 V on its drain at ss, -40 C, 1.62 V, where ctat_gate sits. Its current
+then followed vdd, the A2 output moved by 0.36 of the supply at 1 kHz to
+hold the loop, and the lowest supply rejection at ss_cold was 12 dB.
+nfet_01v8_lvt 8/4 um in weak inversion with a degeneration resistor kept
+it saturated (23 dB). When A2 later got two diodes, its 60 kOhm resistor
+dropped 0.19 V at ss_cold with the resistor corner high, the
+transconductor sat at 58 mV against 93 mV of saturation voltage, and the
+floor fell to 11 dB again. Fix: 30 kOhm for A2 (24 dB at ss_cold).
+
+20. Hunting of the start-up injector
+====================================
+
+The landed injector, gated straight from the sense node, pulled ptat_gate
+down with up to 3 uA. Once the gate nets were diodes, the core then ran
+above its final current, A1 turned its output off, the sense tripped, the
+core fell back and the injector re-armed: at ss, -40 C the sense toggled
+between 0.005 and 1.6 V for 40 us and vref settled at 64 to 90 us. Fix: the
+injector mirrors a copy of the sense pull-up, switched by the sense node,
+so it alone sets about 0.6 of the current at which the sense trips at
+every corner. Power-up then settled in 20 to 33 us with no overshoot.
+
+21. Sense that did not trip, and the tail floors
+================================================
+
+With the kit's resistor TC restored, R1 is 17 % higher at -40 C, and at
+1.98 V the sense pull-up is strongest. The sense of note 20 (3/4 of the
+nbias diode) then never tripped at tt and ss, -40 C, 1.98 V: the injector
+stayed on at 29 to 125 nA, and the rejection of a 10 mV ripple at 500 kHz
+fell to 15.8 dB (single runs with the resistor copy of pheref/restc.py).
+Making the sense equal to the nbias diode tripped it, but then the trip fell
+in the middle of the A2 start, the tail floors switched on with it, and
+the step in the A2 tail (0.25 to 0.85 uA) threw vref to 760 to 810 mV. With
+the floors always on the overshoot appeared at every corner (600 to 800
+mV). Fix: the floors are removed, so the first stages run on their tails
+alone, which follow ptat_gate, and the sense copies the nbias diode with
+the injector at 1.2 times the pull-up. The sense then trips at every
+corner, and the supply rejection at 1 kHz rose from 47 to 68 dB at ss_cold,
+since the floors had fed the supply into the tails.
+
+22. Wind-up of A2 on slow supply ramps
+======================================
+
+On a 1 ms ramp at ss, -40 C, vref peaked at 583 mV. Below about 1.44 V the
+converter loop cannot reach its current, A2 drives its output to the rail,
+and when the supply passes that point MP3 follows the supply until A2 has
+slewed back at 26 mV/us (0.2 uA into 7.6 pF). A clamp on the A2 output
+(two lvt diodes) changed the peak by 7 mV only. Fix: the A2 tail is half a
+mirror unit (0.5 uA) and ctat_gate has two diodes, which together with
+note 21 gave 546 mV at ss, -40 C (``make ramps``).

@@ -50,15 +50,13 @@ class Outcome:
 # A run expects either its figures or a rejection of its operating point
 # by benchpost; anything else (no data, an ngspice error, a missing tool)
 # is an error.
-# With the injector cut the core still starts on a 10 ms ramp: ptat_gate
-# starts at 0 V and nothing pulls it up, so the mirror conducts once vdd
-# passes its threshold. The runs record that, so they expect a settling
-# time. On the 10 us ramp the gate follows vdd and the fault is caught.
+# With the injector cut the core stays off on a 10 ms ramp as well, since
+# the diodes of pheref_mirror hold both gate nets at vdd less a threshold.
 RUNS = [
     Run("startup_fault_cold", "R6",    "fault",  "startup_slow", "tt",
-        ("vdd=1.62", "temp=-40"), "figures", STARTUP_FIGURES),
+        ("vdd=1.62", "temp=-40"), "rejected"),
     Run("startup_fault_hot",  "R6",    "fault",  "startup_slow", "tt",
-        ("vdd=1.62", "temp=125"), "figures", STARTUP_FIGURES),
+        ("vdd=1.62", "temp=125"), "rejected"),
     Run("startup_cold",       "R6",    "design", "startup_slow", "tt",
         ("vdd=1.62", "temp=-40"), "figures", STARTUP_FIGURES),
     Run("startup_hot",        "R6",    "design", "startup_slow", "tt",
