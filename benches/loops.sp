@@ -7,10 +7,10 @@ pheref loops: loop gain of A1 and A2 by Tian's method
 * driver side). The probes carry no DC, so the operating point and every
 * path, including the tails on ptat_gate, are kept.
 
-* supply and trim pins, mid-code 10000
-Vsup   supply 0 DC {vdd}
+* supply and trim pins, mid-code 10000, with the 10 us power-up ramp
+Vsup   supply 0 DC {vdd} PWL(0 0 10u {vdd})
 Rsup   supply vdd 10
-Vtrim4 drive4 0 DC {vdd}
+Vtrim4 drive4 0 DC {vdd} PWL(0 0 10u {vdd})
 Vtrim0 drive0 0 DC 0
 Rtrim4 drive4 trim4 1k
 Rtrim3 drive0 trim3 1k
@@ -37,29 +37,116 @@ Iinj1 0 ptat_drive DC 0 AC 0
 Vinj2 ctat_drive ctat_gate DC 0 AC 0
 Iinj2 0 ctat_drive DC 0 AC 0
 
-* The op starts near the working point and steps the sources, not gmin.
-* Gmin stepping lands on false solutions of the res_xhigh_po strings
-* (ctat_top at -5 kV, vref at 1.5 V). The 1 TOhm shunt on every node keeps
-* the matrix regular and moves no figure by more than a few microvolts.
-* A second op in the same run fails its source stepping and ends on a
-* transient op far from the first, so the circuit is reset before the ac
-* analysis, and both branch currents are written after each op to show
-* that the ac ran at the op that was checked.
-.option rshunt=1e12 gminsteps=0
-.nodeset v(vref)=0.50 v(ptat_top)=0.70 v(xcore.q2_emitter)=0.643 v(unit_emitter)=0.70
-+ v(ctat_top)=0.70 v(ptat_gate)={vdd-1.20} v(ctat_gate)={vdd-1.23} v(rout_b4)=0.046
-+ v(rout_b3)=0.0001 v(rout_b2)=0.0001 v(rout_b1)=0.0001 v(rout_b0)=0.0001
-+ v(xcore.rfix_half)=0.0486 v(a1_tail)=1.09 v(a1_drain_p)=0.44 v(a1_drain_n)=0.42
-+ v(xa1.comp)=0.42 v(xa1.drive)=0.62 v(xa1.nd_source)=0.102 v(a2_tail)=1.05
-+ v(a2_drain_p)=0.43 v(a2_drain_n)=0.42 v(xa2.comp)=0.42 v(xa2.drive)=0.64
-+ v(xa2.nd_source)=0.101 v(pbias)={vdd-1.20} v(nbias)=0.655 v(start_sense)=0.035
-+ v(xstart.pull)={vdd-0.22} v(xstart.pullb)={vdd} v(xstart.refb)={vdd}
-+ v(xstart.injg)=0.009
+* As in psrr.sp: the op starts from the last point of the power-up, with
+* gmin stepping, source stepping and the transient op off, and every ac
+* analysis repeats it after a reset. The branch currents written after
+* each op show that every ac ran at the op that was checked.
+.option rshunt=1e12 gminsteps=0 srcsteps=0
+
+* guess of the ops, as in psrr.sp on this deck's node names
+.param guess_vref=0 guess_ptat_top=0 guess_xcore_q2_emitter=0 guess_unit_emitter=0
++ guess_ctat_top=0 guess_ptat_gate=0 guess_ctat_gate=0 guess_rout_b4=0 guess_rout_b3=0
++ guess_rout_b2=0 guess_rout_b1=0 guess_rout_b0=0 guess_xcore_rfix_half=0
++ guess_a1_tail=0 guess_a1_drain_p=0 guess_a1_drain_n=0 guess_xa1_comp=0
++ guess_xa1_drive=0 guess_xa1_nd_source=0 guess_a2_tail=0 guess_a2_drain_p=0
++ guess_a2_drain_n=0 guess_xa2_comp=0 guess_xa2_drive=0 guess_xa2_nd_source=0
++ guess_pbias=0 guess_nbias=0 guess_start_sense=0 guess_xstart_pull=0
++ guess_xstart_pullb=0 guess_xstart_refb=0 guess_xstart_injg=0
+.nodeset v(vref)={guess_vref} v(ptat_top)={guess_ptat_top}
++ v(xcore.q2_emitter)={guess_xcore_q2_emitter} v(unit_emitter)={guess_unit_emitter}
++ v(ctat_top)={guess_ctat_top} v(ptat_gate)={guess_ptat_gate}
++ v(ctat_gate)={guess_ctat_gate} v(rout_b4)={guess_rout_b4} v(rout_b3)={guess_rout_b3}
++ v(rout_b2)={guess_rout_b2} v(rout_b1)={guess_rout_b1} v(rout_b0)={guess_rout_b0}
++ v(xcore.rfix_half)={guess_xcore_rfix_half} v(a1_tail)={guess_a1_tail}
++ v(a1_drain_p)={guess_a1_drain_p} v(a1_drain_n)={guess_a1_drain_n}
++ v(xa1.comp)={guess_xa1_comp} v(xa1.drive)={guess_xa1_drive}
++ v(xa1.nd_source)={guess_xa1_nd_source} v(a2_tail)={guess_a2_tail}
++ v(a2_drain_p)={guess_a2_drain_p} v(a2_drain_n)={guess_a2_drain_n}
++ v(xa2.comp)={guess_xa2_comp} v(xa2.drive)={guess_xa2_drive}
++ v(xa2.nd_source)={guess_xa2_nd_source} v(pbias)={guess_pbias} v(nbias)={guess_nbias}
++ v(start_sense)={guess_start_sense} v(xstart.pull)={guess_xstart_pull}
++ v(xstart.pullb)={guess_xstart_pullb} v(xstart.refb)={guess_xstart_refb}
++ v(xstart.injg)={guess_xstart_injg}
 
 .control
 set num_threads=1
-save v(vref) v(ptat_top) v(xcore.q2_emitter) v(unit_emitter) v(ctat_top) v(ptat_gate)
-+ v(ctat_gate) v(ptat_drive) v(ctat_drive) i(vinj1) i(vinj2)
+optran 1 0 0 0 1n 0
+save v(ptat_drive) v(ctat_drive) v(vref) v(ptat_top) v(xcore.q2_emitter) v(unit_emitter)
++ v(ctat_top) v(ptat_gate) v(ctat_gate) v(rout_b4) v(rout_b3) v(rout_b2) v(rout_b1)
++ v(rout_b0) v(xcore.rfix_half) v(a1_tail) v(a1_drain_p) v(a1_drain_n) v(xa1.comp)
++ v(xa1.drive) v(xa1.nd_source) v(a2_tail) v(a2_drain_p) v(a2_drain_n) v(xa2.comp)
++ v(xa2.drive) v(xa2.nd_source) v(pbias) v(nbias) v(start_sense) v(xstart.pull)
++ v(xstart.pullb) v(xstart.refb) v(xstart.injg) i(vinj1) i(vinj2)
+
+* power-up, then its last point as the guess
+tran 200n 80u 0 200n uic
+let last = length(v(vref)) - 1
+let guess_vref             = v(vref)[last]
+let guess_ptat_top         = v(ptat_top)[last]
+let guess_xcore_q2_emitter = v(xcore.q2_emitter)[last]
+let guess_unit_emitter     = v(unit_emitter)[last]
+let guess_ctat_top         = v(ctat_top)[last]
+let guess_ptat_gate        = v(ptat_gate)[last]
+let guess_ctat_gate        = v(ctat_gate)[last]
+let guess_rout_b4          = v(rout_b4)[last]
+let guess_rout_b3          = v(rout_b3)[last]
+let guess_rout_b2          = v(rout_b2)[last]
+let guess_rout_b1          = v(rout_b1)[last]
+let guess_rout_b0          = v(rout_b0)[last]
+let guess_xcore_rfix_half  = v(xcore.rfix_half)[last]
+let guess_a1_tail          = v(a1_tail)[last]
+let guess_a1_drain_p       = v(a1_drain_p)[last]
+let guess_a1_drain_n       = v(a1_drain_n)[last]
+let guess_xa1_comp         = v(xa1.comp)[last]
+let guess_xa1_drive        = v(xa1.drive)[last]
+let guess_xa1_nd_source    = v(xa1.nd_source)[last]
+let guess_a2_tail          = v(a2_tail)[last]
+let guess_a2_drain_p       = v(a2_drain_p)[last]
+let guess_a2_drain_n       = v(a2_drain_n)[last]
+let guess_xa2_comp         = v(xa2.comp)[last]
+let guess_xa2_drive        = v(xa2.drive)[last]
+let guess_xa2_nd_source    = v(xa2.nd_source)[last]
+let guess_pbias            = v(pbias)[last]
+let guess_nbias            = v(nbias)[last]
+let guess_start_sense      = v(start_sense)[last]
+let guess_xstart_pull      = v(xstart.pull)[last]
+let guess_xstart_pullb     = v(xstart.pullb)[last]
+let guess_xstart_refb      = v(xstart.refb)[last]
+let guess_xstart_injg      = v(xstart.injg)[last]
+alterparam guess_vref             = $&guess_vref
+alterparam guess_ptat_top         = $&guess_ptat_top
+alterparam guess_xcore_q2_emitter = $&guess_xcore_q2_emitter
+alterparam guess_unit_emitter     = $&guess_unit_emitter
+alterparam guess_ctat_top         = $&guess_ctat_top
+alterparam guess_ptat_gate        = $&guess_ptat_gate
+alterparam guess_ctat_gate        = $&guess_ctat_gate
+alterparam guess_rout_b4          = $&guess_rout_b4
+alterparam guess_rout_b3          = $&guess_rout_b3
+alterparam guess_rout_b2          = $&guess_rout_b2
+alterparam guess_rout_b1          = $&guess_rout_b1
+alterparam guess_rout_b0          = $&guess_rout_b0
+alterparam guess_xcore_rfix_half  = $&guess_xcore_rfix_half
+alterparam guess_a1_tail          = $&guess_a1_tail
+alterparam guess_a1_drain_p       = $&guess_a1_drain_p
+alterparam guess_a1_drain_n       = $&guess_a1_drain_n
+alterparam guess_xa1_comp         = $&guess_xa1_comp
+alterparam guess_xa1_drive        = $&guess_xa1_drive
+alterparam guess_xa1_nd_source    = $&guess_xa1_nd_source
+alterparam guess_a2_tail          = $&guess_a2_tail
+alterparam guess_a2_drain_p       = $&guess_a2_drain_p
+alterparam guess_a2_drain_n       = $&guess_a2_drain_n
+alterparam guess_xa2_comp         = $&guess_xa2_comp
+alterparam guess_xa2_drive        = $&guess_xa2_drive
+alterparam guess_xa2_nd_source    = $&guess_xa2_nd_source
+alterparam guess_pbias            = $&guess_pbias
+alterparam guess_nbias            = $&guess_nbias
+alterparam guess_start_sense      = $&guess_start_sense
+alterparam guess_xstart_pull      = $&guess_xstart_pull
+alterparam guess_xstart_pullb     = $&guess_xstart_pullb
+alterparam guess_xstart_refb      = $&guess_xstart_refb
+alterparam guess_xstart_injg      = $&guess_xstart_injg
+
+reset
 op
 wrdata op.dat v(vref) v(ptat_top) v(xcore.q2_emitter) v(unit_emitter) v(ctat_top)
 + v(ptat_gate) v(ctat_gate)

@@ -1,20 +1,21 @@
 pheref trim: output at every trim code
 * ----------------------------------------------------------------------
-* trim.sp    All 32 codes, one DC sweep of the code
+* trim.sp    All 32 codes, one op a code
 * ----------------------------------------------------------------------
 .include $ROOT/spice/pheref.spice
 
-* supply
-Vsup   supply 0 DC {vdd}
+* supply, with the 10 us power-up ramp
+Vsup   supply 0 DC {vdd} PWL(0 0 10u {vdd})
 Rsup   supply vdd 10
 
-* trim pins, bit k of the swept code at 0 or vdd
-Vcode  code 0 DC 0
-Bbit4  drive4 0 V = {vdd} * (floor(floor(v(code) + 0.5) / 16) - 2 * floor(floor(v(code) + 0.5) / 32))
-Bbit3  drive3 0 V = {vdd} * (floor(floor(v(code) + 0.5) / 8) - 2 * floor(floor(v(code) + 0.5) / 16))
-Bbit2  drive2 0 V = {vdd} * (floor(floor(v(code) + 0.5) / 4) - 2 * floor(floor(v(code) + 0.5) / 8))
-Bbit1  drive1 0 V = {vdd} * (floor(floor(v(code) + 0.5) / 2) - 2 * floor(floor(v(code) + 0.5) / 4))
-Bbit0  drive0 0 V = {vdd} * (floor(v(code) + 0.5) - 2 * floor(floor(v(code) + 0.5) / 2))
+* trim pins, bit k of the code at 0 or the supply, mid-code 10000 for the
+* power-up
+Vcode  code 0 DC 16
+Bbit4  drive4 0 V = v(supply) * (floor(floor(v(code) + 0.5) / 16) - 2 * floor(floor(v(code) + 0.5) / 32))
+Bbit3  drive3 0 V = v(supply) * (floor(floor(v(code) + 0.5) / 8) - 2 * floor(floor(v(code) + 0.5) / 16))
+Bbit2  drive2 0 V = v(supply) * (floor(floor(v(code) + 0.5) / 4) - 2 * floor(floor(v(code) + 0.5) / 8))
+Bbit1  drive1 0 V = v(supply) * (floor(floor(v(code) + 0.5) / 2) - 2 * floor(floor(v(code) + 0.5) / 4))
+Bbit0  drive0 0 V = v(supply) * (floor(v(code) + 0.5) - 2 * floor(floor(v(code) + 0.5) / 2))
 Rtrim4 drive4 trim4 1k
 Rtrim3 drive3 trim3 1k
 Rtrim2 drive2 trim2 1k
@@ -24,27 +25,134 @@ Rtrim0 drive0 trim0 1k
 Xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 pheref
 Cload vref 0 2p
 
-* Every code is its own op from a guess near the working point. A dc sweep
-* of the code falls back to gmin stepping at the bit changes and lands on
-* false solutions of the res_xhigh_po strings (ctat_top at -5 kV). An op
-* that starts from the last code's solution can fail its source stepping
-* and end on a transient op (vref at 3 V at ss, -40 C, 1.98 V), so the
-* circuit is reset before every code and each op starts from the guess.
-.include $ROOT/benches/guess.spice
-.option rshunt=1e12 gminsteps=0 reltol=1e-6
+* The circuit powers up at mid-code, and the op of every code starts from
+* the last point of that power-up. A dc sweep of the code falls back to
+* gmin stepping at the bit changes and lands on false solutions of the
+* res_xhigh_po strings (ctat_top at -5 kV), and a failed source stepping
+* ended on a transient op at vref = 3 V (ss, -40 C, 1.98 V). Gmin and
+* source stepping and the transient op are off, so an op that does not
+* converge fails the run.
+.option rshunt=1e12 gminsteps=0 srcsteps=0 reltol=1e-6
+
+* Guess of the ops, every named node as in the trimmed bench. It is 0 V
+* during the power-up, since a .nodeset also sets the start of a uic
+* transient, and is then set from the last point of the power-up.
+.param guess_vref=0 guess_ptat_top=0 guess_xcore_q2_emitter=0 guess_unit_emitter=0
++ guess_ctat_top=0 guess_ptat_gate=0 guess_ctat_gate=0 guess_rout_b4=0 guess_rout_b3=0
++ guess_rout_b2=0 guess_rout_b1=0 guess_rout_b0=0 guess_xcore_rfix_half=0
++ guess_a1_tail=0 guess_a1_drain_p=0 guess_a1_drain_n=0 guess_xa1_comp=0
++ guess_xa1_drive=0 guess_xa1_nd_source=0 guess_a2_tail=0 guess_a2_drain_p=0
++ guess_a2_drain_n=0 guess_xa2_comp=0 guess_xa2_drive=0 guess_xa2_nd_source=0
++ guess_pbias=0 guess_nbias=0 guess_start_sense=0 guess_xstart_pull=0
++ guess_xstart_pullb=0 guess_xstart_refb=0 guess_xstart_injg=0
+.nodeset v(vref)={guess_vref} v(xdut.ptat_top)={guess_ptat_top}
++ v(xdut.xcore.q2_emitter)={guess_xcore_q2_emitter}
++ v(xdut.unit_emitter)={guess_unit_emitter} v(xdut.ctat_top)={guess_ctat_top}
++ v(xdut.ptat_gate)={guess_ptat_gate} v(xdut.ctat_gate)={guess_ctat_gate}
++ v(xdut.rout_b4)={guess_rout_b4} v(xdut.rout_b3)={guess_rout_b3}
++ v(xdut.rout_b2)={guess_rout_b2} v(xdut.rout_b1)={guess_rout_b1}
++ v(xdut.rout_b0)={guess_rout_b0} v(xdut.xcore.rfix_half)={guess_xcore_rfix_half}
++ v(xdut.a1_tail)={guess_a1_tail} v(xdut.a1_drain_p)={guess_a1_drain_p}
++ v(xdut.a1_drain_n)={guess_a1_drain_n} v(xdut.xa1.comp)={guess_xa1_comp}
++ v(xdut.xa1.drive)={guess_xa1_drive} v(xdut.xa1.nd_source)={guess_xa1_nd_source}
++ v(xdut.a2_tail)={guess_a2_tail} v(xdut.a2_drain_p)={guess_a2_drain_p}
++ v(xdut.a2_drain_n)={guess_a2_drain_n} v(xdut.xa2.comp)={guess_xa2_comp}
++ v(xdut.xa2.drive)={guess_xa2_drive} v(xdut.xa2.nd_source)={guess_xa2_nd_source}
++ v(xdut.pbias)={guess_pbias} v(xdut.nbias)={guess_nbias}
++ v(xdut.start_sense)={guess_start_sense} v(xdut.xstart.pull)={guess_xstart_pull}
++ v(xdut.xstart.pullb)={guess_xstart_pullb} v(xdut.xstart.refb)={guess_xstart_refb}
++ v(xdut.xstart.injg)={guess_xstart_injg}
 
 .control
 set num_threads=1
 set appendwrite
-save v(vref) v(xdut.ptat_top) v(xdut.xcore.q2_emitter) v(xdut.unit_emitter) v(xdut.ctat_top)
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-reset
-alter vcode dc = $code
-op
-let trim_code = $code
-wrdata trim.dat trim_code v(vref) v(xdut.ptat_top) v(xdut.xcore.q2_emitter)
-+ v(xdut.unit_emitter) v(xdut.ctat_top)
+optran 1 0 0 0 1n 0
+save v(vref) v(xdut.ptat_top) v(xdut.xcore.q2_emitter) v(xdut.unit_emitter)
++ v(xdut.ctat_top) v(xdut.ptat_gate) v(xdut.ctat_gate) v(xdut.rout_b4) v(xdut.rout_b3)
++ v(xdut.rout_b2) v(xdut.rout_b1) v(xdut.rout_b0) v(xdut.xcore.rfix_half)
++ v(xdut.a1_tail) v(xdut.a1_drain_p) v(xdut.a1_drain_n) v(xdut.xa1.comp)
++ v(xdut.xa1.drive) v(xdut.xa1.nd_source) v(xdut.a2_tail) v(xdut.a2_drain_p)
++ v(xdut.a2_drain_n) v(xdut.xa2.comp) v(xdut.xa2.drive) v(xdut.xa2.nd_source)
++ v(xdut.pbias) v(xdut.nbias) v(xdut.start_sense) v(xdut.xstart.pull)
++ v(xdut.xstart.pullb) v(xdut.xstart.refb) v(xdut.xstart.injg)
+
+* power-up, then its last point as the guess
+tran 200n 80u 0 200n uic
+let last = length(v(vref)) - 1
+let guess_vref             = v(vref)[last]
+let guess_ptat_top         = v(xdut.ptat_top)[last]
+let guess_xcore_q2_emitter = v(xdut.xcore.q2_emitter)[last]
+let guess_unit_emitter     = v(xdut.unit_emitter)[last]
+let guess_ctat_top         = v(xdut.ctat_top)[last]
+let guess_ptat_gate        = v(xdut.ptat_gate)[last]
+let guess_ctat_gate        = v(xdut.ctat_gate)[last]
+let guess_rout_b4          = v(xdut.rout_b4)[last]
+let guess_rout_b3          = v(xdut.rout_b3)[last]
+let guess_rout_b2          = v(xdut.rout_b2)[last]
+let guess_rout_b1          = v(xdut.rout_b1)[last]
+let guess_rout_b0          = v(xdut.rout_b0)[last]
+let guess_xcore_rfix_half  = v(xdut.xcore.rfix_half)[last]
+let guess_a1_tail          = v(xdut.a1_tail)[last]
+let guess_a1_drain_p       = v(xdut.a1_drain_p)[last]
+let guess_a1_drain_n       = v(xdut.a1_drain_n)[last]
+let guess_xa1_comp         = v(xdut.xa1.comp)[last]
+let guess_xa1_drive        = v(xdut.xa1.drive)[last]
+let guess_xa1_nd_source    = v(xdut.xa1.nd_source)[last]
+let guess_a2_tail          = v(xdut.a2_tail)[last]
+let guess_a2_drain_p       = v(xdut.a2_drain_p)[last]
+let guess_a2_drain_n       = v(xdut.a2_drain_n)[last]
+let guess_xa2_comp         = v(xdut.xa2.comp)[last]
+let guess_xa2_drive        = v(xdut.xa2.drive)[last]
+let guess_xa2_nd_source    = v(xdut.xa2.nd_source)[last]
+let guess_pbias            = v(xdut.pbias)[last]
+let guess_nbias            = v(xdut.nbias)[last]
+let guess_start_sense      = v(xdut.start_sense)[last]
+let guess_xstart_pull      = v(xdut.xstart.pull)[last]
+let guess_xstart_pullb     = v(xdut.xstart.pullb)[last]
+let guess_xstart_refb      = v(xdut.xstart.refb)[last]
+let guess_xstart_injg      = v(xdut.xstart.injg)[last]
+alterparam guess_vref             = $&guess_vref
+alterparam guess_ptat_top         = $&guess_ptat_top
+alterparam guess_xcore_q2_emitter = $&guess_xcore_q2_emitter
+alterparam guess_unit_emitter     = $&guess_unit_emitter
+alterparam guess_ctat_top         = $&guess_ctat_top
+alterparam guess_ptat_gate        = $&guess_ptat_gate
+alterparam guess_ctat_gate        = $&guess_ctat_gate
+alterparam guess_rout_b4          = $&guess_rout_b4
+alterparam guess_rout_b3          = $&guess_rout_b3
+alterparam guess_rout_b2          = $&guess_rout_b2
+alterparam guess_rout_b1          = $&guess_rout_b1
+alterparam guess_rout_b0          = $&guess_rout_b0
+alterparam guess_xcore_rfix_half  = $&guess_xcore_rfix_half
+alterparam guess_a1_tail          = $&guess_a1_tail
+alterparam guess_a1_drain_p       = $&guess_a1_drain_p
+alterparam guess_a1_drain_n       = $&guess_a1_drain_n
+alterparam guess_xa1_comp         = $&guess_xa1_comp
+alterparam guess_xa1_drive        = $&guess_xa1_drive
+alterparam guess_xa1_nd_source    = $&guess_xa1_nd_source
+alterparam guess_a2_tail          = $&guess_a2_tail
+alterparam guess_a2_drain_p       = $&guess_a2_drain_p
+alterparam guess_a2_drain_n       = $&guess_a2_drain_n
+alterparam guess_xa2_comp         = $&guess_xa2_comp
+alterparam guess_xa2_drive        = $&guess_xa2_drive
+alterparam guess_xa2_nd_source    = $&guess_xa2_nd_source
+alterparam guess_pbias            = $&guess_pbias
+alterparam guess_nbias            = $&guess_nbias
+alterparam guess_start_sense      = $&guess_start_sense
+alterparam guess_xstart_pull      = $&guess_xstart_pull
+alterparam guess_xstart_pullb     = $&guess_xstart_pullb
+alterparam guess_xstart_refb      = $&guess_xstart_refb
+alterparam guess_xstart_injg      = $&guess_xstart_injg
 destroy all
+
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  reset
+  alter vcode dc = $code
+  op
+  let trim_code = $code
+  wrdata trim.dat trim_code v(vref) v(xdut.ptat_top) v(xdut.xcore.q2_emitter)
++ v(xdut.unit_emitter) v(xdut.ctat_top)
+  destroy all
 end
 .endc
 .end

@@ -30,11 +30,14 @@ PSRR_SWEEP_HZ   = (10.0, 10e6)
 PSRR_PER_DECADE = 40         # least points a decade, so that the dip is not missed
 BRANCH_REL      = 1e-6       # branch currents of a repeated op
 OP_MATCH_V      = 1e-4       # first point of a transient against the op checked
+UIC_FIRST_S     = 10e-9      # first point of a uic transient, a step after t = 0
 
-# supply_step.sp: settled at 1.62 V, 1 us steps up at 5 us and back at 46 us
-STEP_EDGES_S    = (5e-6, 46e-6)
+# supply_step.sp: a 10 us power-up ramp to 1.62 V, then 1 us steps up at
+# 70 us and back at 111 us
+STEP_RISE_S     = 10e-6
+STEP_EDGES_S    = (70e-6, 111e-6)
 STEP_RAMP_S     = 1e-6
-STEP_END_S      = 87e-6
+STEP_END_S      = 152e-6
 STEP_SUPPLIES_V = (1.62, 1.98, 1.62)   # before each edge and at the end
 STEP_SETTLED_S  = 4e-6       # window before each edge and the end
 STEP_DRIFT_V    = 1e-4       # between the two halves of that window
@@ -315,7 +318,7 @@ def startup(folder, vdd, window=VREF_WINDOW_V):
     check_operating_point(final, current, {n: v[end] for n, v in nodes.items()},
                           float(data["vdd"].max()), window=window)
     # With uic the first point lies a step after the ramp starts at t = 0.
-    if not 0 <= time[0] < 10e-9:
+    if not 0 <= time[0] < UIC_FIRST_S:
         raise BenchError(f"the transient starts at {time[0] * 1e9:.1f} ns, not at the ramp")
     settle = time[0] + measure.settle_time(time, data["vref"], time[0], final, SETTLE_BAND)
     return {"settle_us": settle * 1e6, "vout_final_mv": final * 1e3,
@@ -360,24 +363,23 @@ def step_supply(time):
     """The supply of supply_step.sp."""
     (up, down), ramp = STEP_EDGES_S, STEP_RAMP_S
     low, high, _ = STEP_SUPPLIES_V
-    return np.interp(time, [0, up, up + ramp, down, down + ramp, STEP_END_S],
-                     [low, low, high, high, low, low])
+    return np.interp(time, [0, STEP_RISE_S, up, up + ramp, down, down + ramp, STEP_END_S],
+                     [0, low, low, high, high, low, low])
 
 
 def supply_step(folder, vdd):
     """Deviation of vref from its settled value before each supply edge, and
     its 1% settling to the value it settles to before the next edge."""
-    op = _op_checks(folder, STEP_SUPPLIES_V[0])
     source = "supply_step.dat"
     data = read_wrdata(folder / source, TRAN_NODES)
     time, vref = data["scale"], data["vref"]
-    if time[0] != 0 or time[-1] < STEP_END_S - 1e-12:
+    if not 0 <= time[0] < UIC_FIRST_S or time[-1] < STEP_END_S - 1e-12:
         raise BenchError(f"{source} runs from {time[0] * 1e6:.2f} to {time[-1] * 1e6:.2f} us, "
-                         f"not from 0 to {STEP_END_S * 1e6:.0f} us")
-    check_starts_on_op(data, op, source)
+                         f"not from the power-up at 0 to {STEP_END_S * 1e6:.0f} us")
     check_supply(time, data["vdd"], step_supply(time), SUPPLY_TOL_V, source)
 
-    # settled value before each edge and at the end, the op checked there
+    # settled value before each edge and at the end, the op checked there;
+    # the power-up before the first window is not judged
     bounds = (*STEP_EDGES_S, STEP_END_S)
     settled = []
     for stop, supply in zip(bounds, STEP_SUPPLIES_V):

@@ -48,7 +48,7 @@ BENCH_FILES = {
     "psrr":     ["op.dat", "psrr.dat"],
     "startup":  ["startup.dat"],
     "loops":    ["op.dat", "a1_vinj.dat", "a1_iinj.dat", "a2_vinj.dat", "a2_iinj.dat"],
-    "supply_step": ["op.dat", "supply_step.dat"],
+    "supply_step": ["supply_step.dat"],
     "ripple":   ["op.dat", "ripple_ac.dat", "ripple_dip.dat", "ripple_10meg.dat"],
 }
 
@@ -172,28 +172,34 @@ def write_startup(folder, op=NOMINAL, knots=OVERSHOOT, time=STARTUP_TIME):
     write_deck_file(folder, "startup.sp", "startup.dat", time, waves)
 
 
-STEP_TIME = np.arange(4351) * 20e-9      # 0 to 87 us, as the deck's maximum step
+# 0 to 152 us at the deck's maximum step, the first point a step after t = 0
+# as in a uic transient
+STEP_TIME = np.concatenate([[0.2e-9], np.arange(1, 7601) * 20e-9])
 
 
 def step_vdd(time):
-    """supply_step.sp's supply: 1.62 V, up to 1.98 V from 5 to 6 us, back from 46 to 47 us."""
-    return np.interp(time, [0, 5e-6, 6e-6, 46e-6, 47e-6, 87e-6],
-                     [1.62, 1.62, 1.98, 1.98, 1.62, 1.62])
+    """supply_step.sp's supply: a ramp to 1.62 V by 10 us, up to 1.98 V from 70 to
+    71 us, back from 111 to 112 us."""
+    return np.interp(time, [0, 10e-6, 70e-6, 71e-6, 111e-6, 112e-6, 152e-6],
+                     [0, 1.62, 1.62, 1.98, 1.98, 1.62, 1.62])
 
 
 # vref knots, in mV from the op: a 30 mV kick after the step up that settles
 # 2 mV higher, a dip 22 mV below that after the step down, back to the op
-STEP_KNOTS = ([0, 5e-6, 5.5e-6, 7.5e-6, 46e-6, 46.5e-6, 48.5e-6, 87e-6],
+STEP_KNOTS = ([0, 70e-6, 70.5e-6, 72.5e-6, 111e-6, 111.5e-6, 113.5e-6, 152e-6],
               [0, 0, 30, 2, 2, -20, 0, 0])
+
+# Power-up of every node as a fraction of its op, with a 20 % peak at 30 us
+POWER_UP = ([0, 30e-6, 45e-6], [0, 1.2, 1.0])
 
 
 def write_supply_step(folder, op=NOMINAL, knots=STEP_KNOTS, time=STEP_TIME, vdd=step_vdd,
-                      changes=None):
+                      changes=None, power_up=POWER_UP):
     """changes: node -> function of time added to that node's level."""
-    write_op(folder, "supply_step.sp", op)
-    waves = {name: np.full(time.shape, value) for name, value in op.items()}
+    level = np.interp(time, *power_up)
+    waves = {name: value * level for name, value in op.items()}
     waves["vdd"]  = vdd(time)
-    waves["vref"] = op["vref"] + np.interp(time, knots[0], knots[1]) / 1e3
+    waves["vref"] = op["vref"] * level + np.interp(time, knots[0], knots[1]) / 1e3
     for name, change in (changes or {}).items():
         waves[name] = waves[name] + change(time)
     write_deck_file(folder, "supply_step.sp", "supply_step.dat", time, waves)
@@ -987,7 +993,7 @@ def spice_number(word):
 
 def test_supply_step_deck_matches_the_post():
     text = (ROOT / "benches/supply_step.sp").read_text()
-    grid = np.linspace(0, 87e-6, 8701)
+    grid = np.linspace(0, 152e-6, 15201)
     for source in ("Vsup", "Vtrim4"):
         match = re.search(rf"^{source}\s+\S+\s+0\s+PWL\(([^)]*)\)", text, re.M)
         assert match, f"supply_step.sp has no PWL source {source}"
@@ -996,7 +1002,7 @@ def test_supply_step_deck_matches_the_post():
         assert deck == pytest.approx(benchpost.step_supply(grid), abs=1e-12)
         assert values[-2] == pytest.approx(benchpost.STEP_END_S)
     assert step_vdd(grid) == pytest.approx(benchpost.step_supply(grid), abs=1e-12)
-    assert re.search(r"^tran 20n 87u 0 20n$", text, re.M)
+    assert re.search(r"^tran 20n 152u 0 20n uic$", text, re.M)
 
 
 # Per edge: deviation from the value settled before it, and 1% settling to
@@ -1005,14 +1011,14 @@ def test_supply_step_deck_matches_the_post():
 @pytest.mark.parametrize("knots, up_dev, up_settle, down_dev, down_settle, dev, settle", [
     # a 30 mV kick that settles 2 mV higher by 7.5 us, a 22 mV dip back to 500 mV by 48.5 us
     (STEP_KNOTS, 30.0, 0.5 + 2 * 22.98 / 28, -22.0, 0.5 + 2 * 15 / 20, 30.0, 0.5 + 2 * 22.98 / 28),
-    # a 10 mV kick settled by 6.5 us, a 32 mV dip back by 49.5 us: the step down is worse
-    (([0, 5e-6, 5.5e-6, 6.5e-6, 46e-6, 46.5e-6, 49.5e-6, 87e-6], [0, 0, 10, 2, 2, -30, 0, 0]),
+    # a 10 mV kick settled by 71.5 us, a 32 mV dip back by 114.5 us: the step down is worse
+    (([0, 70e-6, 70.5e-6, 71.5e-6, 111e-6, 111.5e-6, 114.5e-6, 152e-6], [0, 0, 10, 2, 2, -30, 0, 0]),
      10.0, 0.5 + 2.98 / 8, -32.0, 0.5 + 3 * 25 / 30, 32.0, 0.5 + 3 * 25 / 30),
-    # a 40 mV kick settled by 6 us, a slow 12 mV dip back by 50.5 us: one worst from each edge
-    (([0, 5e-6, 5.5e-6, 6e-6, 46e-6, 46.5e-6, 50.5e-6, 87e-6], [0, 0, 40, 2, 2, -10, 0, 0]),
+    # a 40 mV kick settled by 71 us, a slow 12 mV dip back by 115.5 us: one worst from each edge
+    (([0, 70e-6, 70.5e-6, 71e-6, 111e-6, 111.5e-6, 115.5e-6, 152e-6], [0, 0, 40, 2, 2, -10, 0, 0]),
      40.0, 0.5 + 0.5 * 32.98 / 38, -12.0, 0.5 + 4 * 5 / 10, 40.0, 0.5 + 4 * 5 / 10),
     # the step up pulls vref 30 mV down and settles 2 mV lower, the step down pushes it 22 mV up
-    (([0, 5e-6, 5.5e-6, 7.5e-6, 46e-6, 46.5e-6, 48.5e-6, 87e-6], [0, 0, -30, -2, -2, 20, 0, 0]),
+    (([0, 70e-6, 70.5e-6, 72.5e-6, 111e-6, 111.5e-6, 113.5e-6, 152e-6], [0, 0, -30, -2, -2, 20, 0, 0]),
      -30.0, 0.5 + 2 * 23.02 / 28, 22.0, 0.5 + 2 * 15 / 20, 30.0, 0.5 + 2 * 23.02 / 28),
 ], ids=["up_worse", "down_worse", "one_each", "reversed"])
 def test_supply_step_known_answer(tmp_path, knots, up_dev, up_settle, down_dev, down_settle,
@@ -1029,7 +1035,7 @@ def test_supply_step_known_answer(tmp_path, knots, up_dev, up_settle, down_dev, 
 
 def test_supply_step_no_kick(tmp_path):
     # vref holds its op through both edges: no deviation, settled at once
-    write_supply_step(tmp_path, knots=([0, 87e-6], [0, 0]))
+    write_supply_step(tmp_path, knots=([0, 152e-6], [0, 0]))
     figures = benchpost.supply_step(tmp_path, VDD)
     assert figures["step_dev_mv"] == pytest.approx(0.0, abs=1e-9)
     assert figures["step_settle_us"] == 0.0
@@ -1038,7 +1044,7 @@ def test_supply_step_no_kick(tmp_path):
 # vref still creeping 0.3 mV over the 4 us before an edge or the end fails;
 # 0.1 mV passes (the halves of the window differ by 0.15 and 0.05 mV)
 @pytest.mark.parametrize("stop, creep, fails", [
-    (5e-6, 0.3, True), (46e-6, 0.3, True), (87e-6, 0.3, True), (46e-6, 0.1, False),
+    (70e-6, 0.3, True), (111e-6, 0.3, True), (152e-6, 0.3, True), (111e-6, 0.1, False),
 ])
 def test_supply_step_unsettled(tmp_path, stop, creep, fails):
     def ramp(time):
@@ -1053,31 +1059,47 @@ def test_supply_step_unsettled(tmp_path, stop, creep, fails):
         assert figures["step_down_dev_mv"] == pytest.approx(-22.05, abs=1e-6)
 
 
-# Supply waveforms other than the deck's: steps 1 us late, to 1.8 V only,
-# and a supply that never comes back down
+# Supply waveforms other than the deck's: steps 1 us late, to 1.8 V only, a
+# supply that never comes back down, and one at 1.62 V from the start
 @pytest.mark.parametrize("vdd", [
     lambda time: step_vdd(time - 1e-6),
     lambda time: np.minimum(step_vdd(time), 1.8),
-    lambda time: np.where(time > 46e-6, 1.98, step_vdd(time)),
-], ids=["late", "to_1v8", "stays_high"])
+    lambda time: np.where(time > 111e-6, 1.98, step_vdd(time)),
+    lambda time: np.maximum(step_vdd(time), 1.62),
+], ids=["late", "to_1v8", "stays_high", "no_power_up"])
 def test_supply_step_other_supply(tmp_path, vdd):
     write_supply_step(tmp_path, vdd=vdd)
     with pytest.raises(BenchError, match="vdd is"):
         benchpost.supply_step(tmp_path, VDD)
 
 
-def test_supply_step_starts_off_the_op(tmp_path):
-    # the transient recomputed its op and found another one, 1 mV off
-    write_supply_step(tmp_path, op=NOMINAL)
-    write_op(tmp_path, "supply_step.sp", operating_point(vref=0.501))
-    with pytest.raises(BenchError, match="not on the checked op"):
+def test_supply_step_false_state_after_power_up(tmp_path):
+    # the state that source stepping once found at ss_cold: vref 26 mV, 0.3 uA
+    write_supply_step(tmp_path, op=operating_point(vref=0.026, q2_emitter=core_volts(0.3e-6)))
+    with pytest.raises(BenchError, match="66.00 to 70.00 us: operating point rejected: vref "
+                                         ".* core current"):
         benchpost.supply_step(tmp_path, VDD)
+
+
+def test_supply_step_power_up_too_late(tmp_path):
+    # the core held at a twentieth of its state until 67 us, inside the first window
+    write_supply_step(tmp_path, power_up=([0, 30e-6, 67e-6, 68e-6], [0, 0.05, 0.05, 1.0]))
+    with pytest.raises(BenchError, match="66.00 to 70.00 us: operating point rejected"):
+        benchpost.supply_step(tmp_path, VDD)
+
+
+def test_supply_step_power_up_just_in_time(tmp_path):
+    # the same power-up done by 65 us gives the figures of the steps alone
+    write_supply_step(tmp_path, power_up=([0, 30e-6, 64e-6, 65e-6], [0, 0.05, 0.05, 1.0]))
+    figures = benchpost.supply_step(tmp_path, VDD)
+    assert figures["step_up_dev_mv"] == pytest.approx(30.0, abs=1e-6)
+    assert figures["step_down_dev_mv"] == pytest.approx(-22.0, abs=1e-6)
 
 
 def test_supply_step_core_dies_after_the_step(tmp_path):
     # the core current drops to 0.5 uA after the step up and stays there
     def drop(time):
-        return np.where(time > 6e-6, 1.5e-6 * R1_OHM, 0.0)
+        return np.where(time > 71e-6, 1.5e-6 * R1_OHM, 0.0)
     write_supply_step(tmp_path, changes={"q2_emitter": drop})
     with pytest.raises(BenchError, match="core current"):
         benchpost.supply_step(tmp_path, VDD)
@@ -1086,14 +1108,14 @@ def test_supply_step_core_dies_after_the_step(tmp_path):
 def ring(wave):
     """8 mV of 1 MHz ringing after the step down, to the end."""
     def change(time):
-        return np.where(time > 46e-6, 8e-3 * wave(2 * np.pi * 1e6 * (time - 46e-6)), 0.0)
+        return np.where(time > 111e-6, 8e-3 * wave(2 * np.pi * 1e6 * (time - 111e-6)), 0.0)
     return change
 
 
 def test_supply_step_ringing_to_the_end(tmp_path):
     # The ring averages out in the settled window and leaves the 5 mV band for
-    # the last time where -8 sin = 5 mV in the last half period: 86.5 us + asin(5/8)
-    write_supply_step(tmp_path, knots=([0, 87e-6], [0, 0]), changes={"vref": ring(np.sin)})
+    # the last time where -8 sin = 5 mV in the last half period: 151.5 us + asin(5/8)
+    write_supply_step(tmp_path, knots=([0, 152e-6], [0, 0]), changes={"vref": ring(np.sin)})
     figures = benchpost.supply_step(tmp_path, VDD)
     last = 40.5 + (math.pi - math.asin(5 / 8)) / (2 * math.pi)
     assert figures["step_down_settle_us"] == pytest.approx(last, abs=0.01)
@@ -1102,12 +1124,12 @@ def test_supply_step_ringing_to_the_end(tmp_path):
 
 def test_supply_step_never_settles(tmp_path):
     # the same ring as a cosine ends outside the band
-    write_supply_step(tmp_path, knots=([0, 87e-6], [0, 0]), changes={"vref": ring(np.cos)})
+    write_supply_step(tmp_path, knots=([0, 152e-6], [0, 0]), changes={"vref": ring(np.cos)})
     with pytest.raises(MeasureError, match="never settled"):
         benchpost.supply_step(tmp_path, VDD)
 
 
-@pytest.mark.parametrize("time", [STEP_TIME[STEP_TIME < 80e-6], STEP_TIME[1:]],
+@pytest.mark.parametrize("time", [STEP_TIME[STEP_TIME < 145e-6], STEP_TIME[1:]],
                          ids=["cut_short", "late_start"])
 def test_supply_step_transient_span(tmp_path, time):
     write_supply_step(tmp_path, time=time)
@@ -1136,9 +1158,16 @@ def test_ripple_deck_matches_the_post():
     assert spice_number("10meg") == benchpost.RIPPLE_FAST_HZ
     stops = re.findall(r"^tran \S+ (\S+) 0 \S+$", text, re.M)
     assert [spice_number(stop) for stop in stops] == pytest.approx([benchpost.RIPPLE_STOP_S] * 2)
-    # the supply is 1.8 V at every corner, the trim pin's driver too
-    assert re.search(r"^Vsup\s+supply 0 DC 1\.8 AC 1 SIN", text, re.M)
-    assert re.search(r"^Vtrim4\s+drive4 0 DC 1\.8$", text, re.M)
+    # the supply is 1.8 V at every corner, the trim pin's driver too; both
+    # ramp up from 0 V in the power-up and are flat once rise_from is 1.8 V
+    assert re.search(r"^Vsup\s+supply rise DC 1\.8 AC 1 SIN", text, re.M)
+    assert re.search(r"^Vrise\s+rise 0 DC 0 PWL\(0 \{rise_from-1\.8\} 10u 0\)$", text, re.M)
+    assert re.search(r"^Vtrim4\s+drive4 0 DC 1\.8 PWL\(0 \{rise_from\} 10u 1\.8\)$", text, re.M)
+    assert re.search(r"^\.param rise_from=0$", text, re.M)
+    control = text[text.index(".control"):].splitlines()
+    power_up = control.index("tran 200n 80u 0 200n uic")
+    assert control.index("alterparam rise_from=1.8") > power_up
+    assert control.index("op") > control.index("alterparam rise_from=1.8")
     # the sweeps of both ac decks, as the post checks them
     for deck in ("ripple.sp", "psrr.sp"):
         sweep = re.findall(r"^ac dec (\S+) (\S+) (\S+)$", (ROOT / "benches" / deck).read_text(), re.M)
@@ -1155,7 +1184,8 @@ def test_ripple_probe_runs_the_deck_lines():
     block = deck[start:stop + 1]
     assert "\n".join(block) in "\n".join(probe)
     for line in deck:
-        if line.startswith(("alter ", "tran ", "let tmax", "ac ", "set numdgt")):
+        if line.startswith(("alter ", "tran ", "let tmax", "ac ", "set numdgt", "Vrise ",
+                            "alterparam rise_from", ".param rise_from")):
             assert line in probe, line
 
 
@@ -1167,6 +1197,13 @@ def test_ripple_probe_in_ngspice(tmp_path):
     result = subprocess.run([ngspice, "-b", "ripple_probe.sp"], cwd=tmp_path,
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
+    # the power-up ramps from 0 V to 1.8 V in 10 us, and the op takes the DC value
+    rise = read_wrdata(tmp_path / "ripple_rise.dat", ["vdd"])
+    assert rise["scale"][0] < benchpost.UIC_FIRST_S
+    assert rise["vdd"][0] == pytest.approx(0.0, abs=1e-3)
+    assert np.interp(5e-6, rise["scale"], rise["vdd"]) == pytest.approx(0.9, abs=1e-9)
+    assert rise["vdd"][rise["scale"] >= 10e-6] == pytest.approx(1.8, abs=1e-9)
+    assert read_wrdata(tmp_path / "ripple_op.dat", ["vdd"])["vdd"] == pytest.approx([1.8])
     # the band-pass passes most at 10^5.7 Hz, the lowest rejection of the sweep
     freq, rejection = benchpost.rejection_sweep(tmp_path, "ripple_ac.dat")
     assert len(freq) == 241
@@ -1316,3 +1353,131 @@ def test_ripple_sweep_rejected(tmp_path, freq, message):
     write_ripple(tmp_path, ac_freq=freq)
     with pytest.raises(BenchError, match=f"ripple_ac.dat: .*{message}"):
         benchpost.ripple(tmp_path, VDD)
+
+
+# ----------------------------------------------------------------------
+# power-up start of the decks
+# ----------------------------------------------------------------------
+POWERED_DECKS = ["psrr.sp", "ripple.sp", "loops.sp", "trim.sp", "tc.sp"]
+
+
+def deck_text(deck):
+    """A bench deck with the + continuations joined."""
+    return re.sub(r"\n\+", " ", (ROOT / "benches" / deck).read_text())
+
+
+def start_errors(text):
+    """Every way a deck's ops depart from the power-up start: a guess that is
+    not 0 V during the power-up, a guessed node whose last voltage is not
+    carried into its parameter before the first op, stepping left on."""
+    errors = []
+    lines = [line.strip() for line in text.splitlines()]
+    nodesets = [line for line in lines if line.startswith(".nodeset")]
+    if len(nodesets) != 1:
+        return [f"{len(nodesets)} .nodeset lines"]
+    entries = [re.fullmatch(r"v\(([^)]+)\)=\{(\w+)\}", entry)
+               for entry in nodesets[0].split()[1:]]
+    if not all(entries):
+        errors.append("a .nodeset entry is not a parameter")
+    guess = {entry[2]: entry[1] for entry in entries if entry}
+    params = dict(word.split("=", 1) for line in lines if line.startswith(".param ")
+                  for word in line.split()[1:])
+    for param in guess:
+        if params.get(param) != "0":
+            errors.append(f"{param} starts at {params.get(param)}, not 0")
+    options = " ".join(line for line in lines if line.startswith(".option"))
+    for setting in ("gminsteps=0", "srcsteps=0"):
+        if setting not in options.split():
+            errors.append(f"no {setting} card")
+
+    control = [" ".join(line.split()) for line in lines[lines.index(".control"):]]
+    analyses = [index for index, line in enumerate(control)
+                if line.split()[:1] in (["op"], ["ac"], ["tran"])]
+    if not analyses or "op" not in control:
+        return errors + ["no power-up and op"]
+    if "optran 1 0 0 0 1n 0" not in control[:analyses[0]]:
+        errors.append("the transient op is not off before the first analysis")
+    power_up = analyses[0]
+    if not re.fullmatch(r"tran \S+ \S+ 0 \S+ uic", control[power_up]):
+        errors.append(f"the first analysis is {control[power_up]!r}, not a uic power-up")
+    first_op = control.index("op")
+    carried = control[power_up:first_op]
+    if "reset" not in carried:
+        errors.append("no reset between the power-up and the first op")
+    for param, node in guess.items():
+        if f"let {param} = v({node})[last]" not in carried:
+            errors.append(f"the last v({node}) is not kept in {param}")
+        if f"alterparam {param} = $&{param}" not in carried:
+            errors.append(f"{param} is not set from the power-up")
+    return errors
+
+
+@pytest.mark.parametrize("deck", POWERED_DECKS)
+def test_deck_ops_start_from_the_power_up(deck):
+    assert start_errors(deck_text(deck)) == []
+
+
+@pytest.mark.parametrize("deck", ["psrr.sp", "loops.sp", "trim.sp", "tc.sp"])
+def test_deck_supply_has_dc_value_and_ramp(deck):
+    # the op takes the DC value, the power-up the ramp (powerup_probe.sp)
+    text = deck_text(deck)
+    assert re.search(r"^Vsup\s+supply 0 DC \{vdd\}( AC 1)? PWL\(0 0 10u \{vdd\}\)$", text, re.M)
+
+
+def test_tc_carries_every_op():
+    # each op of the temperature sweep starts from the one before it
+    text  = deck_text("tc.sp")
+    body  = text[text.index("foreach temp_c"):text.index("\nend\n")].splitlines()
+    lines = [" ".join(line.split()) for line in body]
+    nodes = re.findall(r"v\(([^)]+)\)=\{(\w+)\}", text)
+    assert len(nodes) == 32
+    after = lines[lines.index("op"):]
+    for node, param in nodes:
+        assert f"alterparam {param} = $&v({node})" in after
+
+
+@pytest.mark.parametrize("mistake, message", [
+    (lambda text: text.replace("guess_nbias=0", "guess_nbias=0.655"), "guess_nbias starts at"),
+    (lambda text: re.sub(r"(?m)^alterparam guess_ctat_gate .*\n", "", text),
+     "guess_ctat_gate is not set"),
+    (lambda text: text.replace("v(xdut.xa2.comp)[last]", "v(xdut.xa1.comp)[last]"),
+     "v(xdut.xa2.comp) is not kept"),
+    (lambda text: text.replace(" srcsteps=0", ""), "no srcsteps=0"),
+    (lambda text: text.replace("optran 1 0 0 0 1n 0\n", ""), "transient op"),
+    (lambda text: text.replace("tran 200n 80u 0 200n uic", "tran 200n 80u 0 200n"),
+     "not a uic power-up"),
+    (lambda text: text.replace("v(xdut.pbias)={guess_pbias}", "v(xdut.pbias)=0.6"),
+     "not a parameter"),
+], ids=["guess_not_zero", "carry_missing", "wrong_node", "source_stepping", "optran_left",
+        "no_uic", "fixed_guess"])
+def test_start_mistakes_caught(mistake, message):
+    text  = deck_text("psrr.sp")
+    wrong = mistake(text)
+    assert wrong != text
+    assert any(message in error for error in start_errors(wrong)), start_errors(wrong)
+
+
+def test_power_up_probe_in_ngspice(tmp_path):
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not on PATH; the power-up probe cannot run")
+    shutil.copy(CASES / "powerup_probe.sp", tmp_path)
+    result = subprocess.run([ngspice, "-b", "powerup_probe.sp"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    # the power-up follows the ramp from 0 V, the guess at 0 V throughout
+    names = ["supply", "mid", "check"]
+    tran  = read_wrdata(tmp_path / "powerup_tran.dat", names)
+    time  = tran["scale"]
+    assert time[0] < benchpost.UIC_FIRST_S
+    assert tran["mid"][0] == pytest.approx(0.0, abs=1e-4)
+    assert np.interp(5e-6, time, tran["supply"]) == pytest.approx(0.9, abs=1e-9)
+    assert tran["check"] == pytest.approx(np.zeros_like(time))
+    assert tran["mid"][-1] == pytest.approx(1.35, abs=1e-6)
+
+    # the op takes the DC value, with the guess from the last point
+    op = read_wrdata(tmp_path / "powerup_op.dat", names)
+    assert op["supply"] == pytest.approx([1.8], abs=1e-12)
+    assert op["mid"] == pytest.approx([1.35], abs=1e-9)
+    assert op["check"] == pytest.approx([tran["mid"][-1]], abs=1e-5)
