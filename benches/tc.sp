@@ -24,9 +24,12 @@ Cload vref 0 2p
 * -5 kV), and gmin and source stepping do as well. Both are off, as is
 * the transient op, so an op that does not converge fails the run. The
 * 1 TOhm shunt on every node is still needed at ff and 1.62 V, where
-* ctat_top otherwise reached -6 kV at 25 C. Options are cards, since a
-* reset drops those set in the control code.
-.option rshunt=1e12 gminsteps=0 srcsteps=0 reltol=1e-6
+* ctat_top otherwise reached -6 kV at 25 C. A reset drops the options set
+* in the control code, so the stepping options are cards, and the
+* temperature and the tight reltol of the ops are set after each reset.
+* The power-up runs at the default reltol with less than half the
+* iterations.
+.option rshunt=1e12 gminsteps=0 srcsteps=0
 
 * Guess of the ops, every named node as in the trimmed bench. It is 0 V
 * during the power-up, since a .nodeset also sets the start of a uic
@@ -144,6 +147,7 @@ foreach temp_c -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 
   destroy all
   reset
   option temp=$temp_c
+  option reltol=1e-6
   op
   let tc_temp = $temp_c
   wrdata tc.dat tc_temp v(vref) v(xdut.ptat_top) v(xdut.xcore.q2_emitter)

@@ -8,14 +8,14 @@ pheref trim: output at every trim code
 Vsup   supply 0 DC {vdd} PWL(0 0 10u {vdd})
 Rsup   supply vdd 10
 
-* trim pins, bit k of the code at 0 or the supply, mid-code 10000 for the
+* trim pins, bit k of the code at 0 or vdd, mid-code 10000 through the
 * power-up
 Vcode  code 0 DC 16
-Bbit4  drive4 0 V = v(supply) * (floor(floor(v(code) + 0.5) / 16) - 2 * floor(floor(v(code) + 0.5) / 32))
-Bbit3  drive3 0 V = v(supply) * (floor(floor(v(code) + 0.5) / 8) - 2 * floor(floor(v(code) + 0.5) / 16))
-Bbit2  drive2 0 V = v(supply) * (floor(floor(v(code) + 0.5) / 4) - 2 * floor(floor(v(code) + 0.5) / 8))
-Bbit1  drive1 0 V = v(supply) * (floor(floor(v(code) + 0.5) / 2) - 2 * floor(floor(v(code) + 0.5) / 4))
-Bbit0  drive0 0 V = v(supply) * (floor(v(code) + 0.5) - 2 * floor(floor(v(code) + 0.5) / 2))
+Bbit4  drive4 0 V = {vdd} * (floor(floor(v(code) + 0.5) / 16) - 2 * floor(floor(v(code) + 0.5) / 32))
+Bbit3  drive3 0 V = {vdd} * (floor(floor(v(code) + 0.5) / 8) - 2 * floor(floor(v(code) + 0.5) / 16))
+Bbit2  drive2 0 V = {vdd} * (floor(floor(v(code) + 0.5) / 4) - 2 * floor(floor(v(code) + 0.5) / 8))
+Bbit1  drive1 0 V = {vdd} * (floor(floor(v(code) + 0.5) / 2) - 2 * floor(floor(v(code) + 0.5) / 4))
+Bbit0  drive0 0 V = {vdd} * (floor(v(code) + 0.5) - 2 * floor(floor(v(code) + 0.5) / 2))
 Rtrim4 drive4 trim4 1k
 Rtrim3 drive3 trim3 1k
 Rtrim2 drive2 trim2 1k
@@ -31,8 +31,10 @@ Cload vref 0 2p
 * res_xhigh_po strings (ctat_top at -5 kV), and a failed source stepping
 * ended on a transient op at vref = 3 V (ss, -40 C, 1.98 V). Gmin and
 * source stepping and the transient op are off, so an op that does not
-* converge fails the run.
-.option rshunt=1e12 gminsteps=0 srcsteps=0 reltol=1e-6
+* converge fails the run. The tight reltol of the ops is set after each
+* reset, which drops options set in the control code, so that the
+* power-up runs at the default reltol with less than half the iterations.
+.option rshunt=1e12 gminsteps=0 srcsteps=0
 
 * Guess of the ops, every named node as in the trimmed bench. It is 0 V
 * during the power-up, since a .nodeset also sets the start of a uic
@@ -147,6 +149,7 @@ destroy all
 
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   reset
+  option reltol=1e-6
   alter vcode dc = $code
   op
   let trim_code = $code

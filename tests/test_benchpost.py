@@ -1007,9 +1007,10 @@ def test_supply_step_deck_matches_the_post():
 
 # Per edge: deviation from the value settled before it, and 1% settling to
 # the value settled before the next edge or the end, by hand; the worst of
-# both edges picked from either edge
+# both edges picked from either edge. The power-up and its 20 % peak lie
+# before the first window and take no part.
 @pytest.mark.parametrize("knots, up_dev, up_settle, down_dev, down_settle, dev, settle", [
-    # a 30 mV kick that settles 2 mV higher by 7.5 us, a 22 mV dip back to 500 mV by 48.5 us
+    # a 30 mV kick that settles 2 mV higher by 72.5 us, a 22 mV dip back to 500 mV by 113.5 us
     (STEP_KNOTS, 30.0, 0.5 + 2 * 22.98 / 28, -22.0, 0.5 + 2 * 15 / 20, 30.0, 0.5 + 2 * 22.98 / 28),
     # a 10 mV kick settled by 71.5 us, a 32 mV dip back by 114.5 us: the step down is worse
     (([0, 70e-6, 70.5e-6, 71.5e-6, 111e-6, 111.5e-6, 114.5e-6, 152e-6], [0, 0, 10, 2, 2, -30, 0, 0]),
