@@ -21,8 +21,9 @@ Cload vref 0 2p
 * The op starts from the state that the circuit powers up into, the last
 * point of a uic transient from 0 V. Gmin stepping, source stepping and
 * the transient op are off, so an op that does not converge from there
-* fails the run. All three have landed on false solutions of the
-* res_xhigh_po strings (ctat_top at -5 kV, vref at 26 mV at ss_cold).
+* fails the run. All three have ended on false states, such as ctat_top
+* at -5 kV on the res_xhigh_po strings, or vref at 26 mV with 0.3 uA in
+* the core at ss_cold.
 * The 1 TOhm shunt on every node keeps the matrix regular and moves no
 * figure by more than a few microvolts. The ac analysis repeats the op
 * after a reset, so both branch currents are written after each op to
