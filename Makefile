@@ -155,7 +155,7 @@ review-res-tc: $(NETLISTS) $(VENV)/ready
 # review/crossings.toml, once. Every run is kept in the summary, failures
 # too, and the target fails if any bench printed no figure.
 CROSSINGS        := ss_cold_1v98 ff_hot_1v62 ff_cold_1v98 ss_passives_low ff_passives_high
-CROSSING_BENCHES := function trim psrr loops startup
+CROSSING_BENCHES := function trim psrr loops startup supply_step ripple
 
 .PHONY: crossings
 
