@@ -36,6 +36,8 @@ TOP       = 66
 BOTTOM    = 54
 
 TC_CORNERS      = ("tt", "ss_cold", "ff_hot")
+STEP_CORNER     = "ss_cold"
+STEP_VIEW_S     = (5e-6, 25e-6)   # before and after each edge
 STARTUP_CORNERS = ("ss_cold", "tt")
 STARTUP_TEMPS_C = (-40.0, 125.0)
 STARTUP_VIEW_S  = 60e-6
@@ -182,6 +184,12 @@ def psrr_curve(folder, supply):
     figures = benchpost.psrr(folder, supply)
     data = read_wrdata(folder / "psrr.dat", ["vref", "vdd"], complex_values=True)
     return data["scale"], rejection_db(data["vref"], data["vdd"]), figures
+
+
+def step_curve(folder, supply):
+    figures = benchpost.supply_step(folder, supply)
+    data = read_wrdata(folder / "supply_step.dat", benchpost.TRAN_NODES)
+    return data["scale"], data["vref"], data["vdd"], figures
 
 
 def startup_curve(folder, supply):
@@ -494,18 +502,43 @@ def plot_trim(codes, vref, corner):
     return canvas
 
 
-def plot_psrr(freq, rejection, at_1k, corner):
-    _, supply, temp, _, _ = corner_conditions(corner)
-    canvas, top = frame(440, f"Supply rejection, {corner}, {supply:g} V, {temp:g} {DEGREE}C, "
-                             f"{MID_CODE_TEXT}, {SOURCE}")
+def plot_psrr(curves):
+    legend = [(f"{corner_label(corner)}: {figures['psrr_1k_db']:.1f} dB at 1 kHz, "
+               f"least {figures['psrr_worst_db']:.1f} dB", COLORS[corner], None)
+              for corner, (_, _, figures) in curves.items()]
+    canvas, top = frame(480, f"Supply rejection, {MID_CODE_TEXT}, 2 pF, {SOURCE}", legend)
+    freq = next(iter(curves.values()))[0]
+    low = min(0.0, min(float(rejection.min()) for _, rejection, _ in curves.values()))
+    high = max(float(rejection.max()) for _, rejection, _ in curves.values())
     x_axis = Axis(decade_ticks(freq[0], freq[-1]), LEFT, WIDTH - RIGHT, log=True)
-    y_axis = Axis(linear_ticks(min(0.0, float(rejection.min())), float(rejection.max()),
-                               step=10), canvas.height - BOTTOM, top)
+    y_axis = Axis(linear_ticks(low, high, step=10), canvas.height - BOTTOM, top)
     draw_axes(canvas, x_axis, y_axis, "Frequency (Hz)", "PSRR (dB)")
-    draw_curve(canvas, x_axis, y_axis, freq, rejection, COLORS[corner])
-    x, y = float(x_axis(benchpost.PSRR_FREQ_HZ)), float(y_axis(at_1k))
-    canvas.circle(x, y, 3.5, COLORS[corner])
-    canvas.text(x + 8, y + 18, f"{at_1k:.1f} dB at 1 kHz", size=12)
+    for corner, (frequency, rejection, _) in curves.items():
+        draw_curve(canvas, x_axis, y_axis, frequency, rejection, COLORS[corner])
+    return canvas
+
+
+def plot_step(time, vref, vdd, figures, corner):
+    """vdd above and vref below, around each of the two supply edges."""
+    edges = benchpost.STEP_EDGES_S
+    before, after = STEP_VIEW_S
+    legend = [(f"step up, {figures['step_up_dev_mv']:+.1f} mV", COLORS["a1"], None),
+              (f"step down, {figures['step_down_dev_mv']:+.1f} mV", COLORS["a2"], None)]
+    canvas, top = frame(560, f"Supply steps 1.62 to 1.98 V in 1 {MICRO}s and back, {corner}, "
+                             f"{MID_CODE_TEXT}, {SOURCE}", legend)
+    windows = [(time >= edge - before) & (time <= edge + after) for edge in edges]
+    shifted = [(time[shown] - edge) * 1e6 for edge, shown in zip(edges, windows)]
+    x_ticks = linear_ticks(-before * 1e6, after * 1e6, step=5)
+    middle = top + (canvas.height - BOTTOM - top) * 0.3
+    supply = Axis(linear_ticks(1.6, 2.0, step=0.1), middle - 14, top)
+    output = Axis(linear_ticks(*span(*(vref[shown] * 1e3 for shown in windows))),
+                  canvas.height - BOTTOM, middle + 14)
+    upper = Axis(x_ticks, LEFT, WIDTH - RIGHT)
+    draw_axes(canvas, upper, supply, None, "vdd (V)", x_ticks=False)
+    draw_axes(canvas, upper, output, f"Time from the edge ({MICRO}s)", "vref (mV)")
+    for shown, times, color in zip(windows, shifted, (COLORS["a1"], COLORS["a2"])):
+        draw_curve(canvas, upper, supply, times, vdd[shown], color)
+        draw_curve(canvas, upper, output, times, vref[shown] * 1e3, color)
     return canvas
 
 
@@ -614,12 +647,27 @@ def trim_transfer(commit):
 
 
 def psrr(commit):
-    command, out = run_sim("psrr", "tt")
-    freq, rejection, figures = psrr_curve(run_folder(out, "psrr", "tt"),
-                                          corner_conditions("tt")[1])
-    values = [f"{figures['psrr_1k_db']:.2f} dB at 1 kHz, least {figures['psrr_worst_db']:.2f} dB "
-              f"at {freq[np.argmin(rejection)]:.3g} Hz"]
-    finish(plot_psrr(freq, rejection, figures["psrr_1k_db"], "tt"), "psrr.png", [command],
+    commands, curves = [], {}
+    for corner in TC_CORNERS:
+        command, out = run_sim("psrr", corner)
+        commands.append(command)
+        curves[corner] = psrr_curve(run_folder(out, "psrr", corner),
+                                    corner_conditions(corner)[1])
+    values = [f"{corner}: {figures['psrr_1k_db']:.2f} dB at 1 kHz, least "
+              f"{figures['psrr_worst_db']:.2f} dB at {freq[np.argmin(rejection)]:.3g} Hz"
+              for corner, (freq, rejection, figures) in curves.items()]
+    finish(plot_psrr(curves), "psrr.png", commands, commit, values)
+
+
+def supply_step(commit):
+    command, out = run_sim("supply_step", STEP_CORNER)
+    time, vref, vdd, figures = step_curve(run_folder(out, "supply_step", STEP_CORNER),
+                                          corner_conditions(STEP_CORNER)[1])
+    values = [f"{STEP_CORNER}: step up {figures['step_up_dev_mv']:+.2f} mV, settled in "
+              f"{figures['step_up_settle_us']:.2f} us; step down "
+              f"{figures['step_down_dev_mv']:+.2f} mV, settled in "
+              f"{figures['step_down_settle_us']:.2f} us"]
+    finish(plot_step(time, vref, vdd, figures, STEP_CORNER), "supply_step.png", [command],
            commit, values)
 
 
@@ -662,7 +710,7 @@ def loop_gain(commit):
 
 
 PLOTTERS = {"temperature": temperature, "trim": trim_transfer, "psrr": psrr,
-            "startup": startup, "loops": loop_gain}
+            "step": supply_step, "startup": startup, "loops": loop_gain}
 
 
 def main(argv=None):

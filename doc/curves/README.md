@@ -20,7 +20,8 @@ Each plot is listed below with the bench runs it is drawn from.
 |---|---|---|
 | vref_temperature.png | vref from -40 to 125 C at mid-code | tc at tt (1.8 V), ss_cold (1.62 V) and ff_hot (1.98 V) |
 | trim_transfer.png | vref at trim codes 0 to 31, 27 C | trim at tt |
-| psrr.png | supply rejection from 10 Hz to 10 MHz at mid-code | psrr at tt |
+| psrr.png | supply rejection from 10 Hz to 10 MHz at mid-code | psrr at tt, ss_cold and ff_hot |
+| supply_step.png | vdd and vref around a 1 us step from 1.62 to 1.98 V and back | supply_step at ss_cold |
 | startup.png | vref and vdd during the 10 us ramp to 1.62 V, at -40 and 125 C | startup at ss_cold with `--at temp=-40,125`, at tt when that fails |
 | loop_gain.png | magnitude and phase of the A1 and A2 loop gains | loops at tt |
 
