@@ -110,9 +110,10 @@ C {lab_wire.sym} 1840 650 3 0 {name=l9 sig_type=std_logic lab=nd_source}
 T {output transconductor, sinks the
 2.6 uA of the ctat_gate diodes in
 pheref_mirror, so ctat_gate follows
-vdd at every frequency; weak
-inversion keeps it saturated with
-ctat_gate at 0.30 V, ss, -40 C} 1980 470 0 0 0.22 0.22 {}
+vdd at every frequency; its 0.09 V
+of saturation voltage keeps it
+saturated with ctat_gate at 0.30 V
+at ss, -40 C} 1980 470 0 0 0.22 0.22 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1840 700 0 0 {name=RS L=5.25 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 1840 730 1840 840 {lab=vss}
 N 1820 700 1800 700 {lab=vss}

@@ -101,9 +101,10 @@ C {lab_wire.sym} 1520 650 3 0 {name=l9 sig_type=std_logic lab=nd_source}
 T {output transconductor, sinks the
 2 uA of the ptat_gate diodes in
 pheref_mirror, so ptat_gate follows
-vdd at every frequency; weak
-inversion keeps it saturated with
-ptat_gate at 0.35 V, ss, -40 C} 1660 470 0 0 0.22 0.22 {}
+vdd at every frequency; its 0.09 V
+of saturation voltage keeps it
+saturated with ptat_gate at 0.35 V
+at ss, -40 C} 1660 470 0 0 0.22 0.22 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1520 700 0 0 {name=RS L=7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 1520 730 1520 840 {lab=vss}
 N 1500 700 1480 700 {lab=vss}
