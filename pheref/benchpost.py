@@ -31,6 +31,7 @@ PSRR_PER_DECADE = 40         # least points a decade, so that the dip is not mis
 BRANCH_REL      = 1e-6       # branch currents of a repeated op
 OP_MATCH_V      = 1e-4       # first point of a transient against the op checked
 UIC_FIRST_S     = 10e-9      # first point of a uic transient, a step after t = 0
+DEAD_SHARE      = 0.1        # core current and vref of the zero state, as shares
 
 # supply_step.sp: a 10 us power-up ramp to 1.62 V, then 1 us steps up at
 # 70 us and back at 111 us
@@ -308,21 +309,37 @@ def psrr(folder, vdd):
     return {"psrr_1k_db": at_1k, "psrr_worst_db": float(rejection.min())}
 
 
+def never_started(final, current, window=VREF_WINDOW_V):
+    """True when the run ends in the zero-current state: the core below a
+    tenth of its design current and vref below a tenth of its window."""
+    return (float(np.max(current)) < DEAD_SHARE * CORE_CURRENT_A
+            and abs(final) < DEAD_SHARE * window[0])
+
+
 def startup(folder, vdd, window=VREF_WINDOW_V):
     data = read_wrdata(folder / "startup.dat", TRAN_NODES)
     time = data["scale"]
+    # With uic the first point lies a step after the ramp starts at t = 0.
+    if not 0 <= time[0] < UIC_FIRST_S:
+        raise BenchError(f"the transient starts at {time[0] * 1e9:.1f} ns, not at the ramp")
     end = time >= time[-1] - 10e-6
     nodes = {name: data[name] for name in TRAN_NODES}
     final = float(np.mean(data["vref"][end]))
     current = core_current(data["ptat_top"][end], data["q2_emitter"][end])
+    peak_mv = float(data["vref"].max()) * 1e3
+
+    # A core that never leaves the zero state has not settled by the end of
+    # the run, which is what the figure then says. Any other state that fails
+    # its checks gives no figure.
+    if never_started(final, current, window):
+        print(f"benchpost startup: the core never started, so settle_us is the length "
+              f"of the run, {time[-1] * 1e6:g} us", file=sys.stderr)
+        return {"settle_us": time[-1] * 1e6, "vout_final_mv": final * 1e3,
+                "vref_peak_mv": peak_mv}
     check_operating_point(final, current, {n: v[end] for n, v in nodes.items()},
                           float(data["vdd"].max()), window=window)
-    # With uic the first point lies a step after the ramp starts at t = 0.
-    if not 0 <= time[0] < UIC_FIRST_S:
-        raise BenchError(f"the transient starts at {time[0] * 1e9:.1f} ns, not at the ramp")
     settle = time[0] + measure.settle_time(time, data["vref"], time[0], final, SETTLE_BAND)
-    return {"settle_us": settle * 1e6, "vout_final_mv": final * 1e3,
-            "vref_peak_mv": float(data["vref"].max()) * 1e3}
+    return {"settle_us": settle * 1e6, "vout_final_mv": final * 1e3, "vref_peak_mv": peak_mv}
 
 
 def _settled_means(data, windows, supply, drift, source):

@@ -672,6 +672,36 @@ def test_startup_must_begin_at_the_ramp(tmp_path):
         benchpost.startup(tmp_path, VDD)
 
 
+# The zero state ends the run: the settling time is the whole run
+def test_startup_dead_core_is_not_settled(tmp_path, capsys):
+    write_startup(tmp_path, op=operating_point(vref=0.001, ptat_top=0.02, q2_emitter=0.02),
+                  knots=([0, 150e-6], [1.0, 1.0]))
+    figures = benchpost.startup(tmp_path, VDD)
+    assert figures["settle_us"] == pytest.approx(150.0, abs=1e-9)
+    assert figures["vout_final_mv"] == pytest.approx(1.0, abs=1e-6)
+    assert "never started" in capsys.readouterr().err
+
+
+# A core that runs but ends outside the window, or at a fifth of its current,
+# is no zero state and gives no figure
+@pytest.mark.parametrize("op", [
+    operating_point(vref=0.300),
+    operating_point(vref=0.030, q2_emitter=0.760 - 0.4e-6 * R1_OHM),
+    operating_point(vref=0.001, q2_emitter=0.760 - 0.4e-6 * R1_OHM),
+], ids=["stuck_300mv", "low_vref_core_running", "core_at_a_fifth"])
+def test_startup_wrong_state_gives_no_figure(tmp_path, op):
+    write_startup(tmp_path, op=op, knots=([0, 150e-6], [1.0, 1.0]))
+    with pytest.raises(BenchError, match="operating point rejected"):
+        benchpost.startup(tmp_path, VDD)
+
+
+def test_never_started_both_conditions():
+    assert benchpost.never_started(0.01, [0.1e-6])
+    assert not benchpost.never_started(0.05, [0.1e-6])
+    assert not benchpost.never_started(0.01, [0.3e-6])
+    assert not benchpost.never_started(0.01, [0.1e-6, 0.3e-6])
+
+
 def test_startup_never_settles(tmp_path):
     write_startup(tmp_path)
     path = tmp_path / "startup.dat"
