@@ -50,10 +50,17 @@ The blocks are connected as shown below.
       +-----------+-----------+-----------------+       inverters -- trim[4:0]
                             vss
 
-   A1: ptat_top against unit_emitter, drives ptat_gate   (PTAT core loop)
-   A2: ctat_top against unit_emitter, drives ctat_gate   (V-to-I converter)
+   A1: ptat_top against unit_emitter, sinks the ptat_gate diodes  (PTAT core loop)
+   A2: ctat_top against unit_emitter, sinks the ctat_gate diodes  (V-to-I converter)
    start-up: senses the core current through the nbias copy and sinks
              current from ptat_gate while the core is off
+
+Each gate net of the mirror is the gate and drain of two PMOS diodes from
+vdd, units like the rest of the mirror, and each amplifier ends in an NMOS
+transconductor that sinks their current. The gate nets are therefore
+referred to vdd at every frequency, so the mirror currents hold still
+through supply steps and ripple, and every mirror is off while the supply
+ramps until the start-up acts.
 
 2. Pins
 =======
@@ -93,7 +100,7 @@ schematics with their wire-load estimates, S the schematic and M the
 behavioural model. Where a row is held with the kit's stated
 res_xhigh_po temperature coefficient (kit TC), the table says so. The
 other rows use the kit as ngspice reads it, which drops that coefficient
-(section 6.3).
+(section 6.4).
 
 .. list-table::
    :header-rows: 1
@@ -116,114 +123,145 @@ other rows use the kit as ngspice reads it, which drops that coefficient
    * - Supply current
      - tt, 1.8 V, 27 C
      -
-     - 25.67
+     - 22.85
      -
      - uA
      - E, run 1
-   * - Supply current
-     - tt, 1.8 V, 125 C, kit TC
-     -
-     - 37.62
-     -
-     - uA
-     - E, run 5
    * - Output, untrimmed
      - code 16, tt at 1.8 V and 27 C, ss_cold at 1.62 V and -40 C,
        ff_hot at 1.98 V and 125 C
-     - 502.13
-     - 504.37
-     - 504.48
+     - 497.11
+     - 501.12
+     - 502.15
      - mV
      - E, run 1
    * - Output sigma, untrimmed
      - code 16, tt, 20 mismatch samples
      -
-     - 6.03
+     - 6.08
      -
      - mV
      - E, run 1
    * - Output after one 27 C trim
      - -40 to 125 C, 1.62 to 1.98 V, 20 samples at each of tt, ss_cold and
        ff_hot, kit TC
-     - 496.44
+     - 497.09
      -
-     - 503.09
+     - 502.47
      - mV
      - E, run 1
    * - Output after one 27 C trim
      - as above, 200 model samples at tt (199 within the limits)
-     - 492.78
+     - 490.88
      -
-     - 507.59
+     - 506.94
      - mV
      - M, run 3
    * - Temperature coefficient
      - box method, code 16, kit TC
-     -
-     - 11.27
-     - 18.36
+     - 5.78
+     - 8.33
+     - 10.94
      - ppm/C
      - E, run 1
    * - Temperature coefficient
      - box method, code 16, kit as ngspice reads it
-     - 30.51
-     - 40.69
-     - 44.52
+     - 47.56
+     - 50.74
+     - 54.81
      - ppm/C
      - E, run 1
    * - Line regulation
      - code 16, 27 C, tt, 1.62 to 1.98 V
      -
-     - 0.97
+     - 0.04
      -
      - mV
      - E, run 2
    * - Trim range down
      - code 16 less code 0
-     - 45.40
-     - 45.53
+     - 44.95
+     - 45.24
      -
      - mV
      - E, run 1
    * - Trim range up
      - code 31 less code 16
-     - 42.43
-     - 42.54
+     - 42.02
+     - 42.27
      -
      - mV
      - E, run 1
    * - Trim step
      - adjacent codes, monotonic
-     - 2.81
+     - 2.78
      -
-     - 2.89
+     - 2.87
      - mV
      - E, run 1
    * - Supply rejection
      - 1 kHz, code 16
-     - 47.29
-     - 51.15
+     - 68.36
+     - 75.63
      -
      - dB
      - E, run 1
-   * - Start-up time
-     - 10 us ramp to 1.62 V, to within 1% of final, -40 and 125 C
-     - 11.70
+   * - Supply rejection, lowest
+     - 10 Hz to 10 MHz, code 16, at 0.4 to 0.63 MHz
+     - 24.08
+     - 27.33
      -
-     - 31.48
+     - dB
+     - E, run 1
+   * - Output change, supply step
+     - 1.62 to 1.98 V in 1 us and back, largest deviation from the
+       settled value
+     -
+     - 7.32
+     - 10.30
+     - mV
+     - E, run 1
+   * - Settling after a supply step
+     - as above, to within 1% of the settled value, from the start of
+       the edge
+     -
+     - 1.32
+     - 1.67
      - us
      - E, run 1
-   * - Phase margin, A1 loop
+   * - Output shift under supply ripple
+     - 100 mV sine on 1.8 V, at the rejection dip and at 10 MHz, shift of
+       the mean
      -
-     - 60.65
-     - 65.41
+     - 0.07
+     - 0.11
+     - mV
+     - E, run 1
+   * - Start-up time
+     - 10 us ramp to 1.62 V, to within 1% of final, -40 and 125 C
+     - 23.42
+     -
+     - 39.29
+     - us
+     - E, run 1
+   * - Output peak at power-up
+     - as above
+     -
+     -
+     - 502.15
+     - mV
+     - E, run 1
+   * - Phase margin, A1 loop
+     - including ff, -40 C, 1.98 V
+     - 65.99
+     - 68.33
      -
      - deg
      - E, run 1
    * - Phase margin, A2 loop
      - including ff, -40 C, 1.98 V
-     - 56.85
-     - 68.16
+     - 101.76
+     - 110.78
      -
      - deg
      - E, run 1
@@ -237,7 +275,7 @@ other rows use the kit as ngspice reads it, which drops that coefficient
    * - Model against transistors
      - code 16, 1.8 V, -40 to 125 C, tt
      -
-     - 0.09
+     - 0.13
      -
      - mV
      - M and E, run 2
@@ -259,7 +297,9 @@ the named run. Every trimmed sample lies inside the specification's
 
 The curves below come from the benches of section 12, run 4, on the
 extracted core. The output over temperature uses the kit's stated resistor
-TC, the other curves the kit as ngspice reads it.
+TC, the other curves the kit as ngspice reads it. The power-up is shown at
+ss_cold, the slowest corner, and the supply steps at ss_cold, where they
+move vref most.
 
 .. image:: curves/vref_temperature.png
    :width: 600
@@ -268,6 +308,9 @@ TC, the other curves the kit as ngspice reads it.
    :width: 600
 
 .. image:: curves/psrr.png
+   :width: 600
+
+.. image:: curves/supply_step.png
    :width: 600
 
 .. image:: curves/startup.png
@@ -355,6 +398,15 @@ The devices were chosen as listed below.
      - pfet_01v8 8/8 um units
      - every ratio is a count of identical units, about 0.3% matching a
        unit
+   * - gate-net diodes
+     - pfet_01v8 8/8 um, two units on each gate net
+     - units like the mirror they bias; their gm (21 and 24 uS) over the
+       gate capacitance puts the gate-net poles near 1 and 1.8 MHz
+   * - output transconductors
+     - nfet_01v8_lvt 8/4 um with 40 and 30 kOhm of res_xhigh_po in the
+       source
+     - 0.09 V of saturation voltage at the lowest gate net (0.30 V at
+       ss, -40 C), output gain 0.6 to 0.9
    * - compensation
      - MIM capacitors (cap_mim_m3_1)
      - linear, above the active area
@@ -362,7 +414,47 @@ The devices were chosen as listed below.
      - nfet_01v8 160/0.15 um
      - full gate drive at the ground end of ROUT
 
-6.3 Resistor temperature coefficient
+6.3 Supply rejection and power-up
+---------------------------------
+
+A PMOS mirror rejects the supply only while its gate moves with vdd. Both
+gate nets are diode-connected to vdd and carry about 3.2 pF (ptat_gate,
+with the two amplifier tails) and 2.2 pF (ctat_gate) of gate capacitance
+to vdd, against some 60 fF to vss at the transconductor's drain and the
+wiring. Below the diode poles (gm over the gate capacitance, about 1.0 and
+1.8 MHz at tt) the diodes hold the gate nets one source-gate voltage below
+vdd, and above them the capacitive division does, to within 2 to 4 %. The
+transconductors are ground-referred current sources, so a supply change
+reaches the mirror currents only through their small output conductance and
+through the channel-length modulation of the mirror legs. The loops remove
+both at low frequency: A1 crosses unity at 144 to 310 kHz with 66 to 69
+degrees of margin and A2 at 447 to 694 kHz with 102 to 113 degrees, with an
+A2 nulling zero near 0.85 MHz. Above the loop bandwidths the output legs
+keep a residue, so the rejection falls from 68 to 76 dB at 1 kHz to its
+lowest value of 24 to 28 dB between 0.4 and 0.63 MHz, and rises again above
+the diode poles (run 1, curves of section 4). No filter is needed at vref
+for the rows of section 3, and vref keeps its 217 kOhm source resistance.
+
+The start-up sinks current from ptat_gate, which biases the core, both
+amplifier tails and the bias lines at once. A pull-up of two pfet_01v8
+0.5/20 um in series (0.17 to 0.54 uA over the corners and supplies) holds
+its sense node high until a copy of the nbias diode, which carries a copy
+of the core current, pulls it down. The sense then trips at 0.2 to 0.8 of
+the final core current, the kit's resistor TC included. The injector
+mirrors a second copy of the pull-up, 1.2 times over, switched by the sense
+node, so on its own it sets about 0.6 of the trip current at every corner.
+During the ramp the diodes hold every gate net near vdd, so nothing
+conducts until the injector acts, and the core never runs above its final
+current before A1 takes over. A 10 us ramp to 1.62 V settles within 1 % in
+23 to 39 us, and vref never rises above its final value (run 1).
+
+The converter loop needs about 1.44 V at ss, -40 C. On a slow ramp A2
+drives its output to the rail below that supply and slews back at
+50 mV/us once the supply passes it, so on ramps near 1 ms vref overshoots
+by up to 10 % for a few tens of microseconds (run 5, section 11). Ramps of
+100 us or 10 ms do not overshoot.
+
+6.4 Resistor temperature coefficient
 ------------------------------------
 
 The kit states a body TC for res_xhigh_po (tc1 = -2.47e-3 /K,
@@ -540,10 +632,8 @@ on the extracted core. One reading at 27 C, 1.8 V and code 16 goes through
 the production trim, and the trimmed output is checked from -40 to 125 C at
 1.62, 1.8 and 1.98 V against 492.5 to 507.5 mV.
 
-The sweep at commit 89ebd57 (run 3) gave the result below. Its last step,
-rerun on the same transistor samples and card at ab22ad6 after its file
-reader was shared with the benches, wrote the same summary. The seeds of
-the 20 transistor samples are 1 to 20, and the numpy seed of the draw is 1.
+The sweep at commit 63b80eb (run 3) gave the result below. The seeds of the
+20 transistor samples are 1 to 20, and the numpy seed of the draw is 1.
 
 .. list-table::
    :header-rows: 1
@@ -552,23 +642,22 @@ the 20 transistor samples are 1 to 20, and the numpy seed of the draw is 1.
    * - Quantity
      - Value
    * - sigma of the untrimmed offset, 20 transistor samples
-     - 7.48 mV
+     - 7.86 mV
    * - sigma of the slope change
-     - 11.73 uV/K, correlation -0.005 with the offset
+     - 10.71 uV/K, correlation -0.638 with the offset
    * - samples within 492.5 to 507.5 mV
      - 199 of 200
    * - trimmed output of every sample, supply and temperature
-     - 492.78 to 507.59 mV
+     - 490.88 to 506.94 mV
    * - worst sample
-     - 137, offset -18.38 mV, tilt +36.49 uV/K, code 21, 507.59 mV at
-       125 C and 1.98 V
+     - 137, offset -19.32 mV, tilt +42.37 uV/K, code 22, 490.88 mV at
+       -40 C and 1.62 V
    * - codes chosen
-     - 8 to 22, most often 14 (36 samples) and 15 (35)
+     - 9 to 23, most often 15 (32 samples), 16 and 17 (31 each)
 
-The one loss lies 0.09 mV above the window. Its slope change is 3.1
-times the sigma, and its offset 2.5 times. The codes centre near 14.5
-because the untrimmed output at tt is 504.4 mV, and the trim then has
-about 17 codes of range left in either direction.
+The one loss lies 1.62 mV below the window. Its slope change is about 4
+times the sigma. The codes centre near 16 because the untrimmed output at
+tt is 501.1 mV.
 
 10. Schematics
 ==============
@@ -596,14 +685,14 @@ regular, is generated by design/schgen.py from design/pheref_core.py.
 
 The following is known and not covered by a row of the specification.
 
-- The untrimmed sigma is 6.03 mV at tt against the stretch figure of 5 mV.
-- A supply step from 1.62 to 1.98 V in 1 us kicks vref up to 696 mV at tt
-  and 27 C, and to 1589 mV at ss and -40 C. vref is back within 1% of its
-  final value after 2.7 and 3.5 us. The step back down dips vref to 224
-  and 72 mV for 6.9 and 10.7 us (run 6). A supply that steps this fast
-  needs filtering ahead of vdd, or a load that tolerates the kick.
-- The supply current rises to 37.6 uA at tt, 125 C and 1.8 V with the kit's
-  resistor TC. The 40 uA limit applies at 27 C.
+- The untrimmed sigma is 6.08 mV at tt against the stretch figure of 5 mV.
+- On supply ramps near 1 ms, vref overshoots by up to 10 % (553 mV at tt,
+  -40 C) for a few tens of microseconds, because the converter loop runs
+  out of headroom below about 1.44 V and A2 winds up (run 5). Ramps of
+  10 us, 100 us and 10 ms do not overshoot.
+- The start-up is judged on a ramp to 1.62 V. Ramps to 1.98 V were checked
+  with the kit's resistor TC in single runs only (doc/failures.rst, note
+  21).
 - Only pheref_core is drawn. The other five cells are simulated as
   schematics with estimated wire loads.
 - The model draws no supply current and holds no dynamics. Its amplifier

@@ -13,7 +13,7 @@ The plan was reviewed before design work by reviewers who had only the
 specification, the locked limits, the plan and the tool notes. The table
 below gives each finding, the fix in the design and the test or run that
 covers it. Runs named ``signoff run`` are the CI run listed first in section
-8, on the extracted core. The others were made once outside CI by the make
+9, on the extracted core. The others were made once outside CI by the make
 target given, at the commit given there.
 
 .. list-table::
@@ -589,7 +589,177 @@ changed plan was held. The table gives the cases that this work met.
      - model bench at ab22ad6: error_plain_mv 0.487, 0.480 and 0.487 mV at
        tt, ss_cold and ff_hot (datasheet, section 7.3).
 
-8. Runs
+8. Dynamics of the output
+=========================
+
+A review of the landed design found vref right at DC and wrong in motion:
+it overshot at power-up, followed supply steps and rectified supply ripple
+(L1, L2 and L7 below), and the trimmed bench used most of the CI time
+(L6). The review of the plan for this work added P2 and P3. The fix changed
+the architecture, so the changed plan was reviewed before it was kept, by a
+reviewer who had no part in it and received the specification and the
+changed plan only (D1 to D6 below). That review saw the plan as it stood
+after the first measurements, with one diode on ctat_gate, a quarter-unit
+A2 tail, the tail floors and a sense of 3/4 of the nbias diode. Its findings
+led to the later changes. Runs named ``signoff run`` are the CI run listed
+first in section 9, on the extracted core with the other cells as
+schematics. The single runs of doc/failures.rst, notes 16 to 22, are named
+there.
+
+The design in brief: each mirror gate net is the gate and drain of PMOS
+diodes from vdd (two units on each), each amplifier ends in an NMOS
+transconductor that sinks the diode current, the supply feed-forward and
+the tail floors are gone, and the start-up injector mirrors a copy of the
+sense pull-up. No capacitor joins vdd to a gate net, and vref has no filter
+of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - L1
+     - A 10 us power-up at ss peaks at 1.2 V (-40 C) and 1.36 V (125 C);
+       at -40 C the start-up re-arms three times before vref settles at
+       31.5 us.
+     - serious
+     - The diodes hold every gate net near vdd during the ramp, and the
+       injector alone sets about 0.6 of the current at which the sense
+       trips, so the core never runs above its final current (notes 16,
+       20, 21).
+     - Rows startup and startup_peak in ``signoff run``: 23.4 to 39.3 us,
+       peak 502.15 mV, equal to the final value. ``make ramps``: peaks of
+       at most 502 mV on 100 us ramps (see D1 for 1 ms).
+   * - L2
+     - A 1 us supply step from 1.62 to 1.98 V kicks vref to 1.59 V at ss,
+       -40 C; the rejection is near 0 dB at 700 kHz.
+     - serious
+     - The gate nets follow vdd at every frequency (note 16).
+     - Rows supply_step_dev, supply_step_settle and psrr_floor in
+       ``signoff run``: at most 10.30 mV, within 1 % after at most
+       1.67 us, and at least 24.08 dB between 10 Hz and 10 MHz, at
+       ss_cold. ``make crossings`` runs both benches at the five
+       crossings (section 5 table is of a86c569; the new summary is
+       build/review/crossings/summary.txt).
+   * - L6
+     - The trimmed bench used 149 of 172 CPU-minutes; 14 of 60 samples
+       needed mending by reset ops and power-ups, 4 to 16 minutes each.
+     - moderate
+     - Every point is an op started from the node voltages of the one
+       before, with gmin stepping, source stepping and the transient op
+       turned off; the dc legs, reset ops and power-ups are removed. Each
+       point that landed off in the first chained run was checked: all
+       node voltages inside the rails, the 1 C rerun from its neighbour
+       and a power-up from 0 V reaching it within 10 uV and 1 uV, so none
+       was a second solution. They were the sense of note 21.
+     - ``signoff run``: 60 of 60 samples pass, 0 mended points, the
+       longest sample 37 s with eight samples at a time (section 9).
+   * - L7
+     - 100 mV of ripple on 1.8 V moves the mean vref by tens of mV near
+       the rejection dip and at 10 MHz.
+     - serious
+     - As L2, and the tail floors, which fed the supply into the first
+       stages, are removed (note 21).
+     - Row ripple_shift in ``signoff run``: at most 0.110 mV (ss_cold,
+       at the dip near 398 kHz).
+   * - P2
+     - An injector into the core alone leaves a second state.
+     - serious
+     - The pull-down stays on ptat_gate. Its current is a copy of the
+       sense pull-up, about 0.6 of the trip current at every corner, and
+       the sense copies the nbias diode, so the injector turns off once
+       A1 carries the core. No re-arm was seen in any run.
+     - Rows startup and startup_peak in ``signoff run``. The planted
+       fault (MINJ on vss) fails the startup row at every corner: the core
+       stays in the zero state and the bench reports the 150 us of the
+       run as its settling time.
+   * - P3
+     - Capacitance from vdd to the mirror gates would need 130 and
+       270 pF and break the loops.
+     - serious
+     - None is used. The diodes refer the gate nets to vdd instead, and
+       the loops keep their margins.
+     - Rows pm_a1, pm_a2, pm_a1_fast_cold and pm_a2_fast_cold in
+       ``signoff run``: at least 65.99 and 101.76 degrees.
+
+The review of the changed plan found the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - D1
+     - On a slow ramp the converter loop cannot reach its current below
+       about 1.44 V at ss, -40 C, A2 winds up, and vref overshoots when
+       the supply passes that point (estimated 610 to 640 mV on 1 ms).
+     - serious
+     - Confirmed at 583 mV (note 22). The A2 tail doubled to 0.5 uA and
+       ctat_gate got a second diode. Not closed: ramps near 1 ms still
+       overshoot by up to 10 % for a few tens of microseconds, which the
+       datasheet states.
+     - ``make ramps``: 1 ms ramps peak at 546.2, 553.3 and 544.5 mV at
+       ss_cold, tt and ff_hot at -40 C, and at most 527 mV at 125 C;
+       100 us ramps at most 502 mV.
+   * - D2
+     - The sense has no hysteresis, so the injector may chatter at the
+       hand-over.
+     - moderate
+     - No chatter was seen, and the peak equals the final value at every
+       corner. A hysteresis of a second sense copy switched in after the
+       trip slowed the power-up by 6 to 8 us (51 us at ss, -40 C) and
+       was not kept.
+     - Row startup_peak in ``signoff run``; single runs with the
+       hysteresis, note 21.
+   * - D3
+     - The sense trips at 91 % of the final current at ff, -40 C,
+       1.98 V, and with the kit's resistor TC it would not trip at all.
+     - moderate
+     - Confirmed: at tt and ss, -40 C, 1.98 V with the resistor copy the
+       sense stayed at 1.2 to 1.35 V and the rejection at 500 kHz fell to
+       15.8 dB. The sense now copies the nbias diode and trips everywhere
+       (note 21).
+     - trimmed bench in ``signoff run`` (kit TC restored): 60 of 60
+       samples pass its smoothness check, which the partly tripped sense
+       had failed at 1.98 V below -20 C.
+   * - D4
+     - The A2 nulling zero lies near 0.85 MHz, not 330 kHz, because
+       1/gm of MS must be subtracted from RZ.
+     - arithmetic
+     - Corrected in the schematic note of RZ.
+     - none needed
+   * - D5
+     - The output transconductor runs in moderate inversion (gm/Id near
+       17 /V), and its gain to ctat_gate reaches 0.86 at 125 C.
+     - minor
+     - The notes now give its saturation voltage (0.09 V). The loops
+       bench measures the margins with the real gain.
+     - Rows pm_a2 and pm_a2_fast_cold in ``signoff run``.
+   * - D6
+     - The 550 mV peak row is tight at the top trim code, whose final
+       value is near 544 mV.
+     - minor
+     - The row is held at mid-code, where the startup bench runs. The
+       peak equals the final value, so it scales with the code.
+     - none
+
+The untrimmed sigma was compared on 200 mismatch samples of the function
+bench at tt, each with the draws of its own netlist: 5.96 mV (A1 offset
+sigma 1.09 mV) on the landed design at c601036, and 6.66 mV (1.19 mV) on
+the first cut of the new design with a quarter-unit A2 tail and the tail
+floors. The cause of the rise was not traced, and the final design was not
+run on 200 samples. Its 20 samples in ``signoff run`` give 6.08 mV, and the
+row stays a stretch row in signoff/pending.
+
+9. Runs
 =======
 
 The figures above come from these runs. Those named ``signoff run`` come

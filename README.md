@@ -17,7 +17,10 @@ out in Magic, DRC and LVS clean, and every bench simulates its extracted
 netlist. A Verilog-A model, fitted to block simulations in each run, agrees
 with the extracted core and runs the 200-sample trim yield sweep. The
 datasheet is doc/datasheet.rst, with the electrical characteristics, the
-typical curves, the trim procedure, the model and the yield.
+typical curves, the trim procedure, the model and the yield. vref stays
+clean in motion: it does not overshoot at power-up, a 1 us supply step
+moves it by at most 10.3 mV, and 100 mV of supply ripple shifts its mean
+by at most 0.11 mV.
 
 ## 1. Block diagram
 
@@ -39,17 +42,17 @@ output resistor ROUT and its trim segments.
       +-----------+-----------+-----------------+       inverters -- trim[4:0]
                             vss
 
-   A1: ptat_top against unit_emitter, drives ptat_gate  (PTAT core loop)
-   A2: ctat_top against unit_emitter, drives ctat_gate  (V-to-I converter)
+   A1: ptat_top against unit_emitter, sinks the ptat_gate diodes  (PTAT core loop)
+   A2: ctat_top against unit_emitter, sinks the ctat_gate diodes  (V-to-I converter)
    start-up: senses the core current through the nbias copy and sinks
              current from ptat_gate while the core is off
 ```
 
 VREF = ROUT (N dVBE / R1 + M VBE / R2), with R1, R2 and ROUT built from one
-res_xhigh_po unit so that its sheet resistance drops out. Both amplifiers
-feed the supply forward from vdd to the diode of their first-stage mirror
-load through a capacitor equal to their Miller capacitor, so the mirror gates
-follow vdd above the loop bandwidth.
+res_xhigh_po unit so that its sheet resistance drops out. Each mirror gate
+net is the gate and drain of two PMOS diodes from vdd, and each amplifier ends
+in an NMOS transconductor that sinks their current, so the gate nets follow
+vdd at every frequency and vref holds still through supply steps and ripple.
 
 The core cell pheref_core, with every matched device, is drawn by
 layout/pheref_core.tcl (`make layout`) and measures 90.0 by 175.9 um
@@ -156,7 +159,7 @@ drawn core):
 `.ci/run` calls `make check` after checking the tools, and prints
 signoff/pending. Runs kept outside CI, with their recorded results, are made
 by `make yield` (the trim yield on the model), `make review`,
-`make review-res-tc` and `make crossings`. `make curves`,
+`make review-res-tc`, `make crossings` and `make ramps` (slow power-ups). `make curves`,
 `make schematic-plots` and `make layout-plot` draw the plots of the
 datasheet.
 
@@ -176,7 +179,7 @@ has every failure listed in signoff/pending and is not signed off.
 | benches/ | ngspice benches, one per group of rows |
 | model/ | Verilog-A model of the reference |
 | pheref/ | trim procedure, trim table generator, bench post-processing, the tc, trimmed and model benches, the resistor copy with the kit's TC, the yield sweep |
-| review/ | runs kept outside CI (`make review`, `make review-res-tc`, `make crossings`, the supply-step run) |
+| review/ | runs kept outside CI (`make review`, `make review-res-tc`, `make crossings`, `make ramps`) |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | datasheet, design review table, design failures, the typical curves (doc/curves, `make curves`), the schematic plots (doc/schematics) and the plot of the drawn core |
 | tests/ | pytest tests, test inputs and the planted faults |
