@@ -10,7 +10,7 @@ CELLS    := pheref_core pheref_ptat_amp pheref_ctat_amp pheref_mirror pheref_sta
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/pheref.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := function tc tc_kit trim psrr startup loops trimmed
+BENCHES  := function tc tc_kit trim psrr startup loops supply_step ripple trimmed
 
 .PHONY: all netlist schematics check-schematics schematic-plots typical test signoff check clean layout layout-plot model
 
