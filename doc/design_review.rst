@@ -420,6 +420,81 @@ and that case is kept as the row trim_step_fast_cold. The lowest A2 margin,
 at ff, -40 C, 1.98 V, is kept as the row pm_a2_fast_cold, and the trim
 step at ff, 125 C, 1.62 V as trim_step_low_supply.
 
+The table above is of a86c569. After the changes of section 8 the same
+target, with the supply step and ripple benches added, was run again at
+7588f6a. The table below gives its figures. Every row is met at every
+crossing except the stretch row of the untrimmed sigma (5.71 to 6.50 mV).
+The supply step and ripple decks drive their own supply, so at the
+crossings only the process, temperature and passives corner differ.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 9 9 9 9 9 9 9 9 8
+
+   * - Corner
+     - vout, mV
+     - trim_step, mV
+     - psrr, dB
+     - psrr floor, dB
+     - pm_a1, deg
+     - pm_a2, deg
+     - startup, us
+     - step, mV
+     - ripple, mV
+   * - ss, -40 C, 1.98 V, res and cap high
+     - 502.16
+     - 2.852
+     - 72.9
+     - 26.5
+     - 69.5
+     - 115.3
+     - 39.3
+     - 10.30
+     - 0.110
+   * - ff, 125 C, 1.62 V, res and cap low
+     - 497.04
+     - 2.867
+     - 73.6
+     - 27.5
+     - 65.8
+     - 101.4
+     - 30.5
+     - 5.08
+     - 0.074
+   * - ff, -40 C, 1.98 V, res and cap low
+     - 500.89
+     - 2.852
+     - 75.9
+     - 26.6
+     - 66.0
+     - 105.6
+     - 30.5
+     - 7.44
+     - 0.101
+   * - ss, -40 C, 1.62 V, res and cap low
+     - 501.32
+     - 2.868
+     - 64.0
+     - 22.0
+     - 64.8
+     - 102.9
+     - 35.9
+     - 7.84
+     - 0.111
+   * - ff, 125 C, 1.98 V, res and cap high
+     - 497.16
+     - 2.839
+     - 72.0
+     - 28.1
+     - 70.9
+     - 112.2
+     - 33.6
+     - 7.26
+     - 0.094
+
+The lowest rejection floor, 22.0 dB, is at ss with the passives low, 2 dB
+above its row.
+
 6. Resistor TC in the plain decks
 =================================
 
@@ -642,9 +717,8 @@ of its own.
      - Rows supply_step_dev, supply_step_settle and psrr_floor in
        ``signoff run``: at most 10.30 mV, within 1 % after at most
        1.67 us, and at least 24.08 dB between 10 Hz and 10 MHz, at
-       ss_cold. ``make crossings`` runs both benches at the five
-       crossings (section 5 table is of a86c569; the new summary is
-       build/review/crossings/summary.txt).
+       ss_cold. ``make crossings`` at 7588f6a: at most 10.30 mV and at
+       least 22.0 dB at the five crossings (section 5).
    * - L6
      - The trimmed bench used 149 of 172 CPU-minutes; 14 of 60 samples
        needed mending by reset ops and power-ups, 4 to 16 minutes each.
