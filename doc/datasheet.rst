@@ -478,13 +478,13 @@ The two views give the following temperature coefficients at code 16
      - ss_cold
      - ff_hot
    * - kit TC restored
-     - 11.27
-     - 12.27
-     - 18.36
+     - 8.33
+     - 5.78
+     - 10.94
    * - kit as ngspice reads it
-     - 40.69
-     - 44.52
-     - 30.51
+     - 50.74
+     - 54.81
+     - 47.56
 
 If a later ngspice applies the stated TC, tests/test_res_tc.py fails, and
 the benches that restore it must drop the copy.
@@ -570,30 +570,30 @@ core. The agreement in run 2 is given below (model less transistors, mV).
      - ss_cold
      - ff_hot
    * - largest difference, code 16, 1.8 V, -40 to 125 C
-     - 0.090
-     - 0.090
-     - 0.152
+     - 0.125
+     - 0.118
+     - 0.141
    * - code 0, 1.8 V, 27 C
-     - 0.070
-     - 0.068
-     - 0.051
+     - 0.096
+     - 0.085
+     - 0.105
    * - code 31, 1.8 V, 27 C
-     - 0.112
-     - 0.113
-     - 0.087
+     - 0.143
+     - 0.132
+     - 0.150
    * - code 16, 1.62 V, 27 C
-     - 0.100
-     - 0.104
-     - 0.074
+     - 0.121
+     - 0.111
+     - 0.129
    * - code 16, 1.98 V, 27 C
-     - 0.084
-     - 0.087
-     - 0.059
+     - 0.110
+     - 0.099
+     - 0.118
    * - largest difference, code 16, 1.8 V, -40 to 125 C, model with tc1 and
        tc2 at zero against the circuit on the kit as ngspice reads it
-     - 0.487
-     - 0.480
-     - 0.487
+     - 0.231
+     - 0.229
+     - 0.217
 
 The specification holds the first row at typical to at most 2 mV. Note
 that vos1 and vos2 come from the same circuit runs, so the comparison
@@ -601,9 +601,9 @@ checks how the blocks combine, not the amplifiers. The last row runs the
 same fitted card with the resistor TC set to zero against a second circuit
 sweep on the kit as ngspice reads it, which tests the TC part of the model
 with the rest fitted on the other view. The box TC of that model output is
-49.1, 54.7 and 40.0 ppm/C at tt, ss_cold and ff_hot, against 40.69, 44.52
-and 30.51 ppm/C of the transistors (run 1), since the box method turns the
-0.5 mV difference at the ends into about 6 to 10 ppm/C.
+53.0, 56.7 and 49.6 ppm/C at tt, ss_cold and ff_hot, against 50.74, 54.81
+and 47.56 ppm/C of the transistors (run 1), since the box method turns the
+0.2 mV difference at the ends into about 2 ppm/C.
 
 8. Layout
 =========
@@ -718,33 +718,29 @@ cap high) and ff_hot (1.98 V, 125 C, res and cap low).
    * - 1
      - ``bash .ci/run`` in a clean clone, HOME an empty folder, SIGNOFF
        PASS for both configurations
-     - ab22ad6
+     - 1f0c24a
      - every row of the sign-off at the three corners, the layout checks
        and both planted circuit faults
    * - 2
      - ``signoff sim signoff/pheref.toml model --corner C`` for C in tt,
        ss_cold and ff_hot
-     - ab22ad6
-     - the model's parameters and its agreement (section 7)
+     - 1f0c24a
+     - the model's parameters and its agreement (section 7), the line
+       regulation of the circuit from the model bench's circuit runs
    * - 3
      - ``make yield``
-     - 89ebd57
+     - 63b80eb
      - the trim yield (section 9)
    * - 4
      - ``make curves``
-     - 8e76f17
+     - 28b9728
      - the typical curves (section 4)
    * - 5
-     - ``make review-res-tc``
-     - a86c569
-     - supply current at 125 C with the kit TC
-   * - 6
-     - ``signoff sim review/pheref_review.toml supply_step --corner C``
-       for C in tt and ss_cold
-     - eb771d9
-     - the supply steps (section 11)
+     - ``make ramps``
+     - 63b80eb
+     - power-up on 100 us and 1 ms ramps (sections 6.3 and 11)
 
-Runs 4 to 6 were made before the hand-drawn leaf schematics were merged
-(f23f2ab). Their netlists hold the same devices, sizes and nets in
-another order, which changes only the draws of a mismatch run, and none of
-these runs draws mismatch.
+Runs 3 and 5 were made at 63b80eb and run 4 at 28b9728. The later commits
+up to run 1 change the startup post for a core that never starts, the
+schematic notes and documents, and none of them moves a figure of those
+runs. The commits after run 1 change documents only.

@@ -849,6 +849,33 @@ schematic alone.
    * - Command
      - Commit
      - Result
+   * - ``git clone . /tmp/ci/pheref && cd /tmp/ci/pheref && bash
+       .ci/run``, HOME an empty folder
+     - 1f0c24a
+     - SIGNOFF PASS for signoff/pheref.toml and signoff/pheref_core.toml,
+       11.5 min on 8 cores, all three planted faults caught; trimmed bench
+       60 of 60 samples, no mended point, at most 37 s a sample. The lock
+       was not compared, as no shared folder lay beside the clone. Later
+       commits change documents only
+   * - ``signoff run signoff/pheref.toml`` in the working tree
+     - 8f6f86b
+     - SIGNOFF FAIL: the same table, the lock compared and passed, but the
+       injector fault was not caught, because every startup run gave no
+       value instead of a failing one. Fixed in 88407d1 (section 8, P2)
+   * - ``make crossings``
+     - 7588f6a
+     - section 5, second table (build/review/crossings/summary.txt)
+   * - ``make ramps``
+     - 63b80eb
+     - section 8, D1 (build/review/ramps/summary.txt)
+   * - ``make yield``
+     - 63b80eb
+     - 199 of 200 model samples within 492.5 to 507.5 mV, trimmed outputs
+       490.88 to 506.94 mV (datasheet, section 9)
+   * - ``signoff sim signoff/pheref.toml model --corner tt,ss_cold,ff_hot``
+     - 1f0c24a
+     - error_mv 0.125, 0.118 and 0.141 mV, pnp_ratio 7.923, 7.925 and
+       7.921
    * - ``git clone . /tmp/x && cd /tmp/x && bash .ci/run``, HOME an empty
        folder
      - ab22ad6
@@ -917,6 +944,10 @@ schematic alone.
      - SIGNOFF OPEN on the schematic, 23 min on 8 cores, the figures of
        the first cut
 
+The single runs of doc/failures.rst, notes 16 to 22, were made on copies of
+the leaf netlists edited by hand, with the benches of their time and, for
+the kit's resistor TC, small command benches built on pheref/restc.py, on
+the trees of commits c601036 to 349c683. They are not kept as make targets.
 The single runs of doc/failures.rst, notes 5 to 12, were made by hand from
 the decks that ``signoff sim`` leaves, with the netlist or the include line
 edited as each note says, on the trees of commits 2897121 to 3d1dd88. The

@@ -91,39 +91,45 @@ view, kept for comparison as a stretch row. The model rows compare the
 Verilog-A model, fitted in the same run, with the extracted core. The one
 missed row, a stretch row, stands in signoff/pending with its reason.
 
-The run was `git clone . /tmp/x && cd /tmp/x && bash .ci/run` at commit
-ab22ad6, with HOME an empty folder. It ended in SIGNOFF PASS for
-signoff/pheref.toml and for signoff/pheref_core.toml after 17 minutes on
-8 cores, with the three planted faults caught (the start-up injector, the
-1:7 pnp pair and the open via). No shared folder lay beside that clone, so
-the lock was not compared there. The same run in a clone beside the shared
-folder at 7a9ec2a, where the lock check passed, gave the same table. The
-later commits change documents only.
+The run was `git clone . /tmp/ci/pheref && cd /tmp/ci/pheref && HOME=/tmp/ci/home
+bash .ci/run` at commit 1f0c24a, with the HOME folder empty. It ended in
+SIGNOFF PASS for signoff/pheref.toml and for signoff/pheref_core.toml after
+11.5 minutes on 8 cores, with the three planted faults caught (the start-up
+injector, the 1:7 pnp pair and the open via). The trimmed bench took 28
+CPU-minutes for its 60 samples, at most 37 s a sample, and mended no point.
+No shared folder lay beside that clone, so the lock was not compared there.
+The later commits change documents only.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core | Resistor TC |
 |---|---|---|---|---|---|---|---|---|---|
-| output at mid-code after power-up, typical corner alone | at least 492.5, at most 507.5 | 504.37 | mV | tt | 504.37 | 504.37 | met on the schematic | extracted | as ngspice reads it |
-| output at mid-code after power-up, inside the trim range | at least 460, at most 540 | 504.48 | mV | ss_cold | 502.13 | 504.48 | met on the schematic | extracted | as ngspice reads it |
-| supply current in steady state, taken from a transient | at most 40 | 25.672 | uA | tt | 25.672 | 25.672 | met on the schematic | extracted | as ngspice reads it |
-| lowest output after one 27 C trim, -40 to 125 C, 1.62 to 1.98 V | at least 492.5 | 496.44 | mV | ss_cold sample 19 | 496.44 | 501.4 | met | extracted | stated by the kit |
-| highest output after one 27 C trim, -40 to 125 C, 1.62 to 1.98 V | at most 507.5 | 503.09 | mV | ss_cold sample 14 | 499.87 | 503.09 | met | extracted | stated by the kit |
-| box method, -40 to 125 C, mid-code | at most 60 | 18.362 | ppm/C | ff_hot | 11.27 | 18.362 | met | extracted | stated by the kit |
-| box method, -40 to 125 C, mid-code | at most 30 | 11.27 | ppm/C | tt | 11.27 | 11.27 | met (stretch) | extracted | stated by the kit |
-| mid-code output less code 0 output | at least 40 | 45.397 | mV | ff_hot | 45.397 | 45.529 | met on the schematic | extracted | as ngspice reads it |
-| code 31 output less mid-code output | at least 40 | 42.433 | mV | ss_cold | 42.433 | 42.542 | met on the schematic | extracted | as ngspice reads it |
-| largest step between adjacent codes | at most 3 | 2.8892 | mV | ff_hot | 2.8689 | 2.8892 | met on the schematic | extracted | as ngspice reads it |
-| smallest step between adjacent codes | at least 0 | 2.8115 | mV | ff_hot | 2.8115 | 2.8237 | met on the schematic | extracted | as ngspice reads it |
-| supply rejection at 1 kHz, mid-code, 2 pF load | at least 42 | 47.288 | dB | ss_cold | 47.288 | 51.155 | met on the schematic | extracted | as ngspice reads it |
-| from the start of a 10 us supply ramp to 1.62 V until within 1% of final value | at most 50 | 31.48 | us | ss_cold temp=-40 vdd=1.62 | 11.7 | 31.48 | met on the schematic | extracted | as ngspice reads it |
-| phase margin of the PTAT loop closed by A1 | at least 50 | 60.647 | deg | ff_hot | 60.647 | 74.931 | met on the schematic | extracted | as ngspice reads it |
-| phase margin of the converter loop closed by A2 | at least 50 | 66.647 | deg | ff_hot | 66.647 | 70.579 | met on the schematic | extracted | as ngspice reads it |
-| untrimmed output sigma at mid-code | at most 5 | 6.0299 | mV | tt, sigma of 20 samples | 6.0299 | 6.0299 | missed on the schematic (stretch) | extracted | as ngspice reads it |
-| model against transistors, output from -40 to 125 C | at most 2 | 0.0901 | mV | tt | 0.0901 | 0.0901 | met on the schematic | model and extracted | stated by the kit |
-| box method, -40 to 125 C, mid-code, the kit's resistor TC as ngspice reads it | at most 60 | 44.519 | ppm/C | ss_cold | 30.509 | 44.519 | met on the schematic (stretch) | extracted | as ngspice reads it |
+| output at mid-code after power-up, typical corner alone | at least 492.5, at most 507.5 | 501.12 | mV | tt | 501.12 | 501.12 | met on the schematic | extracted | as ngspice reads it |
+| output at mid-code after power-up, inside the trim range | at least 460, at most 540 | 497.11 | mV | ff_hot | 497.11 | 502.15 | met on the schematic | extracted | as ngspice reads it |
+| supply current in steady state, taken from a transient | at most 40 | 22.848 | uA | tt | 22.848 | 22.848 | met on the schematic | extracted | as ngspice reads it |
+| lowest output after one 27 C trim, -40 to 125 C, 1.62 to 1.98 V | at least 492.5 | 497.09 | mV | tt sample 1 | 497.09 | 500.54 | met | extracted | stated by the kit |
+| highest output after one 27 C trim, -40 to 125 C, 1.62 to 1.98 V | at most 507.5 | 502.47 | mV | ss_cold sample 6 | 498.81 | 502.47 | met | extracted | stated by the kit |
+| box method, -40 to 125 C, mid-code | at most 60 | 10.938 | ppm/C | ff_hot | 5.7784 | 10.938 | met | extracted | stated by the kit |
+| box method, -40 to 125 C, mid-code | at most 30 | 8.3334 | ppm/C | tt | 8.3334 | 8.3334 | met (stretch) | extracted | stated by the kit |
+| mid-code output less code 0 output | at least 40 | 44.945 | mV | ff_hot | 44.945 | 45.238 | met on the schematic | extracted | as ngspice reads it |
+| code 31 output less mid-code output | at least 40 | 42.017 | mV | ff_hot | 42.017 | 42.271 | met on the schematic | extracted | as ngspice reads it |
+| largest step between adjacent codes | at most 3 | 2.8627 | mV | tt | 2.8558 | 2.8627 | met on the schematic | extracted | as ngspice reads it |
+| smallest step between adjacent codes | at least 0 | 2.7836 | mV | ff_hot | 2.7836 | 2.8057 | met on the schematic | extracted | as ngspice reads it |
+| supply rejection at 1 kHz, mid-code, 2 pF load | at least 42 | 68.355 | dB | ss_cold | 68.355 | 75.629 | met on the schematic | extracted | as ngspice reads it |
+| from the start of a 10 us supply ramp to 1.62 V until within 1% of final value | at most 50 | 39.289 | us | ss_cold temp=-40 vdd=1.62 | 23.42 | 39.289 | met on the schematic | extracted | as ngspice reads it |
+| phase margin of the PTAT loop closed by A1 | at least 50 | 65.986 | deg | ff_hot | 65.986 | 68.808 | met on the schematic | extracted | as ngspice reads it |
+| phase margin of the converter loop closed by A2 | at least 50 | 101.76 | deg | ff_hot | 101.76 | 113.43 | met on the schematic | extracted | as ngspice reads it |
+| untrimmed output sigma at mid-code | at most 5 | 6.0752 | mV | tt, sigma of 20 samples | 6.0752 | 6.0752 | missed on the schematic (stretch) | extracted | as ngspice reads it |
+| model against transistors, output from -40 to 125 C | at most 2 | 0.1252 | mV | tt | 0.1252 | 0.1252 | met on the schematic | model and extracted | stated by the kit |
+| box method, -40 to 125 C, mid-code, the kit's resistor TC as ngspice reads it | at most 60 | 54.811 | ppm/C | ss_cold | 47.556 | 54.811 | met on the schematic (stretch) | extracted | as ngspice reads it |
 | pnp area ratio Q2:Q1 found by the model's fit from the core block | at least 7.5, at most 8.5 | 7.9231 |  | tt | 7.9231 | 7.9231 | met on the schematic | model fit of the extracted core | stated by the kit |
-| phase margin of the converter loop closed by A2, ff, -40 C, 1.98 V | at least 50 | 56.851 | deg | ff_hot temp=-40 | 56.851 | 56.851 | met on the schematic | extracted | as ngspice reads it |
-| largest step between adjacent codes, ff, -40 C, 1.98 V | at most 3 | 2.8726 | mV | ff_hot temp=-40 | 2.8726 | 2.8726 | met on the schematic | extracted | as ngspice reads it |
-| largest step between adjacent codes, ff, 125 C, 1.62 V | at most 3 | 2.8904 | mV | ff_hot vdd=1.62 | 2.8904 | 2.8904 | met on the schematic | extracted | as ngspice reads it |
+| phase margin of the PTAT loop closed by A1, ff, -40 C, 1.98 V | at least 50 | 65.991 | deg | ff_hot temp=-40 | 65.991 | 65.991 | met on the schematic | extracted | as ngspice reads it |
+| phase margin of the converter loop closed by A2, ff, -40 C, 1.98 V | at least 50 | 105.55 | deg | ff_hot temp=-40 | 105.55 | 105.55 | met on the schematic | extracted | as ngspice reads it |
+| largest step between adjacent codes, ff, -40 C, 1.98 V | at most 3 | 2.8524 | mV | ff_hot temp=-40 | 2.8524 | 2.8524 | met on the schematic | extracted | as ngspice reads it |
+| largest step between adjacent codes, ff, 125 C, 1.62 V | at most 3 | 2.8671 | mV | ff_hot vdd=1.62 | 2.8671 | 2.8671 | met on the schematic | extracted | as ngspice reads it |
+| largest deviation of vref from its settled value after a 1 us supply step, 1.62 to 1.98 V and back | at most 100 | 10.302 | mV | ss_cold | 5.0821 | 10.302 | met on the schematic | extracted | as ngspice reads it |
+| from the start of a 1 us supply step, 1.62 to 1.98 V and back, until vref stays within 1% of its settled value | at most 10 | 1.6681 | us | ss_cold | 1.0251 | 1.6681 | met on the schematic | extracted | as ngspice reads it |
+| shift of the mean vref under 100 mV sine ripple on 1.8 V, at the rejection dip and at 10 MHz, larger magnitude | at most 1 | 0.10985 | mV | ss_cold | 0.070121 | 0.10985 | met on the schematic | extracted | as ngspice reads it |
+| lowest supply rejection from 10 Hz to 10 MHz, 40 points a decade, mid-code, 2 pF load | at least 20 | 24.075 | dB | ss_cold | 24.075 | 27.926 | met on the schematic | extracted | as ngspice reads it |
+| highest vref during a 10 us supply ramp to 1.62 V and the settling after it | at most 550 | 502.15 | mV | ss_cold temp=-40 vdd=1.62 | 497.04 | 502.15 | met on the schematic | extracted | as ngspice reads it |
 
 The drawn core's own configuration, signoff/pheref_core.toml, holds zero DRC
 errors in the Magic and KLayout decks, the LVS match and one row, with the
@@ -131,14 +137,16 @@ other five cells as schematics.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| output at mid-code after power-up, drawn core extracted, inside the trim range | at least 460, at most 540 | 504.48 | mV | ss_cold | 502.13 | 504.48 | met |
+| output at mid-code after power-up, drawn core extracted, inside the trim range | at least 460, at most 540 | 497.11 | mV | ff_hot | 497.11 | 502.15 | met |
 
 ## 4. Open work
 
 signoff/pending lists what is still open: the stretch row of the untrimmed
 sigma, which is missed, and the second-order curvature correction, which is
-later work. The design review (doc/design_review.rst) gives every finding
-with the run that covers it, and doc/failures.rst the design failures met.
+later work. Power-up on supply ramps near 1 ms still overshoots by up to
+10 % (`make ramps`, datasheet section 11). The design review
+(doc/design_review.rst) gives every finding with the run that covers it,
+and doc/failures.rst the design failures met.
 
 ## 5. Use
 
