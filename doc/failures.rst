@@ -13,7 +13,8 @@ is named, the figures come from single ngspice runs of the bench decks, or
 of the decks that the trimmed bench writes for one sample, made while the
 failure was traced on the trees of commits 622d071 and b3d319a (notes 1 to
 4), 2897121 to 3d1dd88 (notes 5 to 12), 5fb9326 to b041b44 (notes 14 and
-15) or c601036 to 349c683 (notes 16 to 22) with the change described. Such a run takes the deck that ``signoff
+15), c601036 to 349c683 (notes 16 to 22) or eb8658d to 88407d1 (notes 23
+to 25) with the change described. Such a run takes the deck that ``signoff
 sim`` leaves in build/signoff and reruns it with the netlist or the include
 line edited by hand. No make target repeats them.
 
@@ -496,3 +497,45 @@ slewed back at 26 mV/us (0.2 uA into 7.6 pF). A clamp on the A2 output
 (two lvt diodes) changed the peak by 7 mV only. Fix: the A2 tail is half a
 mirror unit (0.5 uA) and ctat_gate has two diodes, which together with
 note 21 gave 546 mV at ss, -40 C (``make ramps``).
+
+23. Slow and false points of the chained sweep
+==============================================
+
+On the circuit of eb8658d the trimmed bench took 16 to 813 s a sample at
+ss_cold, with 1 to 50 mended points. Its starting guess held 14 nodes with
+the gates set for the landed circuit, so Newton failed from it and source
+stepping took 647 to 1438 iterations for an op, and every dc step of the
+legs failed its 500 iterations (itl2) and fell back to a whole op with
+stepping, one leg taking 84 s and landing at ctat_top = -7 kV. Fix: the
+guess covers all 32 named nodes from the typical op, and every point is an
+op started from the node voltages of the one before, with gmin stepping,
+source stepping and the transient op turned off, so an op that does not
+converge fails instead of landing elsewhere. The reset ops, the power-ups
+and the dc legs are removed. In the CI run at 1f0c24a the 60 samples took
+28 CPU-minutes and mended no point.
+
+24. Deck ops that landed on a false state
+=========================================
+
+After note 23 the deck benches still started their op from the static
+guess. At ss_cold (-40 C) Newton failed from it and source stepping decided
+the outcome: the supply step deck, whose supply is a PWL source, ended on
+vref = 26 mV with 0.3 uA in the core, while the psrr deck reached the right
+state. Fix: every deck that reads an op first powers the circuit up from
+0 V with ``uic``, sets the guess parameters behind its ``.nodeset`` from the
+final node voltages and runs the op from there with stepping turned off.
+The supply step deck now starts with the power-up and puts its edges
+after it.
+
+25. Injector fault no longer caught
+===================================
+
+With the gate nets held near vdd by the diodes, the circuit with the
+injector cut never leaves the zero state at any corner or temperature. The
+startup post rejected that state and printed no settling time, so the
+startup row had no value instead of a failing one, and signoff did not
+count the fault as caught (``signoff run`` at 8f6f86b). Fix: a run that
+ends in the zero state, with the core below a tenth of its design current
+and vref below a tenth of its window, reports the length of the run as its
+settling time. Any other rejected state still gives no figure. The fault
+then fails the startup row at every corner with 150 us.
