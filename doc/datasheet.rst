@@ -435,6 +435,12 @@ lowest value of 24 to 28 dB between 0.4 and 0.63 MHz, and rises again above
 the diode poles (run 1, curves of section 4). No filter is needed at vref
 for the rows of section 3, and vref keeps its 217 kOhm source resistance.
 
+The ripple bench finds the frequency of the lowest rejection at each corner
+(473, 398 and 631 kHz at tt, ss_cold and ff_hot) and applies 100 mV of sine
+ripple on 1.8 V there and at 10 MHz. The mean of vref moves by at most
+0.11 mV (run 1). The mirrors rectify the little ripple left on their gates
+alike, and the loops hold the mean of the core.
+
 The start-up sinks current from ptat_gate, which biases the core, both
 amplifier tails and the bias lines at once. A pull-up of two pfet_01v8
 0.5/20 um in series (0.17 to 0.54 uA over the corners and supplies) holds
