@@ -20,15 +20,18 @@ Cload vref 0 2p
 
 .option rshunt=1e12
 
-* The run holds 150 us after the ramp and steps at most a 4000th of it.
-.tran {tr/4000} {tr+150u} 0 {tr/4000} uic
+* The run holds 150 us after the ramp and steps at most a 4000th of it,
+* up to 1 us. The print step stays at 100 ns or less, since ngspice takes
+* a hundredth of it as its first step and the post expects the first point
+* within 10 ns of the start.
+.tran {min(tr/4000, 100n)} {tr+150u} 0 {min(tr/4000, 1u)} uic
 
 .control
 set num_threads=1
 save v(vref) v(vdd) v(xdut.ptat_top) v(xdut.unit_emitter) v(xdut.xcore.q2_emitter)
 + v(xdut.ctat_top) v(xdut.ptat_gate) v(xdut.ctat_gate)
 run
-wrdata startup.dat v(vref) v(vdd) v(xdut.ptat_top) v(xdut.unit_emitter)
+wrdata supply_ramp.dat v(vref) v(vdd) v(xdut.ptat_top) v(xdut.unit_emitter)
 + v(xdut.xcore.q2_emitter) v(xdut.ctat_top) v(xdut.ptat_gate) v(xdut.ctat_gate)
 .endc
 .end
