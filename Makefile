@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 VENV     := build/venv
 PYTHON   := $(VENV)/bin/python
 RUN      := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
-CELLS    := pheref_core pheref_ptat_amp pheref_ctat_amp pheref_mirror pheref_start pheref_trim
+CELLS    := pheref_core pheref_ptat_amp pheref_ctat_amp pheref_mirror pheref_start pheref_trim pheref_uvlo
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/pheref.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -171,10 +171,13 @@ crossings: all
 	cat $$summary; exit $$failed
 
 # ---------------------------------------------------------------- slow power-ups
-# Power-up over ramps of 100 us and 1 ms at tt, ss_cold and ff_hot (its
-# mid-code corner in the review configuration), at -40 and 125 C, once
-# outside CI. Every run is kept in the summary, failures too.
-RAMPS := 100e-6 1e-3
+# Power-up over ramps of 100 us and 10 ms, and a 50 us supply cut to 0 V,
+# at tt, ss_cold and ff_hot (its mid-code corner in the review
+# configuration), at -40 and 125 C, once outside CI. The 300 us and 1 ms
+# ramps are rows of the specification. Every run is kept in the summary,
+# failures too.
+RAMPS        := 100e-6 10e-3
+RAMP_CORNERS := ss_cold,tt,ff_hot_code16
 
 .PHONY: ramps
 
@@ -183,10 +186,43 @@ ramps: all
 	@summary=$(REVIEW_OUT)/ramps/summary.txt; : > $$summary; failed=0; \
 	for ramp in $(RAMPS); do \
 	    log=$(REVIEW_OUT)/ramps/ramp_$$ramp.log; \
-	    $(RUN) signoff sim review/pheref_review.toml startup_ramp --corner ss_cold,tt,ff_hot_code16 \
+	    $(RUN) signoff sim review/pheref_review.toml startup_ramp --corner $(RAMP_CORNERS) \
 	        --at temp=-40,125 --at tr=$$ramp -j 2 --out $(REVIEW_OUT)/ramps/run_$$ramp > $$log 2>&1 \
 	        || { echo "ramp $$ramp: no figure, see $$log" >> $$summary; failed=1; }; \
 	    grep -E "^startup_ramp " $$log >> $$summary; \
+	done; \
+	log=$(REVIEW_OUT)/ramps/cut.log; \
+	$(RUN) signoff sim review/pheref_review.toml supply_cut --corner $(RAMP_CORNERS) \
+	    --at temp=-40,125 -j 2 --out $(REVIEW_OUT)/ramps/run_cut > $$log 2>&1 \
+	    || { echo "cut: no figure, see $$log" >> $$summary; failed=1; }; \
+	grep -E "^supply_cut " $$log >> $$summary; \
+	cat $$summary; exit $$failed
+
+# ---------------------------------------------------------------- supply floor
+# The loops' floor and railed currents at the corners and the slow- and
+# fast-PMOS crossings, and the lockout thresholds over corners and 20
+# mismatch samples, once outside CI. Every run is kept in the summary.
+FLOOR_CORNERS := tt,ss_cold,ff_hot_code16,sf_cold,fs_cold
+
+.PHONY: floor
+
+floor: all
+	@mkdir -p $(REVIEW_OUT)/floor
+	@summary=$(REVIEW_OUT)/floor/summary.txt; : > $$summary; failed=0; \
+	for bench in floor loop_limits; do \
+	    log=$(REVIEW_OUT)/floor/$$bench.log; \
+	    $(RUN) signoff sim review/pheref_review.toml $$bench --corner $(FLOOR_CORNERS) \
+	        --at temp=-40,125 --at vdd=1.8 -j 4 --out $(REVIEW_OUT)/floor/run_$$bench > $$log 2>&1 \
+	        || { echo "$$bench: no figure, see $$log" >> $$summary; failed=1; }; \
+	    grep -E "^$$bench " $$log >> $$summary; \
+	done; \
+	for samples in 0 20; do \
+	    corners=tt,ss,ff,sf,fs; [ $$samples -eq 0 ] || corners=tt; \
+	    log=$(REVIEW_OUT)/floor/uvlo_$$samples.log; \
+	    $(RUN) signoff sim review/uvlo.toml uvlo --corner $$corners --at temp=-40,27,125 \
+	        --samples $$samples -j 4 --out $(REVIEW_OUT)/floor/run_uvlo_$$samples > $$log 2>&1 \
+	        || { echo "uvlo $$samples samples: no figure, see $$log" >> $$summary; failed=1; }; \
+	    grep -E "^uvlo " $$log >> $$summary; \
 	done; \
 	cat $$summary; exit $$failed
 

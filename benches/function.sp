@@ -11,6 +11,7 @@ pheref function: supply ramp, then steady state at mid-code
 .include $ROOT/build/netlist/pheref_mirror.spice
 .include $ROOT/build/netlist/pheref_start.spice
 .include $ROOT/build/netlist/pheref_trim.spice
+.include $ROOT/build/netlist/pheref_uvlo.spice
 
 * supply and trim pins, 10 us ramp, mid-code 10000
 Vsup   supply 0 PWL(0 0 10u {vdd})

@@ -15,4 +15,9 @@
 + v(xdut.a2_drain_n)=0.42 v(xdut.xa2.comp)=0.42 v(xdut.xa2.drive)=0.64
 + v(xdut.xa2.nd_source)=0.101 v(xdut.pbias)={vdd-1.20} v(xdut.nbias)=0.655
 + v(xdut.start_sense)=0.035 v(xdut.xstart.pull)={vdd-0.22} v(xdut.xstart.pullb)={vdd}
-+ v(xdut.xstart.refb)={vdd} v(xdut.xstart.injg)=0.009
++ v(xdut.xstart.refb)={vdd} v(xdut.xstart.injg)=0.009 v(xdut.xstart.injs)=0
++ v(xdut.rst)=0 v(xdut.rstb)={vdd} v(xdut.xuvlo.top1)={0.762*vdd}
++ v(xdut.xuvlo.top2)={0.524*vdd} v(xdut.xuvlo.top3)={0.286*vdd}
++ v(xdut.xuvlo.tap)={0.0477*vdd} v(xdut.xuvlo.mid)=0.0002 v(xdut.xuvlo.stack1)={vdd-0.06}
++ v(xdut.xuvlo.stack2)={vdd-0.13} v(xdut.xuvlo.stack3)={vdd-0.22}
++ v(xdut.xuvlo.sense)={vdd-0.33} v(xdut.xuvlo.load)={0.5*vdd-0.165} v(xdut.xuvlo.flag)=0

@@ -20,15 +20,16 @@ Rtrim0 drive0 trim0 1k
 
 xcore 0 unit_emitter ptat_top ctat_top vref rout_b4 rout_b3 rout_b2 rout_b1 rout_b0
 +     a1_tail a1_drain_p a1_drain_n a2_tail a2_drain_p a2_drain_n pheref_core
-xa1 vdd 0 a1_tail a1_drain_p a1_drain_n ptat_drive ptat_gate pbias
+xa1 vdd 0 a1_tail a1_drain_p a1_drain_n ptat_drive ptat_gate pbias rst
 +   pheref_ptat_amp
-xa2 vdd 0 a2_tail a2_drain_p a2_drain_n ctat_drive ptat_gate pbias
+xa2 vdd 0 a2_tail a2_drain_p a2_drain_n ctat_drive ptat_gate pbias rst
 +   pheref_ctat_amp
-xmirror vdd 0 ptat_gate ctat_gate unit_emitter ptat_top ctat_top vref nbias pbias
+xmirror vdd 0 ptat_gate ctat_gate unit_emitter ptat_top ctat_top vref nbias pbias rstb
 +       pheref_mirror
-xstart vdd 0 nbias ptat_gate start_sense pheref_start
+xstart vdd 0 nbias ptat_gate start_sense rstb pheref_start
 xtrim vdd 0 trim4 trim3 trim2 trim1 trim0 rout_b4 rout_b3 rout_b2 rout_b1 rout_b0
 +     pheref_trim
+xuvlo vdd 0 rst rstb pheref_uvlo
 Cload vref 0 2p
 
 * probes
@@ -52,6 +53,10 @@ Iinj2 0 ctat_drive DC 0 AC 0
 + guess_a2_drain_n=0 guess_xa2_comp=0 guess_xa2_drive=0 guess_xa2_nd_source=0
 + guess_pbias=0 guess_nbias=0 guess_start_sense=0 guess_xstart_pull=0
 + guess_xstart_pullb=0 guess_xstart_refb=0 guess_xstart_injg=0
++ guess_rst=0 guess_rstb=0 guess_xuvlo_top1=0 guess_xuvlo_top2=0 guess_xuvlo_top3=0
++ guess_xuvlo_tap=0 guess_xuvlo_mid=0 guess_xuvlo_stack1=0 guess_xuvlo_stack2=0
++ guess_xuvlo_stack3=0 guess_xuvlo_sense=0 guess_xuvlo_load=0 guess_xuvlo_flag=0
++ guess_xstart_injs=0
 .nodeset v(vref)={guess_vref} v(ptat_top)={guess_ptat_top}
 + v(xcore.q2_emitter)={guess_xcore_q2_emitter} v(unit_emitter)={guess_unit_emitter}
 + v(ctat_top)={guess_ctat_top} v(ptat_gate)={guess_ptat_gate}
@@ -67,6 +72,13 @@ Iinj2 0 ctat_drive DC 0 AC 0
 + v(start_sense)={guess_start_sense} v(xstart.pull)={guess_xstart_pull}
 + v(xstart.pullb)={guess_xstart_pullb} v(xstart.refb)={guess_xstart_refb}
 + v(xstart.injg)={guess_xstart_injg}
++ v(rst)={guess_rst} v(rstb)={guess_rstb} v(xuvlo.top1)={guess_xuvlo_top1}
++ v(xuvlo.top2)={guess_xuvlo_top2} v(xuvlo.top3)={guess_xuvlo_top3}
++ v(xuvlo.tap)={guess_xuvlo_tap} v(xuvlo.mid)={guess_xuvlo_mid}
++ v(xuvlo.stack1)={guess_xuvlo_stack1} v(xuvlo.stack2)={guess_xuvlo_stack2}
++ v(xuvlo.stack3)={guess_xuvlo_stack3} v(xuvlo.sense)={guess_xuvlo_sense}
++ v(xuvlo.load)={guess_xuvlo_load} v(xuvlo.flag)={guess_xuvlo_flag}
++ v(xstart.injs)={guess_xstart_injs}
 
 .control
 set num_threads=1
@@ -77,6 +89,9 @@ save v(ptat_drive) v(ctat_drive) v(vref) v(ptat_top) v(xcore.q2_emitter) v(unit_
 + v(xa1.drive) v(xa1.nd_source) v(a2_tail) v(a2_drain_p) v(a2_drain_n) v(xa2.comp)
 + v(xa2.drive) v(xa2.nd_source) v(pbias) v(nbias) v(start_sense) v(xstart.pull)
 + v(xstart.pullb) v(xstart.refb) v(xstart.injg) i(vinj1) i(vinj2)
++ v(rst) v(rstb) v(xuvlo.top1) v(xuvlo.top2) v(xuvlo.top3) v(xuvlo.tap) v(xuvlo.mid)
++ v(xuvlo.stack1) v(xuvlo.stack2) v(xuvlo.stack3) v(xuvlo.sense) v(xuvlo.load)
++ v(xuvlo.flag) v(xstart.injs)
 
 * power-up, then its last point as the guess
 tran 200n 80u 0 200n uic
@@ -113,6 +128,20 @@ let guess_xstart_pull      = v(xstart.pull)[last]
 let guess_xstart_pullb     = v(xstart.pullb)[last]
 let guess_xstart_refb      = v(xstart.refb)[last]
 let guess_xstart_injg      = v(xstart.injg)[last]
+let guess_rst              = v(rst)[last]
+let guess_rstb             = v(rstb)[last]
+let guess_xuvlo_top1       = v(xuvlo.top1)[last]
+let guess_xuvlo_top2       = v(xuvlo.top2)[last]
+let guess_xuvlo_top3       = v(xuvlo.top3)[last]
+let guess_xuvlo_tap        = v(xuvlo.tap)[last]
+let guess_xuvlo_mid        = v(xuvlo.mid)[last]
+let guess_xuvlo_stack1     = v(xuvlo.stack1)[last]
+let guess_xuvlo_stack2     = v(xuvlo.stack2)[last]
+let guess_xuvlo_stack3     = v(xuvlo.stack3)[last]
+let guess_xuvlo_sense      = v(xuvlo.sense)[last]
+let guess_xuvlo_load       = v(xuvlo.load)[last]
+let guess_xuvlo_flag       = v(xuvlo.flag)[last]
+let guess_xstart_injs      = v(xstart.injs)[last]
 alterparam guess_vref             = $&guess_vref
 alterparam guess_ptat_top         = $&guess_ptat_top
 alterparam guess_xcore_q2_emitter = $&guess_xcore_q2_emitter
@@ -145,6 +174,20 @@ alterparam guess_xstart_pull      = $&guess_xstart_pull
 alterparam guess_xstart_pullb     = $&guess_xstart_pullb
 alterparam guess_xstart_refb      = $&guess_xstart_refb
 alterparam guess_xstart_injg      = $&guess_xstart_injg
+alterparam guess_rst              = $&guess_rst
+alterparam guess_rstb             = $&guess_rstb
+alterparam guess_xuvlo_top1       = $&guess_xuvlo_top1
+alterparam guess_xuvlo_top2       = $&guess_xuvlo_top2
+alterparam guess_xuvlo_top3       = $&guess_xuvlo_top3
+alterparam guess_xuvlo_tap        = $&guess_xuvlo_tap
+alterparam guess_xuvlo_mid        = $&guess_xuvlo_mid
+alterparam guess_xuvlo_stack1     = $&guess_xuvlo_stack1
+alterparam guess_xuvlo_stack2     = $&guess_xuvlo_stack2
+alterparam guess_xuvlo_stack3     = $&guess_xuvlo_stack3
+alterparam guess_xuvlo_sense      = $&guess_xuvlo_sense
+alterparam guess_xuvlo_load       = $&guess_xuvlo_load
+alterparam guess_xuvlo_flag       = $&guess_xuvlo_flag
+alterparam guess_xstart_injs      = $&guess_xstart_injs
 
 reset
 op

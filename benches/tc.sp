@@ -42,6 +42,10 @@ Cload vref 0 2p
 + guess_a2_drain_n=0 guess_xa2_comp=0 guess_xa2_drive=0 guess_xa2_nd_source=0
 + guess_pbias=0 guess_nbias=0 guess_start_sense=0 guess_xstart_pull=0
 + guess_xstart_pullb=0 guess_xstart_refb=0 guess_xstart_injg=0
++ guess_rst=0 guess_rstb=0 guess_xuvlo_top1=0 guess_xuvlo_top2=0 guess_xuvlo_top3=0
++ guess_xuvlo_tap=0 guess_xuvlo_mid=0 guess_xuvlo_stack1=0 guess_xuvlo_stack2=0
++ guess_xuvlo_stack3=0 guess_xuvlo_sense=0 guess_xuvlo_load=0 guess_xuvlo_flag=0
++ guess_xstart_injs=0
 .nodeset v(vref)={guess_vref} v(xdut.ptat_top)={guess_ptat_top}
 + v(xdut.xcore.q2_emitter)={guess_xcore_q2_emitter}
 + v(xdut.unit_emitter)={guess_unit_emitter} v(xdut.ctat_top)={guess_ctat_top}
@@ -59,6 +63,14 @@ Cload vref 0 2p
 + v(xdut.start_sense)={guess_start_sense} v(xdut.xstart.pull)={guess_xstart_pull}
 + v(xdut.xstart.pullb)={guess_xstart_pullb} v(xdut.xstart.refb)={guess_xstart_refb}
 + v(xdut.xstart.injg)={guess_xstart_injg}
++ v(xdut.rst)={guess_rst} v(xdut.rstb)={guess_rstb}
++ v(xdut.xuvlo.top1)={guess_xuvlo_top1} v(xdut.xuvlo.top2)={guess_xuvlo_top2}
++ v(xdut.xuvlo.top3)={guess_xuvlo_top3} v(xdut.xuvlo.tap)={guess_xuvlo_tap}
++ v(xdut.xuvlo.mid)={guess_xuvlo_mid} v(xdut.xuvlo.stack1)={guess_xuvlo_stack1}
++ v(xdut.xuvlo.stack2)={guess_xuvlo_stack2}
++ v(xdut.xuvlo.stack3)={guess_xuvlo_stack3} v(xdut.xuvlo.sense)={guess_xuvlo_sense}
++ v(xdut.xuvlo.load)={guess_xuvlo_load} v(xdut.xuvlo.flag)={guess_xuvlo_flag}
++ v(xdut.xstart.injs)={guess_xstart_injs}
 
 .control
 set num_threads=1
@@ -72,6 +84,10 @@ save v(vref) v(xdut.ptat_top) v(xdut.xcore.q2_emitter) v(xdut.unit_emitter)
 + v(xdut.a2_drain_n) v(xdut.xa2.comp) v(xdut.xa2.drive) v(xdut.xa2.nd_source)
 + v(xdut.pbias) v(xdut.nbias) v(xdut.start_sense) v(xdut.xstart.pull)
 + v(xdut.xstart.pullb) v(xdut.xstart.refb) v(xdut.xstart.injg)
++ v(xdut.rst) v(xdut.rstb) v(xdut.xuvlo.top1) v(xdut.xuvlo.top2) v(xdut.xuvlo.top3)
++ v(xdut.xuvlo.tap) v(xdut.xuvlo.mid) v(xdut.xuvlo.stack1) v(xdut.xuvlo.stack2)
++ v(xdut.xuvlo.stack3) v(xdut.xuvlo.sense) v(xdut.xuvlo.load) v(xdut.xuvlo.flag)
++ v(xdut.xstart.injs)
 
 * power-up at the first temperature, then its last point as the guess
 option temp=-40
@@ -109,6 +125,20 @@ let guess_xstart_pull      = v(xdut.xstart.pull)[last]
 let guess_xstart_pullb     = v(xdut.xstart.pullb)[last]
 let guess_xstart_refb      = v(xdut.xstart.refb)[last]
 let guess_xstart_injg      = v(xdut.xstart.injg)[last]
+let guess_rst              = v(xdut.rst)[last]
+let guess_rstb             = v(xdut.rstb)[last]
+let guess_xuvlo_top1       = v(xdut.xuvlo.top1)[last]
+let guess_xuvlo_top2       = v(xdut.xuvlo.top2)[last]
+let guess_xuvlo_top3       = v(xdut.xuvlo.top3)[last]
+let guess_xuvlo_tap        = v(xdut.xuvlo.tap)[last]
+let guess_xuvlo_mid        = v(xdut.xuvlo.mid)[last]
+let guess_xuvlo_stack1     = v(xdut.xuvlo.stack1)[last]
+let guess_xuvlo_stack2     = v(xdut.xuvlo.stack2)[last]
+let guess_xuvlo_stack3     = v(xdut.xuvlo.stack3)[last]
+let guess_xuvlo_sense      = v(xdut.xuvlo.sense)[last]
+let guess_xuvlo_load       = v(xdut.xuvlo.load)[last]
+let guess_xuvlo_flag       = v(xdut.xuvlo.flag)[last]
+let guess_xstart_injs      = v(xdut.xstart.injs)[last]
 alterparam guess_vref             = $&guess_vref
 alterparam guess_ptat_top         = $&guess_ptat_top
 alterparam guess_xcore_q2_emitter = $&guess_xcore_q2_emitter
@@ -141,6 +171,20 @@ alterparam guess_xstart_pull      = $&guess_xstart_pull
 alterparam guess_xstart_pullb     = $&guess_xstart_pullb
 alterparam guess_xstart_refb      = $&guess_xstart_refb
 alterparam guess_xstart_injg      = $&guess_xstart_injg
+alterparam guess_rst              = $&guess_rst
+alterparam guess_rstb             = $&guess_rstb
+alterparam guess_xuvlo_top1       = $&guess_xuvlo_top1
+alterparam guess_xuvlo_top2       = $&guess_xuvlo_top2
+alterparam guess_xuvlo_top3       = $&guess_xuvlo_top3
+alterparam guess_xuvlo_tap        = $&guess_xuvlo_tap
+alterparam guess_xuvlo_mid        = $&guess_xuvlo_mid
+alterparam guess_xuvlo_stack1     = $&guess_xuvlo_stack1
+alterparam guess_xuvlo_stack2     = $&guess_xuvlo_stack2
+alterparam guess_xuvlo_stack3     = $&guess_xuvlo_stack3
+alterparam guess_xuvlo_sense      = $&guess_xuvlo_sense
+alterparam guess_xuvlo_load       = $&guess_xuvlo_load
+alterparam guess_xuvlo_flag       = $&guess_xuvlo_flag
+alterparam guess_xstart_injs      = $&guess_xstart_injs
 
 * each op from the one before it
 foreach temp_c -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125
@@ -184,6 +228,20 @@ foreach temp_c -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 
   alterparam guess_xstart_pullb     = $&v(xdut.xstart.pullb)
   alterparam guess_xstart_refb      = $&v(xdut.xstart.refb)
   alterparam guess_xstart_injg      = $&v(xdut.xstart.injg)
+  alterparam guess_rst              = $&v(xdut.rst)
+  alterparam guess_rstb             = $&v(xdut.rstb)
+  alterparam guess_xuvlo_top1       = $&v(xdut.xuvlo.top1)
+  alterparam guess_xuvlo_top2       = $&v(xdut.xuvlo.top2)
+  alterparam guess_xuvlo_top3       = $&v(xdut.xuvlo.top3)
+  alterparam guess_xuvlo_tap        = $&v(xdut.xuvlo.tap)
+  alterparam guess_xuvlo_mid        = $&v(xdut.xuvlo.mid)
+  alterparam guess_xuvlo_stack1     = $&v(xdut.xuvlo.stack1)
+  alterparam guess_xuvlo_stack2     = $&v(xdut.xuvlo.stack2)
+  alterparam guess_xuvlo_stack3     = $&v(xdut.xuvlo.stack3)
+  alterparam guess_xuvlo_sense      = $&v(xdut.xuvlo.sense)
+  alterparam guess_xuvlo_load       = $&v(xdut.xuvlo.load)
+  alterparam guess_xuvlo_flag       = $&v(xdut.xuvlo.flag)
+  alterparam guess_xstart_injs      = $&v(xdut.xstart.injs)
 end
 .endc
 .end

@@ -41,6 +41,9 @@ STEP_VIEW_S     = (5e-6, 25e-6)   # before and after each edge
 STARTUP_CORNERS = ("ss_cold", "tt")
 STARTUP_TEMPS_C = (-40.0, 125.0)
 STARTUP_VIEW_S  = 60e-6
+HISTORY_CORNER  = "tt"
+HISTORY_TEMP_C  = 125.0
+HISTORY_RAMP_S  = 1e-3
 TRIM_VECTORS    = ["code", "vref", "ptat_top", "q2_emitter", "unit_emitter", "ctat_top"]
 LOOPS           = {"a1": "A1 (PTAT loop)", "a2": "A2 (converter loop)"}
 MID_CODE_TEXT   = "mid-code 10000"
@@ -66,8 +69,8 @@ def sim_command(bench, corner, at=None):
     out = RUNS / f"{bench}_{corner}"
     words = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", str(CORES),
              "--out", str(out)]
-    if at:
-        words += ["--at", at]
+    for setting in [at] if isinstance(at, str) else at or []:
+        words += ["--at", setting]
     return words, out
 
 
@@ -569,6 +572,32 @@ def plot_startup(runs, corner, supply):
     return canvas
 
 
+def plot_history(dips, ramp, corner, temp):
+    """vdd and vref through the two brown-out dips, and through the 1 ms ramp."""
+    dip_time, dip_vdd, dip_vref, dip_figures = dips
+    ramp_time, ramp_vdd, ramp_vref, ramp_figures = ramp
+    legend = [(f"dips to 1.4 and 0.9 V, vref at most "
+               f"{dip_figures['dip_over_mv']:+.2f} mV above its value", COLORS["a1"], None),
+              (f"1 ms ramp, vref at most {ramp_figures['over_mv']:+.2f} mV above its value",
+               COLORS["a2"], None)]
+    canvas, top = frame(760, f"Supply history, {corner}, {temp:g} {DEGREE}C, {MID_CODE_TEXT}, "
+                             f"{SOURCE}", legend)
+    bottom = canvas.height - BOTTOM
+    half = (bottom - top) / 2
+    sections = [(dip_time, dip_vdd, dip_vref, COLORS["a1"], top, top + half - 36, 25),
+                (ramp_time, ramp_vdd, ramp_vref, COLORS["a2"], top + half + 12, bottom, 100)]
+    for time, vdd, vref, color, upper, lower, step in sections:
+        middle = upper + (lower - upper) * 0.4
+        x_axis = Axis(linear_ticks(0, time[-1] * 1e6, step=step), LEFT, WIDTH - RIGHT)
+        supply = Axis(linear_ticks(0, 2.0, step=0.5), middle - 10, upper)
+        output = Axis(linear_ticks(0, max(0.6, float(vref.max())), step=0.1), lower, middle + 10)
+        draw_axes(canvas, x_axis, supply, None, "vdd (V)", x_ticks=False)
+        draw_axes(canvas, x_axis, output, f"Time ({MICRO}s)", "vref (V)")
+        draw_curve(canvas, x_axis, supply, time * 1e6, vdd, color)
+        draw_curve(canvas, x_axis, output, time * 1e6, vref, color)
+    return canvas
+
+
 def plot_loops(curves, figures, corner):
     _, supply, temp, _, _ = corner_conditions(corner)
     legend = [(f"{LOOPS[loop]}, {figures[f'ugf_{loop}_khz']:.0f} kHz, "
@@ -699,6 +728,32 @@ def startup(commit):
     raise CurveError("startup failed at every corner: " + " | ".join(failures))
 
 
+def history_curve(folder, source, figures):
+    data = read_wrdata(Path(folder) / source, benchpost.TRAN_NODES)
+    return data["scale"], data["vdd"], data["vref"], figures
+
+
+def history(commit):
+    temp = f"temp={HISTORY_TEMP_C:g}"
+    dip_command, dip_out = run_sim("brownout", HISTORY_CORNER, temp)
+    found = temperature_runs(dip_out, "brownout", HISTORY_CORNER)
+    folder, supply = found[HISTORY_TEMP_C]
+    dips = history_curve(folder, "brownout.dat", benchpost.brownout(folder, supply))
+    ramp_command, ramp_out = run_sim("supply_ramp", HISTORY_CORNER,
+                                     [temp, f"tr={HISTORY_RAMP_S:g}"])
+    folders = sorted((ramp_out / "spec" / "supply_ramp").glob(f"{HISTORY_CORNER}_temp_*"))
+    if len(folders) != 1:
+        raise CurveError(f"supply_ramp: expected one run under {ramp_out}, found {len(folders)}")
+    ramp = history_curve(folders[0], "supply_ramp.dat",
+                         benchpost.supply_ramp(folders[0], supply, HISTORY_RAMP_S))
+    values = [f"dips: {name} {dips[3][f'{name}_over_mv']:+.3f} mV above, settled in "
+              f"{dips[3][f'{name}_settle_us']:.1f} us" for name in benchpost.BROWNOUT_DIPS_V]
+    values.append(f"1 ms ramp: {ramp[3]['over_mv']:+.3f} mV above, settled in "
+                  f"{ramp[3]['settle_us']:.1f} us")
+    finish(plot_history(dips, ramp, HISTORY_CORNER, HISTORY_TEMP_C), "supply_history.png",
+           [dip_command, ramp_command], commit, values)
+
+
 def loop_gain(commit):
     command, out = run_sim("loops", "tt")
     curves, figures = loop_curves(run_folder(out, "loops", "tt"), corner_conditions("tt")[1])
@@ -710,7 +765,8 @@ def loop_gain(commit):
 
 
 PLOTTERS = {"temperature": temperature, "trim": trim_transfer, "psrr": psrr,
-            "step": supply_step, "startup": startup, "loops": loop_gain}
+            "step": supply_step, "startup": startup, "loops": loop_gain,
+            "history": history}
 
 
 def main(argv=None):

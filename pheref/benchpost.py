@@ -44,6 +44,35 @@ STEP_SETTLED_S  = 4e-6       # window before each edge and the end
 STEP_DRIFT_V    = 1e-4       # between the two halves of that window
 SUPPLY_TOL_V    = 0.01       # vdd against the deck's waveform, 10 Ohm drop included
 
+# startup.sp: a 10 us ramp from 0 V to vdd; the review decks set other lengths
+STARTUP_RAMP_S  = 10e-6
+FINAL_WINDOW_S  = 10e-6      # the final value is the mean vref over the last 10 us
+FINAL_DRIFT_V   = 1e-4       # between the two halves of that window
+
+# supply_ramp.sp: a ramp from 0 V to vdd over tr, then held
+RAMP_HOLD_S     = 60e-6      # 50 us of settling and the final window
+
+# brownout.sp and the supply cut of the review: a 10 us power-up to vdd and
+# 50 us settled, then one dip after another, each a 1 us fall, 50 us low, a
+# 10 us return to the level after the dips and 60 us settled there
+DIP_POWER_UP_S  = 10e-6
+DIP_FIRST_S     = 60e-6
+DIP_FALL_S      = 1e-6
+DIP_LOW_S       = 50e-6
+DIP_RETURN_S    = 10e-6
+DIP_SETTLED_S   = 60e-6
+DIP_PERIOD_S    = DIP_FALL_S + DIP_LOW_S + DIP_RETURN_S + DIP_SETTLED_S
+BROWNOUT_DIPS_V = {"dip_high": 1.4, "dip_low": 0.9}     # in the order of the deck
+CUT_DIPS_V      = {"cut": 0.0}
+
+# floor.sp of the review: a 10 us power-up to vdd, settled until 50 us, then
+# a fall of 1 mV/us to 1.0 V at 850 us
+FLOOR_SETTLED_S = 50e-6
+FLOOR_END_S     = 850e-6
+FLOOR_END_V     = 1.0
+FLOOR_DEV_V     = 2e-3       # vref off its settled value: below the floor
+RAIL_MARGIN_V   = 0.15       # a drive this close to vdd has railed
+
 # ripple.sp: settled at 1.8 V, 100 mV of sine from 5 us to 17 us
 RIPPLE_SUPPLY_V    = 1.8
 RIPPLE_AMPLITUDE_V = 0.1
@@ -58,6 +87,7 @@ RIPPLE_TOL_V       = 0.005   # vdd against the sine, 10 Ohm drop included
 
 TRAN_NODES = ["vref", "vdd", "ptat_top", "unit_emitter", "q2_emitter",
               "ctat_top", "ptat_gate", "ctat_gate"]
+FLOOR_NODES = TRAN_NODES + ["a1_drive", "a2_drive"]
 
 
 class BenchError(RuntimeError):
@@ -316,12 +346,22 @@ def never_started(final, current, window=VREF_WINDOW_V):
             and abs(final) < DEAD_SHARE * window[0])
 
 
-def startup(folder, vdd, window=VREF_WINDOW_V):
-    data = read_wrdata(folder / "startup.dat", TRAN_NODES)
+def ramp_supply(time, vdd, ramp_s):
+    """A supply that ramps from 0 V to vdd over ramp_s and holds there."""
+    return np.interp(time, [0, ramp_s], [0, vdd])
+
+
+def startup(folder, vdd, window=VREF_WINDOW_V, ramp_s=STARTUP_RAMP_S):
+    source = "startup.dat"
+    data = read_wrdata(folder / source, TRAN_NODES)
     time = data["scale"]
     # With uic the first point lies a step after the ramp starts at t = 0.
     if not 0 <= time[0] < UIC_FIRST_S:
         raise BenchError(f"the transient starts at {time[0] * 1e9:.1f} ns, not at the ramp")
+    if time[-1] < ramp_s + FINAL_WINDOW_S - 1e-12:
+        raise BenchError(f"{source} ends at {time[-1] * 1e6:.2f} us, before the end of the "
+                         f"{ramp_s * 1e6:g} us ramp and the final window after it")
+    check_supply(time, data["vdd"], ramp_supply(time, vdd, ramp_s), SUPPLY_TOL_V, source)
     end = time >= time[-1] - 10e-6
     nodes = {name: data[name] for name in TRAN_NODES}
     final = float(np.mean(data["vref"][end]))
@@ -335,14 +375,19 @@ def startup(folder, vdd, window=VREF_WINDOW_V):
         print(f"benchpost startup: the core never started, so settle_us is the length "
               f"of the run, {time[-1] * 1e6:g} us", file=sys.stderr)
         return {"settle_us": time[-1] * 1e6, "vout_final_mv": final * 1e3,
-                "vref_peak_mv": peak_mv}
+                "vref_peak_mv": peak_mv, "over_mv": peak_mv - final * 1e3,
+                "settle_after_ramp_us": time[-1] * 1e6}
     check_operating_point(final, current, {n: v[end] for n, v in nodes.items()},
                           float(data["vdd"].max()), window=window)
+    _settled_means(data, halves(time[-1] - FINAL_WINDOW_S, time[-1]), float(data["vdd"].max()),
+                   FINAL_DRIFT_V, source, window)
     settle = time[0] + measure.settle_time(time, data["vref"], time[0], final, SETTLE_BAND)
-    return {"settle_us": settle * 1e6, "vout_final_mv": final * 1e3, "vref_peak_mv": peak_mv}
+    after_ramp = measure.settle_time(time, data["vref"], ramp_s, final, SETTLE_BAND)
+    return {"settle_us": settle * 1e6, "vout_final_mv": final * 1e3, "vref_peak_mv": peak_mv,
+            "over_mv": peak_mv - final * 1e3, "settle_after_ramp_us": after_ramp * 1e6}
 
 
-def _settled_means(data, windows, supply, drift, source):
+def _settled_means(data, windows, supply, drift, source, window=VREF_WINDOW_V):
     """Mean vref over each of the given windows, after checking the op over all
     of them and that the means of the last two differ by at most drift."""
     time, vref = data["scale"], data["vref"]
@@ -351,10 +396,10 @@ def _settled_means(data, windows, supply, drift, source):
     nodes = {node: data[node][inside] for node in TRAN_NODES}
     current = core_current(nodes["ptat_top"], nodes["q2_emitter"])
     try:
-        check_operating_point(nodes["vref"], current, nodes, supply)
+        check_operating_point(nodes["vref"], current, nodes, supply, window=window)
     except BenchError as error:
         raise BenchError(f"{source}, {start * 1e6:.2f} to {stop * 1e6:.2f} us: {error}") from None
-    means = [measure.time_average(time, vref, *window) for window in windows]
+    means = [measure.time_average(time, vref, *span) for span in windows]
     if abs(means[-1] - means[-2]) > drift:
         raise BenchError(f"{source}: vref still moves, its mean goes from "
                          f"{means[-2] * 1e3:.4f} to {means[-1] * 1e3:.4f} mV between "
@@ -416,6 +461,147 @@ def supply_step(folder, vdd):
                                  abs(figures["step_down_dev_mv"]))
     figures["step_settle_us"] = max(figures["step_up_settle_us"],
                                     figures["step_down_settle_us"])
+    return figures
+
+
+# ----------------------------------------------------------------------
+# Supply history
+# ----------------------------------------------------------------------
+def final_state(data, stop, supply, source):
+    """Mean vref over the final window that ends at stop, and whether the core
+    sits in the zero state there. Outside that state the op is checked over
+    the window and vref must hold still between its halves."""
+    time = data["scale"]
+    start = stop - FINAL_WINDOW_S
+    inside = _window(data, start, stop)
+    current = core_current(data["ptat_top"][inside], data["q2_emitter"][inside])
+    final = measure.time_average(time, data["vref"], start, stop)
+    if never_started(final, current):
+        return final, True
+    means = _settled_means(data, halves(start, stop), supply, FINAL_DRIFT_V, source)
+    return sum(means) / 2, False
+
+
+def after_change(data, start, level_at, stop, supply, source):
+    """Highest vref from start to stop less the value it settles to before stop,
+    and the time from level_at, where the supply reaches its level, until vref
+    stays within 1% of that value. A core left in the zero state has not
+    settled by the end of the run."""
+    time, vref = data["scale"], data["vref"]
+    final, dead = final_state(data, stop, supply, source)
+    span = (time >= start) & (time <= stop)
+    over = float(vref[span].max()) - final
+    if dead:
+        print(f"benchpost: {source}: the core is off before {stop * 1e6:g} us, so the "
+              f"settling time is the length of the run, {time[-1] * 1e6:g} us", file=sys.stderr)
+        settle = float(time[-1])
+    else:
+        settle = measure.settle_time(time[span], vref[span], level_at, final, SETTLE_BAND)
+    return {"over_mv": over * 1e3, "settle_us": settle * 1e6, "final_mv": final * 1e3}
+
+
+def supply_ramp(folder, vdd, ramp_s):
+    """Overshoot and settling of vref after a power-up over a ramp of ramp_s."""
+    source = "supply_ramp.dat"
+    data = read_wrdata(folder / source, TRAN_NODES)
+    time = data["scale"]
+    if not 0 <= time[0] < UIC_FIRST_S or time[-1] < ramp_s + RAMP_HOLD_S - 1e-12:
+        raise BenchError(f"{source} runs from {time[0] * 1e6:.2f} to {time[-1] * 1e6:.2f} us, "
+                         f"not from the start of the ramp at 0 to at least "
+                         f"{(ramp_s + RAMP_HOLD_S) * 1e6:g} us")
+    check_supply(time, data["vdd"], ramp_supply(time, vdd, ramp_s), SUPPLY_TOL_V, source)
+    result = after_change(data, time[0], ramp_s, time[-1], vdd, source)
+    return {"over_mv": result["over_mv"], "settle_us": result["settle_us"],
+            "vout_final_mv": result["final_mv"]}
+
+
+def dip_supply(time, vdd, levels, back):
+    """The supply of a dip deck: the power-up to vdd, then a dip to each level
+    in turn, each returning to back."""
+    knots, values = [0.0, DIP_POWER_UP_S], [0.0, vdd]
+    for index, level in enumerate(levels):
+        start = DIP_FIRST_S + index * DIP_PERIOD_S
+        knots += [start, start + DIP_FALL_S, start + DIP_FALL_S + DIP_LOW_S,
+                  start + DIP_FALL_S + DIP_LOW_S + DIP_RETURN_S]
+        values += [values[-1], level, level, back]
+    return np.interp(time, knots, values)
+
+
+def dips(data, vdd, levels, back, source):
+    """Figures of after_change for each dip, by the dip's name in levels."""
+    time = data["scale"]
+    end = DIP_FIRST_S + len(levels) * DIP_PERIOD_S
+    if not 0 <= time[0] < UIC_FIRST_S or time[-1] < end - 1e-12:
+        raise BenchError(f"{source} runs from {time[0] * 1e6:.2f} to {time[-1] * 1e6:.2f} us, "
+                         f"not from the power-up at 0 to {end * 1e6:g} us")
+    check_supply(time, data["vdd"], dip_supply(time, vdd, levels.values(), back),
+                 SUPPLY_TOL_V, source)
+
+    # settled after the power-up, unless the core never started
+    final_state(data, DIP_FIRST_S, vdd, source)
+
+    results = {}
+    for index, name in enumerate(levels):
+        start = DIP_FIRST_S + index * DIP_PERIOD_S
+        level_at = start + DIP_FALL_S + DIP_LOW_S + DIP_RETURN_S
+        results[name] = after_change(data, start, level_at, start + DIP_PERIOD_S, back, source)
+    return results
+
+
+def brownout(folder, vdd, back=None):
+    """Overshoot and settling of vref after each dip of brownout.sp, and the
+    worse of the two."""
+    results = dips(read_wrdata(folder / "brownout.dat", TRAN_NODES), vdd, BROWNOUT_DIPS_V,
+                   vdd if back is None else back, "brownout.dat")
+    figures = {f"{name}_{figure}": value for name, result in results.items()
+               for figure, value in result.items()}
+    figures["dip_over_mv"] = max(result["over_mv"] for result in results.values())
+    figures["dip_settle_us"] = max(result["settle_us"] for result in results.values())
+    return figures
+
+
+def supply_cut(folder, vdd):
+    """Overshoot and settling of vref after the supply cut of the review."""
+    result = dips(read_wrdata(folder / "supply_cut.dat", TRAN_NODES), vdd, CUT_DIPS_V, vdd,
+                  "supply_cut.dat")["cut"]
+    return {"over_mv": result["over_mv"], "settle_us": result["settle_us"],
+            "vout_final_mv": result["final_mv"]}
+
+
+def floor_supply(time, vdd):
+    """The supply of floor.sp."""
+    return np.interp(time, [0, DIP_POWER_UP_S, FLOOR_SETTLED_S, FLOOR_END_S],
+                     [0, vdd, vdd, FLOOR_END_V])
+
+
+def floor(folder, vdd):
+    """Supply on the slow fall at which vref leaves its settled value by 2 mV,
+    and at which each drive node comes within 0.15 V of vdd. A drive that
+    never rails down to 1.0 V gives no figure."""
+    source = "floor.dat"
+    data = read_wrdata(folder / source, FLOOR_NODES)
+    time, supply = data["scale"], data["vdd"]
+    if not 0 <= time[0] < UIC_FIRST_S or time[-1] < FLOOR_END_S - 1e-12:
+        raise BenchError(f"{source} runs from {time[0] * 1e6:.2f} to {time[-1] * 1e6:.2f} us, "
+                         f"not from the power-up at 0 to {FLOOR_END_S * 1e6:g} us")
+    check_supply(time, supply, floor_supply(time, vdd), SUPPLY_TOL_V, source)
+    settled, dead = final_state(data, FLOOR_SETTLED_S, vdd, source)
+    if dead:
+        raise BenchError(f"{source}: the core is off before the supply falls")
+
+    falling = time >= FLOOR_SETTLED_S
+    below = np.flatnonzero(falling & (np.abs(data["vref"] - settled) > FLOOR_DEV_V))
+    if below.size == 0:
+        raise BenchError(f"{source}: vref holds within {FLOOR_DEV_V * 1e3:g} mV down to "
+                         f"{FLOOR_END_V:g} V, so the floor lies below the fall")
+    figures = {"floor_v": float(supply[below[0]])}
+    for loop in ("a1", "a2"):
+        railed = np.flatnonzero(falling & (data[f"{loop}_drive"] > supply - RAIL_MARGIN_V))
+        if railed.size:
+            figures[f"{loop}_rail_v"] = float(supply[railed[0]])
+        else:
+            print(f"benchpost floor: the {loop.upper()} drive does not rail down to "
+                  f"{FLOOR_END_V:g} V", file=sys.stderr)
     return figures
 
 
@@ -508,7 +694,35 @@ def loops(folder, vdd):
 
 BENCHES = {"function": function, "tc": tc, "trim": trim, "psrr": psrr,
            "startup": startup, "loops": loops, "supply_step": supply_step,
-           "ripple": ripple}
+           "ripple": ripple, "supply_ramp": supply_ramp, "brownout": brownout,
+           "supply_cut": supply_cut, "floor": floor}
+
+
+def deck_parameter(name, default=None):
+    """A deck parameter that the row or the corner sets, as signoff passes it on."""
+    variable = f"SIGNOFF_{name.upper()}"
+    text = os.environ.get(variable)
+    if text is None:
+        if default is None:
+            raise BenchError(f"{variable} is not set, so the post does not know the deck's {name}")
+        return default
+    try:
+        value = float(text)
+    except ValueError:
+        value = float("nan")
+    if not np.isfinite(value) or value <= 0:
+        raise BenchError(f"{variable} {text!r} is not a positive number")
+    return value
+
+
+def mid_code_only(bench, code):
+    """The supply history decks drive mid-code, which a review corner may name."""
+    try:
+        named = int(code)
+    except ValueError:
+        named = None
+    if named != MID_CODE:
+        raise BenchError(f"SIGNOFF_CODE is {code}, but {bench} runs at mid-code only")
 
 
 def main(argv=None):
@@ -532,8 +746,20 @@ def main(argv=None):
     # review runs at other trim codes set the code as a corner parameter
     code = os.environ.get("SIGNOFF_CODE")
     try:
-        if argv[0] in ("tc", "startup"):
-            figures = BENCHES[argv[0]](Path(folder), supply, vref_window(code))
+        if argv[0] == "startup":
+            figures = startup(Path(folder), supply, vref_window(code),
+                              deck_parameter("tr", STARTUP_RAMP_S))
+        elif argv[0] == "tc":
+            figures = tc(Path(folder), supply, vref_window(code))
+        elif argv[0] in ("supply_ramp", "brownout", "supply_cut", "floor"):
+            if code is not None:
+                mid_code_only(argv[0], code)
+            if argv[0] == "supply_ramp":
+                figures = supply_ramp(Path(folder), supply, deck_parameter("tr"))
+            elif argv[0] == "brownout":
+                figures = brownout(Path(folder), supply, deck_parameter("vret", supply))
+            else:
+                figures = BENCHES[argv[0]](Path(folder), supply)
         elif code is not None:
             raise BenchError(f"SIGNOFF_CODE is set, but {argv[0]} runs at mid-code only")
         else:

@@ -250,7 +250,7 @@ def core_control():
 def mirror_body(supply):
     return f""".param vsup={supply:g} vpg=0.5 vcg=0.5 vue=0.7 vpt=0.7 vct=0.7 vvr=0.5
 Vsup vdd 0 {{vsup}}
-Xmirror vdd 0 ptat_gate ctat_gate unit_emitter ptat_top ctat_top vref nbias pbias pheref_mirror
+Xmirror vdd 0 ptat_gate ctat_gate unit_emitter ptat_top ctat_top vref nbias pbias vdd pheref_mirror
 Vpg ptat_gate    0 {{vpg}}
 Vcg ctat_gate    0 {{vcg}}
 Vue unit_emitter 0 {{vue}}

@@ -41,7 +41,8 @@ RUN_TIMEOUT  = 1500
 # start-up: left without the transconductor sources and the mirror gates, the
 # first Newton iteration did not converge, and source stepping then found
 # false solutions of the res_xhigh_po strings. Nodes that follow the supply
-# are written relative to it.
+# are written relative to it, and the lockout's nodes hold its released
+# state.
 GUESS = {
     "vref":                  "0.50",
     "xdut.ptat_top":         "0.70",
@@ -75,6 +76,20 @@ GUESS = {
     "xdut.xstart.pullb":     "{supply_v}",
     "xdut.xstart.refb":      "{supply_v}",
     "xdut.xstart.injg":      "0.009",
+    "xdut.xstart.injs":      "0",
+    "xdut.rst":              "0",
+    "xdut.rstb":             "{supply_v}",
+    "xdut.xuvlo.top1":       "{0.762*supply_v}",
+    "xdut.xuvlo.top2":       "{0.524*supply_v}",
+    "xdut.xuvlo.top3":       "{0.286*supply_v}",
+    "xdut.xuvlo.tap":        "{0.0477*supply_v}",
+    "xdut.xuvlo.mid":        "0.0002",
+    "xdut.xuvlo.stack1":     "{supply_v-0.06}",
+    "xdut.xuvlo.stack2":     "{supply_v-0.13}",
+    "xdut.xuvlo.stack3":     "{supply_v-0.22}",
+    "xdut.xuvlo.sense":      "{supply_v-0.33}",
+    "xdut.xuvlo.load":       "{0.5*supply_v-0.165}",
+    "xdut.xuvlo.flag":       "0",
 }
 
 NODES   = ["vref", "vdd", "xdut.ptat_top", "xdut.xcore.q2_emitter", "xdut.unit_emitter",

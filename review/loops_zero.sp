@@ -20,15 +20,16 @@ Rtrim0 drive0 trim0 1k
 
 xcore 0 unit_emitter ptat_top ctat_top vref rout_b4 rout_b3 rout_b2 rout_b1 rout_b0
 +     a1_tail a1_drain_p a1_drain_n a2_tail a2_drain_p a2_drain_n pheref_core
-xa1 vdd 0 a1_tail a1_drain_p a1_drain_n ptat_drive ptat_gate pbias
+xa1 vdd 0 a1_tail a1_drain_p a1_drain_n ptat_drive ptat_gate pbias rst
 +   pheref_ptat_amp
-xa2 vdd 0 a2_tail a2_drain_p a2_drain_n ctat_drive ptat_gate pbias
+xa2 vdd 0 a2_tail a2_drain_p a2_drain_n ctat_drive ptat_gate pbias rst
 +   pheref_ctat_amp
-xmirror vdd 0 ptat_gate ctat_gate unit_emitter ptat_top ctat_top vref nbias pbias
+xmirror vdd 0 ptat_gate ctat_gate unit_emitter ptat_top ctat_top vref nbias pbias rstb
 +       pheref_mirror
-xstart vdd 0 nbias ptat_gate start_sense pheref_start
+xstart vdd 0 nbias ptat_gate start_sense rstb pheref_start
 xtrim vdd 0 trim4 trim3 trim2 trim1 trim0 rout_b4 rout_b3 rout_b2 rout_b1 rout_b0
 +     pheref_trim
+xuvlo vdd 0 rst rstb pheref_uvlo
 Cload vref 0 2p
 
 * probes

@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +17,7 @@ from scipy.optimize import brentq
 from pheref import benchpost
 from pheref.benchpost import R1_OHM, BenchError, check_operating_point, read_wrdata
 from pheref.measure import MeasureError
+from pheref.trimmed import GUESS
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
@@ -1461,7 +1463,7 @@ def test_tc_carries_every_op():
     body  = text[text.index("foreach temp_c"):text.index("\nend\n")].splitlines()
     lines = [" ".join(line.split()) for line in body]
     nodes = re.findall(r"v\(([^)]+)\)=\{(\w+)\}", text)
-    assert len(nodes) == 32
+    assert len(nodes) == len(GUESS)
     after = lines[lines.index("op"):]
     for node, param in nodes:
         assert f"alterparam {param} = $&v({node})" in after
@@ -1512,3 +1514,673 @@ def test_power_up_probe_in_ngspice(tmp_path):
     assert op["supply"] == pytest.approx([1.8], abs=1e-12)
     assert op["mid"] == pytest.approx([1.35], abs=1e-9)
     assert op["check"] == pytest.approx([tran["mid"][-1]], abs=1e-5)
+
+
+# ----------------------------------------------------------------------
+# supply history: helpers
+# ----------------------------------------------------------------------
+def history_time(stop, step=50e-9):
+    """A uic transient at the decks' maximum step, the first point a step after 0."""
+    return np.concatenate([[0.5e-9], np.arange(1, int(round(stop / step)) + 1) * step])
+
+
+def write_history(folder, deck, file, time, supply, knots, op=NOMINAL, changes=None):
+    """Every node at its op once the first 10 us are past, vdd the given
+    waveform, vref its op times the knots; changes: node -> function of time
+    added to that node."""
+    level = np.clip(time / 10e-6, 0, 1)
+    waves = {name: value * level for name, value in op.items()}
+    waves["vdd"]  = supply(time)
+    waves["vref"] = op["vref"] * np.interp(time, *knots)
+    for name, change in (changes or {}).items():
+        waves[name] = waves[name] + change(time)
+    write_deck_file(folder, deck, file, time, waves)
+
+
+def creep(stop, millivolts):
+    """vref rising by millivolts over the 10 us before stop, then back."""
+    def change(time):
+        return np.interp(time, [stop - 10e-6, stop, stop + 1e-9], [0, millivolts, 0]) / 1e3
+    return change
+
+
+def settle_through(top, fall_s, final=1.0):
+    """Time at which a straight line from top to final, fall_s long, enters the
+    1% band about final; top and final as shares of vref."""
+    edge = final * (1 + np.sign(top - final) * benchpost.SETTLE_BAND)
+    return (top - edge) / (top - final) * fall_s
+
+
+# The zero state: the core at a hundredth of its current and vref at 1 mV
+ZERO_STATE = operating_point(vref=0.001, ptat_top=0.02, q2_emitter=0.02 - 0.02e-6 * R1_OHM)
+
+
+def run_history(monkeypatch, capsys, bench, folder, vdd="1.8", **parameters):
+    """main() on one folder, with the deck parameters set or cleared."""
+    for name in ("tr", "vret"):
+        variable = f"SIGNOFF_{name.upper()}"
+        if name in parameters:
+            monkeypatch.setenv(variable, parameters[name])
+        else:
+            monkeypatch.delenv(variable, raising=False)
+    return run_main(monkeypatch, capsys, bench, folder, vdd)
+
+
+# ----------------------------------------------------------------------
+# startup: overshoot and settling after the ramp
+# ----------------------------------------------------------------------
+# The ramp ends at 10 us; the settling by hand is that of the known-answer
+# test less 10 us. The undershoot alone rises to 500 mV at 20 us, dips to
+# 450 mV at 30 us and enters the band again at 39 us.
+@pytest.mark.parametrize("knots, over_mv, after_us", [
+    (OVERSHOOT,  100.0, 29.0),
+    (FROM_BELOW, 0.0,   9.8),
+    (UNDERSHOOT, 100.0, 19.0),
+    (SLOW_TAIL,  0.0,   9.8792),
+    (([0, 20e-6, 30e-6, 40e-6, 150e-6], [0, 1.0, 0.9, 1.0, 1.0]), 0.0, 29.0),
+], ids=["overshoot", "from_below", "undershoot", "slow_tail", "undershoot_alone"])
+def test_startup_after_ramp_known_answer(tmp_path, knots, over_mv, after_us):
+    write_startup(tmp_path, knots=knots)
+    figures = benchpost.startup(tmp_path, VDD)
+    assert figures["over_mv"] == pytest.approx(over_mv, abs=1e-6)
+    assert figures["settle_after_ramp_us"] == pytest.approx(after_us, abs=1e-4)
+    assert figures["over_mv"] == pytest.approx(
+        figures["vref_peak_mv"] - figures["vout_final_mv"], abs=1e-9)
+
+
+def ramp_to(supply, ramp_s=10e-6):
+    return lambda time: np.interp(time, [0, ramp_s], [0, supply])
+
+
+# A 10 us ramp to 1.98 V: 550 mV at 12 us, back to 500 mV at 32 us
+def test_startup_at_1v98(tmp_path):
+    write_history(tmp_path, "startup.sp", "startup.dat", STARTUP_TIME, ramp_to(1.98),
+                  ([0, 12e-6, 32e-6, 150e-6], [0, 1.1, 1.0, 1.0]))
+    figures = benchpost.startup(tmp_path, 1.98)
+    assert figures["over_mv"] == pytest.approx(50.0, abs=1e-6)
+    assert figures["settle_us"] == pytest.approx(12 + settle_through(1.1, 20), abs=1e-6)
+    assert figures["settle_after_ramp_us"] == pytest.approx(2 + 18.0, abs=1e-6)
+    assert figures["vref_peak_mv"] == pytest.approx(550.0, abs=1e-6)
+
+
+# Ramps to the corner supply instead of 1.98 V, over 20 us, and 10 mV short
+@pytest.mark.parametrize("supply", [ramp_to(1.8), ramp_to(1.98, 20e-6), ramp_to(1.97)],
+                         ids=["corner_supply", "slow_ramp", "short_by_10mv"])
+def test_startup_other_supply(tmp_path, supply):
+    write_history(tmp_path, "startup.sp", "startup.dat", STARTUP_TIME, supply, OVERSHOOT)
+    with pytest.raises(BenchError, match="vdd is"):
+        benchpost.startup(tmp_path, 1.98)
+
+
+def test_startup_ramp_from_the_row(tmp_path, monkeypatch, capsys):
+    # a 20 us ramp passes only when the post is told so, and the settling
+    # after it counts from 20 us: 39 us from the start, 19 us after the ramp
+    write_history(tmp_path, "startup.sp", "startup.dat", STARTUP_TIME, ramp_to(VDD, 20e-6),
+                  OVERSHOOT)
+    code, output = run_history(monkeypatch, capsys, "startup", tmp_path)
+    assert code == 1 and output.out == "" and "vdd is" in output.err
+    code, output = run_history(monkeypatch, capsys, "startup", tmp_path, tr="2e-05")
+    assert code == 0, output.err
+    printed = dict(line.split(" = ") for line in output.out.splitlines())
+    assert float(printed["settle_us"]) == pytest.approx(39.0, abs=1e-4)
+    assert float(printed["settle_after_ramp_us"]) == pytest.approx(19.0, abs=1e-4)
+
+
+def test_startup_final_still_moving(tmp_path):
+    # 0.3 mV of creep over the last 10 us: the halves differ by 0.15 mV
+    write_history(tmp_path, "startup.sp", "startup.dat", STARTUP_TIME, ramp_to(VDD), OVERSHOOT,
+                  changes={"vref": creep(150e-6, 0.3)})
+    with pytest.raises(BenchError, match="still moves"):
+        benchpost.startup(tmp_path, VDD)
+
+
+def test_startup_dead_core_new_figures(tmp_path):
+    write_startup(tmp_path, op=ZERO_STATE, knots=([0, 150e-6], [1.0, 1.0]))
+    figures = benchpost.startup(tmp_path, VDD)
+    assert figures["settle_after_ramp_us"] == pytest.approx(150.0, abs=1e-9)
+    assert figures["over_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_startup_run_too_short_for_the_ramp(tmp_path):
+    write_history(tmp_path, "startup.sp", "startup.dat", history_time(20e-6),
+                  ramp_to(VDD, 15e-6), FROM_BELOW)
+    with pytest.raises(BenchError, match="before the end of the 15 us ramp"):
+        benchpost.startup(tmp_path, VDD, ramp_s=15e-6)
+
+
+# ----------------------------------------------------------------------
+# supply_ramp
+# ----------------------------------------------------------------------
+def write_ramp(folder, ramp_s, knots, op=NOMINAL, supply=None, stop=None, changes=None):
+    """supply_ramp.dat of a ramp of ramp_s to 1.8 V held 60 us; knots from the
+    end of the ramp."""
+    stop = ramp_s + 60e-6 if stop is None else stop
+    times, shares = knots
+    write_history(folder, "supply_ramp.sp", "supply_ramp.dat", history_time(stop),
+                  supply or ramp_to(VDD, ramp_s),
+                  (np.concatenate([[0], ramp_s + np.asarray(times), [stop + 1e-6]]),
+                   np.concatenate([[0], shares, [shares[-1]]])),
+                  op=op, changes=changes)
+
+
+# Knots from the end of the ramp. Above: 550 mV 5 us after it, back to
+# 500 mV by 25 us. Early: 600 mV 50 us before the end, settled 20 us
+# before it. Below: 450 mV 5 us after, back by 25 us.
+RAMP_ABOVE = ([-50e-6, 5e-6, 25e-6], [1.0, 1.1, 1.0])
+RAMP_EARLY = ([-100e-6, -50e-6, -20e-6], [1.0, 1.2, 1.0])
+RAMP_BELOW = ([-50e-6, 5e-6, 25e-6], [1.0, 0.9, 1.0])
+
+
+@pytest.mark.parametrize("ramp_s", [300e-6, 1e-3], ids=["300us", "1ms"])
+@pytest.mark.parametrize("knots, over_mv, settle_us", [
+    (RAMP_ABOVE, 50.0,  5 + settle_through(1.1, 20)),
+    (RAMP_EARLY, 100.0, 0.0),
+    (RAMP_BELOW, 0.0,   5 + 18.0),
+], ids=["above", "early", "below"])
+def test_supply_ramp_known_answer(tmp_path, ramp_s, knots, over_mv, settle_us):
+    write_ramp(tmp_path, ramp_s, knots)
+    figures = benchpost.supply_ramp(tmp_path, VDD, ramp_s)
+    assert figures["over_mv"] == pytest.approx(over_mv, abs=1e-6)
+    assert figures["settle_us"] == pytest.approx(settle_us, abs=1e-6)
+    assert figures["vout_final_mv"] == pytest.approx(500.0, abs=1e-6)
+
+
+def test_supply_ramp_settling_by_hand():
+    # 550 mV falling to 500 mV over 20 us enters 505 mV after 18 us
+    assert 5 + settle_through(1.1, 20) == pytest.approx(23.0, abs=1e-12)
+    # 450 mV rising to 500 mV over 20 us enters 495 mV after 18 us as well
+    assert 5 + settle_through(0.9, 20) == pytest.approx(23.0, abs=1e-12)
+
+
+def test_supply_ramp_final_above_the_start(tmp_path):
+    # settling 2 mV higher: the final is 502 mV, the band 5.02 mV
+    write_ramp(tmp_path, 300e-6, ([-50e-6, 5e-6, 25e-6], [1.0, 1.1, 1.004]))
+    figures = benchpost.supply_ramp(tmp_path, VDD, 300e-6)
+    assert figures["vout_final_mv"] == pytest.approx(502.0, abs=1e-6)
+    assert figures["over_mv"] == pytest.approx(48.0, abs=1e-6)
+    assert figures["settle_us"] == pytest.approx(5 + settle_through(1.1, 20, 1.004), abs=1e-6)
+
+
+# The deck ramps over another length, to another supply, or late
+@pytest.mark.parametrize("supply", [ramp_to(VDD, 1e-3), ramp_to(1.62, 300e-6),
+                                    ramp_to(VDD, 10e-6),
+                                    lambda time: ramp_to(VDD, 300e-6)(time - 5e-6)],
+                         ids=["1ms_ramp", "to_1v62", "10us_ramp", "late"])
+def test_supply_ramp_other_supply(tmp_path, supply):
+    write_ramp(tmp_path, 300e-6, RAMP_ABOVE, supply=supply)
+    with pytest.raises(BenchError, match="vdd is"):
+        benchpost.supply_ramp(tmp_path, VDD, 300e-6)
+
+
+def test_supply_ramp_run_too_short(tmp_path):
+    write_ramp(tmp_path, 300e-6, RAMP_ABOVE, stop=350e-6)
+    with pytest.raises(BenchError, match="at least 360 us"):
+        benchpost.supply_ramp(tmp_path, VDD, 300e-6)
+
+
+def test_supply_ramp_dead_core(tmp_path, capsys):
+    write_ramp(tmp_path, 300e-6, ([0], [1.0]), op=ZERO_STATE)
+    figures = benchpost.supply_ramp(tmp_path, VDD, 300e-6)
+    assert figures["settle_us"] == pytest.approx(360.0, abs=1e-9)
+    assert figures["vout_final_mv"] == pytest.approx(1.0, abs=1e-9)
+    assert "core is off" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("op", [
+    operating_point(vref=0.300),
+    operating_point(vref=0.001, q2_emitter=core_volts(0.4e-6)),
+    operating_point(ctat_top=1.95),
+], ids=["stuck_300mv", "core_at_a_fifth", "node_above_the_rail"])
+def test_supply_ramp_wrong_state(tmp_path, op):
+    write_ramp(tmp_path, 300e-6, ([0], [1.0]), op=op)
+    with pytest.raises(BenchError, match="operating point rejected"):
+        benchpost.supply_ramp(tmp_path, VDD, 300e-6)
+
+
+def test_supply_ramp_final_still_moving(tmp_path):
+    write_ramp(tmp_path, 300e-6, RAMP_ABOVE, changes={"vref": creep(360e-6, 0.3)})
+    with pytest.raises(BenchError, match="still moves"):
+        benchpost.supply_ramp(tmp_path, VDD, 300e-6)
+
+
+# ----------------------------------------------------------------------
+# brownout and the supply cut of the review
+# ----------------------------------------------------------------------
+def dip_vdd(vdd=VDD, back=None, levels=(1.4, 0.9)):
+    """The supply of brownout.sp by hand: 60 us after power-up the first dip
+    falls in 1 us, holds 50 us and returns by 121 us, the second 121 us later."""
+    back = vdd if back is None else back
+    knots, values = [0, 10e-6], [0, vdd]
+    for index, level in enumerate(levels):
+        start = 60e-6 + index * 121e-6
+        knots += [start, start + 1e-6, start + 51e-6, start + 61e-6]
+        values += [values[-1], level, level, back]
+    return lambda time: np.interp(time, knots, values)
+
+
+def dip_knots(shapes):
+    """vref knots of a dip deck. Each dip is (peak, final, fall_s): vref drops to
+    0.6 of its op during the dip, jumps to peak 2 us after the return and
+    falls straight to final in fall_s; all as shares of the op."""
+    knots, values = [0, 30e-6], [0, 1.0]
+    for index, (peak, final, fall_s) in enumerate(shapes):
+        start = 60e-6 + index * 121e-6
+        back = start + 61e-6
+        knots += [start, start + 1e-6, back, back + 2e-6, back + 2e-6 + fall_s]
+        values += [values[-1], 0.6, 0.6, peak, final]
+    return knots + [knots[-1] + 1.0], values + [values[-1]]
+
+
+BROWNOUT_TIME = history_time(302e-6)
+CUT_TIME      = history_time(181e-6)
+
+# (peak, final, fall) of each dip: a 100 mV overshoot that settles 2 mV up,
+# and a 300 mV one back to 500 mV; and a return from below
+SMALL_KICK = (1.2, 1.004, 10e-6)
+LARGE_KICK = (1.6, 1.004, 20e-6)
+FROM_UNDER = (0.9, 1.004, 10e-6)
+
+
+def write_brownout(folder, shapes=(SMALL_KICK, LARGE_KICK), op=NOMINAL, supply=None,
+                   time=BROWNOUT_TIME, changes=None):
+    write_history(folder, "brownout.sp", "brownout.dat", time, supply or dip_vdd(),
+                  dip_knots(shapes), op=op, changes=changes)
+
+
+def write_cut(folder, shape=LARGE_KICK, op=NOMINAL, supply=None):
+    write_history(folder, "../review/supply_cut.sp", "supply_cut.dat", CUT_TIME,
+                  supply or dip_vdd(levels=(0.0,)), dip_knots([shape]), op=op)
+
+
+def dip_figures(shape, before):
+    """over_mv and settle_us of one dip by hand, from the final before it."""
+    peak, final, fall_s = shape
+    return (max(peak, before, final) - final) * 500, 2 + settle_through(peak, fall_s * 1e6, final)
+
+
+def test_dip_figures_by_hand():
+    # 800 mV falling to 502 mV over 20 us enters 507.02 mV after 19.66 us
+    assert dip_figures(LARGE_KICK, 1.004) == pytest.approx(
+        (298.0, 2 + 20 * (1.6 - 1.01404) / (1.6 - 1.004)), abs=1e-9)
+    # 450 mV rising to 502 mV over 10 us enters 496.98 mV after 9.035 us
+    assert dip_figures(FROM_UNDER, 1.004) == pytest.approx(
+        (0.0, 2 + 10 * (0.99396 - 0.9) / (1.004 - 0.9)), abs=1e-9)
+
+
+# Unequal dips in both orders, so that a post that swaps them is caught, and
+# a return from below, whose over_mv is nothing
+@pytest.mark.parametrize("high, low", [
+    (SMALL_KICK, LARGE_KICK), (LARGE_KICK, SMALL_KICK), (FROM_UNDER, SMALL_KICK),
+], ids=["low_worse", "high_worse", "high_from_below"])
+def test_brownout_known_answer(tmp_path, high, low):
+    write_brownout(tmp_path, shapes=(high, low))
+    figures = benchpost.brownout(tmp_path, VDD)
+    high_over, high_settle = dip_figures(high, 1.0)
+    low_over, low_settle = dip_figures(low, high[1])
+    assert figures["dip_high_over_mv"]   == pytest.approx(high_over, abs=1e-6)
+    assert figures["dip_high_settle_us"] == pytest.approx(high_settle, abs=1e-6)
+    assert figures["dip_low_over_mv"]    == pytest.approx(low_over, abs=1e-6)
+    assert figures["dip_low_settle_us"]  == pytest.approx(low_settle, abs=1e-6)
+    assert figures["dip_high_final_mv"]  == pytest.approx(502.0, abs=1e-6)
+    assert figures["dip_low_final_mv"]   == pytest.approx(502.0, abs=1e-6)
+    assert figures["dip_over_mv"]   == pytest.approx(max(high_over, low_over), abs=1e-6)
+    assert figures["dip_settle_us"] == pytest.approx(max(high_settle, low_settle), abs=1e-6)
+
+
+def test_brownout_over_counts_the_dip_before_the_return(tmp_path):
+    # vref kicked 151 mV up halfway down its fall into the second dip, from
+    # 401 mV to 552 mV, 50 mV above the final value
+    def kick(time):
+        return np.interp(time, [181e-6, 181.5e-6, 182e-6], [0, 0.151, 0])
+    write_brownout(tmp_path, shapes=(SMALL_KICK, FROM_UNDER), changes={"vref": kick})
+    figures = benchpost.brownout(tmp_path, VDD)
+    assert figures["dip_low_over_mv"] == pytest.approx(50.0, abs=1e-6)
+    assert figures["dip_high_over_mv"] == pytest.approx(98.0, abs=1e-6)
+
+
+def test_brownout_return_to_another_level(tmp_path):
+    write_brownout(tmp_path, supply=dip_vdd(1.62, 1.98))
+    figures = benchpost.brownout(tmp_path, 1.62, back=1.98)
+    assert figures["dip_over_mv"] == pytest.approx(298.0, abs=1e-6)
+    with pytest.raises(BenchError, match="vdd is"):
+        benchpost.brownout(tmp_path, 1.62)
+
+
+# Supplies other than the deck's: the dips swapped, both to 0.9 V, the
+# return to 1.62 V instead of 1.8 V, the second dip 1 us late
+@pytest.mark.parametrize("supply", [
+    dip_vdd(levels=(0.9, 1.4)), dip_vdd(levels=(0.9, 0.9)), dip_vdd(back=1.62),
+    lambda time: np.where(time > 180e-6, dip_vdd()(time - 1e-6), dip_vdd()(time)),
+], ids=["dips_swapped", "both_low", "returns_low", "second_late"])
+def test_brownout_other_supply(tmp_path, supply):
+    write_brownout(tmp_path, supply=supply)
+    with pytest.raises(BenchError, match="vdd is"):
+        benchpost.brownout(tmp_path, VDD)
+
+
+def test_brownout_dead_core(tmp_path, capsys):
+    write_brownout(tmp_path, shapes=((1.0, 1.0, 1e-6), (1.0, 1.0, 1e-6)), op=ZERO_STATE)
+    figures = benchpost.brownout(tmp_path, VDD)
+    assert figures["dip_high_settle_us"] == pytest.approx(302.0, abs=1e-9)
+    assert figures["dip_low_settle_us"] == pytest.approx(302.0, abs=1e-9)
+    assert figures["dip_settle_us"] == pytest.approx(302.0, abs=1e-9)
+    assert capsys.readouterr().err.count("core is off") == 2
+
+
+def test_brownout_core_lost_in_the_low_dip(tmp_path, capsys):
+    # the core survives the first dip and stays off after the second
+    def lost(time):
+        return np.where(time > 182e-6, -0.999 * NOMINAL["vref"], 0.0)
+
+    def off(time):
+        return np.where(time > 182e-6, core_volts(0.02e-6) - core_volts(2e-6), 0.0)
+    write_brownout(tmp_path, shapes=(SMALL_KICK, (1.004, 1.004, 1e-6)),
+                   changes={"vref": lost, "q2_emitter": off})
+    figures = benchpost.brownout(tmp_path, VDD)
+    assert figures["dip_high_settle_us"] == pytest.approx(dip_figures(SMALL_KICK, 1.0)[1],
+                                                          abs=1e-6)
+    assert figures["dip_low_settle_us"] == pytest.approx(302.0, abs=1e-9)
+    assert figures["dip_settle_us"] == pytest.approx(302.0, abs=1e-9)
+    assert "before 302 us" in capsys.readouterr().err
+
+
+def test_brownout_wrong_state_after_a_dip(tmp_path):
+    # the core comes back from the second dip at a fifth of its current
+    def weak(time):
+        return np.where(time > 242e-6, core_volts(0.4e-6) - core_volts(2e-6), 0.0)
+    write_brownout(tmp_path, changes={"q2_emitter": weak})
+    with pytest.raises(BenchError, match="292.00 to 302.00 us: operating point rejected: "
+                                         "core current"):
+        benchpost.brownout(tmp_path, VDD)
+
+
+def test_brownout_not_settled_before_the_first_dip(tmp_path):
+    write_brownout(tmp_path, changes={"vref": creep(60e-6, 0.3)})
+    with pytest.raises(BenchError, match="still moves"):
+        benchpost.brownout(tmp_path, VDD)
+
+
+@pytest.mark.parametrize("stop", [181e-6, 302e-6])
+def test_brownout_final_still_moving(tmp_path, stop):
+    write_brownout(tmp_path, changes={"vref": creep(stop, 0.3)})
+    with pytest.raises(BenchError, match="still moves"):
+        benchpost.brownout(tmp_path, VDD)
+
+
+@pytest.mark.parametrize("time", [BROWNOUT_TIME[BROWNOUT_TIME < 300e-6], BROWNOUT_TIME + 1e-6],
+                         ids=["cut_short", "late_start"])
+def test_brownout_transient_span(tmp_path, time):
+    write_brownout(tmp_path, time=time)
+    with pytest.raises(BenchError, match="runs from"):
+        benchpost.brownout(tmp_path, VDD)
+
+
+def test_supply_cut_known_answer(tmp_path):
+    write_cut(tmp_path)
+    over, settle = dip_figures(LARGE_KICK, 1.0)
+    figures = benchpost.supply_cut(tmp_path, VDD)
+    assert figures["over_mv"] == pytest.approx(over, abs=1e-6)
+    assert figures["settle_us"] == pytest.approx(settle, abs=1e-6)
+    assert figures["vout_final_mv"] == pytest.approx(502.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("supply", [dip_vdd(levels=(0.9,)), dip_vdd(levels=(1.4, 0.9))],
+                         ids=["to_0v9", "brownout"])
+def test_supply_cut_other_supply(tmp_path, supply):
+    write_cut(tmp_path, supply=supply)
+    with pytest.raises(BenchError, match="vdd is"):
+        benchpost.supply_cut(tmp_path, VDD)
+
+
+# ----------------------------------------------------------------------
+# supply history: decks against the posts
+# ----------------------------------------------------------------------
+def deck_sources(path, values):
+    """The PWL knots of Vsup and Vtrim4 of a deck, parameters replaced by values."""
+    text = re.sub(r"\n\+", " ", path.read_text())
+    for name, value in values.items():
+        text = text.replace(f"{{{name}}}", repr(value))
+    knots = {}
+    for source in ("Vsup", "Vtrim4"):
+        match = re.search(rf"^{source}\s+\S+\s+0\s+PWL\(([^)]*)\)", text, re.M)
+        assert match, f"{path.name} has no PWL source {source}"
+        words = [spice_number(word) for word in match[1].split()]
+        knots[source] = (words[0::2], words[1::2])
+    return knots
+
+
+@pytest.mark.parametrize("vdd, back", [(1.8, 1.8), (1.62, 1.98)])
+def test_brownout_deck_matches_the_post(vdd, back):
+    grid = np.linspace(0, 302e-6, 30201)
+    for times, values in deck_sources(ROOT / "benches/brownout.sp",
+                                      {"vdd": vdd, "vret": back}).values():
+        deck = np.interp(grid, times, values)
+        post = benchpost.dip_supply(grid, vdd, benchpost.BROWNOUT_DIPS_V.values(), back)
+        assert deck == pytest.approx(post, abs=1e-12)
+        assert deck == pytest.approx(dip_vdd(vdd, back)(grid), abs=1e-12)
+    text = deck_text("brownout.sp")
+    assert re.search(r"^\.param vret=\{vdd\}$", text, re.M)
+    assert re.search(r"^tran 50n 302u 0 50n uic$", text, re.M)
+
+
+def test_supply_cut_deck_matches_the_post():
+    grid = np.linspace(0, 181e-6, 18101)
+    for times, values in deck_sources(ROOT / "review/supply_cut.sp", {"vdd": 1.8}).values():
+        deck = np.interp(grid, times, values)
+        post = benchpost.dip_supply(grid, 1.8, benchpost.CUT_DIPS_V.values(), 1.8)
+        assert deck == pytest.approx(post, abs=1e-12)
+    text = re.sub(r"\n\+", " ", (ROOT / "review/supply_cut.sp").read_text())
+    assert re.search(r"^tran 50n 181u 0 50n uic$", text, re.M)
+
+
+def test_supply_ramp_deck_matches_the_post():
+    text = deck_text("supply_ramp.sp")
+    for source in ("Vsup", "Vtrim4"):
+        assert re.search(rf"^{source}\s+\S+\s+0\s+PWL\(0 0 \{{tr\}} \{{vdd\}}\)$", text, re.M)
+    assert re.search(r"^\.tran \{tr / 4000\} \{tr \+ 60u\} 0 \{tr / 4000\} uic$", text, re.M)
+    assert not re.search(r"^\.param\s+tr\b", text, re.M | re.I)
+    assert benchpost.RAMP_HOLD_S == pytest.approx(60e-6)
+
+
+def test_startup_deck_matches_the_post():
+    text = deck_text("startup.sp")
+    for source in ("Vsup", "Vtrim4"):
+        assert re.search(rf"^{source}\s+\S+\s+0\s+PWL\(0 0 10u \{{vdd\}}\)$", text, re.M)
+    assert benchpost.STARTUP_RAMP_S == pytest.approx(10e-6)
+
+
+def test_history_decks_write_the_nodes_of_the_post():
+    for deck, file in (("supply_ramp.sp", "supply_ramp.dat"), ("brownout.sp", "brownout.dat"),
+                       ("../review/supply_cut.sp", "supply_cut.dat"),
+                       ("../review/startup_ramp.sp", "supply_ramp.dat")):
+        assert deck_columns(deck, file) == benchpost.TRAN_NODES
+
+
+def startup_post_ramps():
+    """(deck, ramp in its PWL, ramp the post takes) of every bench on the startup post."""
+    found = []
+    for config in ("signoff/pheref.toml", "review/pheref_review.toml"):
+        with open(ROOT / config, "rb") as handle:
+            benches = tomllib.load(handle)["bench"]
+        for bench in benches:
+            post = bench.get("post", "")
+            if not post.endswith("pheref.benchpost startup"):
+                continue
+            told = re.search(r"\bSIGNOFF_TR=(\S+)", post)
+            taken = float(told[1]) if told else benchpost.STARTUP_RAMP_S
+            text = (ROOT / bench["deck"]).read_text()
+            for source in ("Vsup", "Vtrim4"):
+                match = re.search(rf"^{source}\s+\S+\s+0\s+PWL\(0 0 (\S+) \{{vdd[^}}]*\}}\)$",
+                                  text, re.M)
+                assert match, f"{bench['deck']}: {source} is no single ramp to vdd"
+                found.append((bench["deck"], spice_number(match[1]), taken))
+    return found
+
+
+def test_startup_posts_know_the_ramp():
+    # startup.sp and the review decks at other codes ramp in 10 us, the slow one in 10 ms
+    ramps = startup_post_ramps()
+    assert {deck for deck, _, _ in ramps} >= {"benches/startup.sp", "review/startup_code.sp",
+                                              "review/startup_slow.sp"}
+    for deck, ramp, taken in ramps:
+        assert ramp == pytest.approx(taken, rel=1e-9), deck
+
+
+# ----------------------------------------------------------------------
+# supply history: data files and the command line
+# ----------------------------------------------------------------------
+HISTORY = {
+    "supply_ramp": ("supply_ramp.dat", lambda folder: write_ramp(folder, 300e-6, RAMP_ABOVE),
+                    {"tr": "0.0003"}),
+    "brownout":    ("brownout.dat", write_brownout, {}),
+    "supply_cut":  ("supply_cut.dat", write_cut, {}),
+}
+
+
+@pytest.mark.filterwarnings("ignore:loadtxt. input contained no data")
+@pytest.mark.parametrize("case", CORRUPTIONS)
+@pytest.mark.parametrize("bench", HISTORY)
+def test_history_rejects_data_file(tmp_path, monkeypatch, capsys, bench, case):
+    file, writer, parameters = HISTORY[bench]
+    writer(tmp_path)
+    corrupt(tmp_path / file, case)
+    code, output = run_history(monkeypatch, capsys, bench, tmp_path, **parameters)
+    assert code != 0
+    assert output.out == ""
+    assert file in output.err
+
+
+@pytest.mark.parametrize("bench", HISTORY)
+def test_history_main_prints_figures(tmp_path, monkeypatch, capsys, bench):
+    file, writer, parameters = HISTORY[bench]
+    writer(tmp_path)
+    code, output = run_history(monkeypatch, capsys, bench, tmp_path, **parameters)
+    assert code == 0, output.err
+    printed = dict(line.split(" = ") for line in output.out.splitlines())
+    assert "over_mv" in printed or "dip_over_mv" in printed
+    expected = {"supply_ramp": lambda: benchpost.supply_ramp(tmp_path, VDD, 300e-6),
+                "brownout":    lambda: benchpost.brownout(tmp_path, VDD),
+                "supply_cut":  lambda: benchpost.supply_cut(tmp_path, VDD)}[bench]()
+    assert list(printed) == list(expected)
+    for name, value in expected.items():
+        assert float(printed[name]) == pytest.approx(value, rel=1e-5, abs=1e-9)
+
+
+def test_brownout_main_takes_the_return_level(tmp_path, monkeypatch, capsys):
+    write_brownout(tmp_path, supply=dip_vdd(1.62, 1.98))
+    code, output = run_history(monkeypatch, capsys, "brownout", tmp_path, vdd="1.62")
+    assert code == 1 and "vdd is" in output.err
+    code, output = run_history(monkeypatch, capsys, "brownout", tmp_path, vdd="1.62",
+                               vret="1.98")
+    assert code == 0, output.err
+    assert "dip_over_mv = 298\n" in output.out
+
+
+@pytest.mark.parametrize("parameters, message", [
+    ({}, "SIGNOFF_TR is not set"),
+    ({"tr": "300u"}, "SIGNOFF_TR '300u' is not a positive number"),
+    ({"tr": "0"}, "is not a positive number"),
+    ({"tr": "nan"}, "is not a positive number"),
+    ({"tr": "0.0001"}, "vdd is"),
+], ids=["unset", "unit", "zero", "nan", "other_ramp"])
+def test_supply_ramp_main_needs_the_ramp(tmp_path, monkeypatch, capsys, parameters, message):
+    write_ramp(tmp_path, 300e-6, RAMP_ABOVE)
+    code, output = run_history(monkeypatch, capsys, "supply_ramp", tmp_path, **parameters)
+    assert code == 1
+    assert output.out == ""
+    assert message in output.err
+
+
+@pytest.mark.parametrize("code_text, passes", [("16", True), ("18", False), ("x", False)])
+@pytest.mark.parametrize("bench", HISTORY)
+def test_history_mid_code_only(tmp_path, monkeypatch, capsys, bench, code_text, passes):
+    file, writer, parameters = HISTORY[bench]
+    writer(tmp_path)
+    for name, value in parameters.items():
+        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", value)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_CODE", code_text)
+    code = benchpost.main([bench])
+    output = capsys.readouterr()
+    if passes:
+        assert code == 0, output.err
+    else:
+        assert code == 1 and output.out == "" and "mid-code only" in output.err
+
+
+# ----------------------------------------------------------------------
+# Supply floor of the review
+# ----------------------------------------------------------------------
+FLOOR_TIME = np.concatenate([[0.2e-9], np.arange(1, 1701) * 0.5e-6])
+
+
+def floor_vdd(time):
+    return benchpost.floor_supply(time, VDD)
+
+
+def write_floor(folder, floor_v=1.40, rails=(1.30, 1.35), op=NOMINAL, supply=floor_vdd):
+    """vref settled until the supply falls through floor_v, then 10 mV lower;
+    each drive at 0.6 V until the supply falls through its rail level."""
+    time  = FLOOR_TIME
+    vdd   = supply(time)
+    level = np.clip(time / 10e-6, 0, 1)
+    waves = {name: value * level for name, value in op.items()}
+    waves["vdd"] = vdd
+    fallen = (time > 50e-6) & (vdd < floor_v)
+    waves["vref"] = np.where(fallen, op["vref"] - 0.010, op["vref"] * level)
+    for name, rail in zip(("a1_drive", "a2_drive"), rails):
+        railed = (time > 50e-6) & (vdd < rail)
+        waves[name] = np.where(railed, vdd, 0.6)
+    write_deck_file(folder, "../review/floor.sp", "floor.dat", time, waves)
+
+
+def test_floor_known_answer(tmp_path):
+    write_floor(tmp_path, 1.40, (1.30, 1.35))
+    figures = benchpost.floor(tmp_path, VDD)
+    # the first sample below each level, on a fall of 0.5 mV a sample
+    assert figures["floor_v"] == pytest.approx(1.40, abs=1e-3)
+    assert figures["a1_rail_v"] == pytest.approx(1.30, abs=1e-3)
+    assert figures["a2_rail_v"] == pytest.approx(1.35, abs=1e-3)
+
+
+@pytest.mark.parametrize("rails", [(1.25, 1.45), (1.45, 1.25)])
+def test_floor_drives_kept_apart(tmp_path, rails):
+    write_floor(tmp_path, 1.40, rails)
+    figures = benchpost.floor(tmp_path, VDD)
+    assert (figures["a1_rail_v"], figures["a2_rail_v"]) == pytest.approx(rails, abs=1e-3)
+
+
+def test_floor_drive_that_never_rails(tmp_path, capsys):
+    write_floor(tmp_path, 1.40, (0.5, 1.35))
+    figures = benchpost.floor(tmp_path, VDD)
+    assert "a1_rail_v" not in figures
+    assert figures["a2_rail_v"] == pytest.approx(1.35, abs=1e-3)
+    assert "A1 drive does not rail" in capsys.readouterr().err
+
+
+def test_floor_below_the_fall(tmp_path):
+    write_floor(tmp_path, 0.9)
+    with pytest.raises(BenchError, match="floor lies below"):
+        benchpost.floor(tmp_path, VDD)
+
+
+def test_floor_other_supply(tmp_path):
+    write_floor(tmp_path, supply=lambda time: benchpost.floor_supply(time, 1.62))
+    with pytest.raises(BenchError, match="vdd is"):
+        benchpost.floor(tmp_path, VDD)
+
+
+def test_floor_dead_core(tmp_path):
+    dead = dict(NOMINAL, vref=0.0, q2_emitter=NOMINAL["ptat_top"])
+    write_floor(tmp_path, op=dead)
+    with pytest.raises(BenchError, match="core is off"):
+        benchpost.floor(tmp_path, VDD)
+
+
+def test_floor_missing_and_garbled(tmp_path):
+    with pytest.raises(BenchError, match="missing"):
+        benchpost.floor(tmp_path, VDD)
+    (tmp_path / "floor.dat").write_text("0.0 1.0 garbled\n")
+    with pytest.raises(BenchError):
+        benchpost.floor(tmp_path, VDD)

@@ -322,10 +322,10 @@ def test_missing_cells_of_the_top_level():
     top  = (ROOT / "spice/pheref.spice").read_text()
     core = ".subckt pheref_core vss a b\n.ends\n"
     assert missing_cells(top, core) == ["pheref_ptat_amp", "pheref_ctat_amp", "pheref_mirror",
-                                        "pheref_start", "pheref_trim"]
+                                        "pheref_start", "pheref_trim", "pheref_uvlo"]
     every = "".join(f".SUBCKT {name} a\n.ends\n" for name in
                     ["pheref_core", "pheref_ptat_amp", "pheref_ctat_amp", "pheref_mirror",
-                     "pheref_start", "pheref_trim"])
+                     "pheref_start", "pheref_trim", "pheref_uvlo"])
     assert missing_cells(top, every) == []
 
 
@@ -858,7 +858,8 @@ def test_bench_setup_names_the_copy(tmp_path, monkeypatch):
     assert copied == tmp_path / "header_tc.spice" and core == netlist
     assert f".include {(tmp_path / 'models_resistors_tc.spice').resolve()}\n" in copied.read_text()
     assert [leaf.name for leaf in leaves] == [f"{cell}.spice" for cell in (
-        "pheref_ptat_amp", "pheref_ctat_amp", "pheref_mirror", "pheref_start", "pheref_trim")]
+        "pheref_ptat_amp", "pheref_ctat_amp", "pheref_mirror", "pheref_start", "pheref_trim",
+        "pheref_uvlo")]
 
 
 # ----------------------------------------------------------------------

@@ -12,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 XSCHEMRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/xschem/xschemrc"
 LEAVES = ["pheref_core", "pheref_ptat_amp", "pheref_ctat_amp", "pheref_mirror",
-          "pheref_start", "pheref_trim"]
+          "pheref_start", "pheref_trim", "pheref_uvlo"]
 
 # Amplifier instance, its output net in the top level, the probe net in loops.sp
 BREAKS = {"xa1": ("ptat_gate", "ptat_drive"), "xa2": ("ctat_gate", "ctat_drive")}
@@ -50,9 +50,9 @@ def cell_pins(cell):
 
 
 def test_cell_pins_known_answer():
-    assert cell_pins("pheref_start") == ["vdd", "vss", "nbias", "ptat_gate", "sense"]
+    assert cell_pins("pheref_start") == ["vdd", "vss", "nbias", "ptat_gate", "sense", "rstb"]
     assert cell_pins("pheref_ptat_amp") == ["vdd", "vss", "tail", "drain_p", "drain_n", "out",
-                                            "tail_bias", "load_bias"]
+                                            "tail_bias", "load_bias", "rst"]
 
 
 @pytest.mark.parametrize("cell", LEAVES)
@@ -146,9 +146,10 @@ def read(path):
 # ----------------------------------------------------------------------
 def test_parsing_known_answer():
     top = instances(read("spice/pheref.spice"))
-    assert sorted(top) == ["xa1", "xa2", "xcore", "xmirror", "xstart", "xtrim"]
+    assert sorted(top) == ["xa1", "xa2", "xcore", "xmirror", "xstart", "xtrim", "xuvlo"]
     assert top["xa1"] == ("pheref_ptat_amp", ["vdd", "vss", "a1_tail", "a1_drain_p",
-                                              "a1_drain_n", "ptat_gate", "ptat_gate", "pbias"])
+                                              "a1_drain_n", "ptat_gate", "ptat_gate", "pbias",
+                                              "rst"])
     assert len(top["xcore"][1]) == len(cell_pins("pheref_core"))
     assert cell_pins("pheref_ctat_amp").index("out") == 5
 

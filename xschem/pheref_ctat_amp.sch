@@ -13,16 +13,18 @@ C {iopin.sym} 500 440 0 1 {name=p5 lab=drain_n}
 C {iopin.sym} 2280 440 0 0 {name=p6 lab=out}
 C {iopin.sym} 420 120 0 1 {name=p7 lab=tail_bias}
 C {iopin.sym} 1520 120 0 1 {name=p8 lab=load_bias}
+C {iopin.sym} 40 1000 0 1 {name=p9 lab=rst}
 N 40 0 2280 0 {lab=vdd}
 N 40 840 2280 840 {lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 500 120 0 0 {name=MT L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 120 0 0 {name=MT L=6 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 420 120 480 120 {lab=tail_bias}
 N 520 90 520 0 {lab=vdd}
 N 520 120 600 120 {lab=vdd}
 N 600 120 600 0 {lab=vdd}
-T {tail, half a mirror unit,
-0.5 uA keeps the input gm
-low, off in the zero state} 330 160 0 0 0.22 0.22 {}
+T {tail, half a mirror unit
+(6/6 um), 0.5 uA keeps the
+input gm low, off in the
+zero state} 330 160 0 0 0.22 0.22 {}
 N 520 150 520 220 {lab=tail}
 N 520 220 860 220 {lab=tail}
 N 650 220 650 270 {lab=tail}
@@ -81,7 +83,8 @@ N 1360 400 1360 360 {lab=drive}
 N 880 360 1640 360 {lab=drive}
 C {lab_wire.sym} 1520 360 0 0 {name=l8 sig_type=std_logic lab=drive}
 T {Miller capacitor, 4 x 1.9 pF, local
-loop gain gm3 R2 near 7} 900 325 0 0 0.22 0.22 {}
+loop gain gm3 R2 near 7; less made the
+power-up overshoot at 125 C} 900 325 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1620 120 0 0 {name=MSL L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 1520 120 1600 120 {lab=load_bias}
 N 1640 90 1640 0 {lab=vdd}
@@ -112,7 +115,7 @@ T {output transconductor, sinks the
 pheref_mirror, so ctat_gate follows
 vdd at every frequency; its 0.09 V
 of saturation voltage keeps it
-saturated with ctat_gate at 0.30 V
+saturated with ctat_gate at 0.35 V
 at ss, -40 C} 1980 470 0 0 0.22 0.22 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1840 700 0 0 {name=RS L=5.25 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 1840 730 1840 840 {lab=vss}
@@ -125,3 +128,38 @@ the resistor corner high} 1980 680 0 0 0.22 0.22 {}
 C {capa.sym} 2240 500 0 0 {name=CW_out value=20f m=1}
 N 2240 440 2240 470 {lab=out}
 N 2240 530 2240 840 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=MRD L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 220 970 220 930 {lab=drive}
+C {lab_pin.sym} 220 930 0 0 {name=l10 sig_type=std_logic lab=drive}
+N 220 1030 220 1080 {lab=vss}
+N 220 1000 280 1000 {lab=vss}
+N 280 1000 280 1080 {lab=vss}
+N 220 1080 280 1080 {lab=vss}
+C {lab_pin.sym} 220 1080 0 0 {name=l11 sig_type=std_logic lab=vss}
+N 180 1000 140 1000 {lab=rst}
+C {lab_pin.sym} 140 1000 0 0 {name=l12 sig_type=std_logic lab=rst}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1000 0 0 {name=MRL L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 520 970 520 930 {lab=drain_p}
+C {lab_pin.sym} 520 930 0 0 {name=l13 sig_type=std_logic lab=drain_p}
+N 520 1030 520 1080 {lab=vss}
+N 520 1000 580 1000 {lab=vss}
+N 580 1000 580 1080 {lab=vss}
+N 520 1080 580 1080 {lab=vss}
+C {lab_pin.sym} 520 1080 0 0 {name=l14 sig_type=std_logic lab=vss}
+N 480 1000 440 1000 {lab=rst}
+C {lab_pin.sym} 440 1000 0 0 {name=l15 sig_type=std_logic lab=rst}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=MRC L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 820 970 820 930 {lab=comp}
+C {lab_pin.sym} 820 930 0 0 {name=l16 sig_type=std_logic lab=comp}
+N 820 1030 820 1080 {lab=vss}
+N 820 1000 880 1000 {lab=vss}
+N 880 1000 880 1080 {lab=vss}
+N 820 1080 880 1080 {lab=vss}
+C {lab_pin.sym} 820 1080 0 0 {name=l17 sig_type=std_logic lab=vss}
+N 780 1000 740 1000 {lab=rst}
+C {lab_pin.sym} 740 1000 0 0 {name=l18 sig_type=std_logic lab=rst}
+T {MRD, MRL, MRC, reset switches, 0.42/1 um;
+with rst high they hold drive, drain_p and
+comp within 1 mV of vss against the 1 uA of
+MSL; the long channel keeps their off
+leakage near 15 pA at ff, 125 C} 160 1120 0 0 0.22 0.22 {}

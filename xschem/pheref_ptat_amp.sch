@@ -13,16 +13,17 @@ C {iopin.sym} 500 440 0 1 {name=p5 lab=drain_n}
 C {iopin.sym} 1960 440 0 0 {name=p6 lab=out}
 C {iopin.sym} 420 120 0 1 {name=p7 lab=tail_bias}
 C {iopin.sym} 1200 120 0 1 {name=p8 lab=load_bias}
+C {iopin.sym} 40 1000 0 1 {name=p9 lab=rst}
 N 40 0 1960 0 {lab=vdd}
 N 40 840 1960 840 {lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 500 120 0 0 {name=MT L=8 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 120 0 0 {name=MT L=6 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 420 120 480 120 {lab=tail_bias}
 N 520 90 520 0 {lab=vdd}
 N 520 120 600 120 {lab=vdd}
 N 600 120 600 0 {lab=vdd}
-T {tail, two mirror units,
-2 uA PTAT, off in the
-zero state} 330 160 0 0 0.22 0.22 {}
+T {tail, two mirror units
+(24/6 um), 2 uA PTAT, off
+in the zero state} 330 160 0 0 0.22 0.22 {}
 N 520 150 520 220 {lab=tail}
 N 520 220 860 220 {lab=tail}
 N 650 220 650 270 {lab=tail}
@@ -103,7 +104,7 @@ T {output transconductor, sinks the
 pheref_mirror, so ptat_gate follows
 vdd at every frequency; its 0.09 V
 of saturation voltage keeps it
-saturated with ptat_gate at 0.35 V
+saturated with ptat_gate at 0.39 V
 at ss, -40 C} 1660 470 0 0 0.22 0.22 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1520 700 0 0 {name=RS L=7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 1520 730 1520 840 {lab=vss}
@@ -115,3 +116,38 @@ gain near 0.7 for the loop margin,
 C {capa.sym} 1920 500 0 0 {name=CW_out value=20f m=1}
 N 1920 440 1920 470 {lab=out}
 N 1920 530 1920 840 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=MRD L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 220 970 220 930 {lab=drive}
+C {lab_pin.sym} 220 930 0 0 {name=l10 sig_type=std_logic lab=drive}
+N 220 1030 220 1080 {lab=vss}
+N 220 1000 280 1000 {lab=vss}
+N 280 1000 280 1080 {lab=vss}
+N 220 1080 280 1080 {lab=vss}
+C {lab_pin.sym} 220 1080 0 0 {name=l11 sig_type=std_logic lab=vss}
+N 180 1000 140 1000 {lab=rst}
+C {lab_pin.sym} 140 1000 0 0 {name=l12 sig_type=std_logic lab=rst}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1000 0 0 {name=MRL L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 520 970 520 930 {lab=drain_p}
+C {lab_pin.sym} 520 930 0 0 {name=l13 sig_type=std_logic lab=drain_p}
+N 520 1030 520 1080 {lab=vss}
+N 520 1000 580 1000 {lab=vss}
+N 580 1000 580 1080 {lab=vss}
+N 520 1080 580 1080 {lab=vss}
+C {lab_pin.sym} 520 1080 0 0 {name=l14 sig_type=std_logic lab=vss}
+N 480 1000 440 1000 {lab=rst}
+C {lab_pin.sym} 440 1000 0 0 {name=l15 sig_type=std_logic lab=rst}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=MRC L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 820 970 820 930 {lab=comp}
+C {lab_pin.sym} 820 930 0 0 {name=l16 sig_type=std_logic lab=comp}
+N 820 1030 820 1080 {lab=vss}
+N 820 1000 880 1000 {lab=vss}
+N 880 1000 880 1080 {lab=vss}
+N 820 1080 880 1080 {lab=vss}
+C {lab_pin.sym} 820 1080 0 0 {name=l17 sig_type=std_logic lab=vss}
+N 780 1000 740 1000 {lab=rst}
+C {lab_pin.sym} 740 1000 0 0 {name=l18 sig_type=std_logic lab=rst}
+T {MRD, MRL, MRC, reset switches, 0.42/1 um;
+with rst high they hold drive, drain_p and
+comp within 1 mV of vss against the 1 uA of
+MSL; the long channel keeps their off
+leakage near 15 pA at ff, 125 C} 160 1120 0 0 0.22 0.22 {}

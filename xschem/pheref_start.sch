@@ -10,6 +10,7 @@ C {iopin.sym} 40 640 0 1 {name=p2 lab=vss}
 C {iopin.sym} 160 400 0 1 {name=p3 lab=nbias}
 C {iopin.sym} 1500 400 0 0 {name=p4 lab=ptat_gate}
 C {iopin.sym} 940 250 3 0 {name=p5 lab=sense}
+C {iopin.sym} 1500 560 0 0 {name=p6 lab=rstb}
 N 40 0 1500 0 {lab=vdd}
 N 40 640 1500 640 {lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=MPU1 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -85,7 +86,18 @@ N 1220 480 1280 480 {lab=injg}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 480 0 0 {name=MINJ L=8 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1320 450 1320 400 {lab=ptat_gate}
 N 1320 400 1500 400 {lab=ptat_gate}
-N 1320 510 1320 640 {lab=vss}
+N 1320 510 1320 540 {lab=injs}
+C {lab_wire.sym} 1320 525 3 0 {name=l15 sig_type=std_logic lab=injs}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 570 0 0 {name=MNEN L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1320 600 1320 640 {lab=vss}
+N 1320 570 1360 570 {lab=vss}
+C {lab_pin.sym} 1360 570 0 1 {name=l13 sig_type=std_logic lab=vss}
+N 1280 570 1240 570 {lab=rstb}
+C {lab_pin.sym} 1240 570 0 0 {name=l14 sig_type=std_logic lab=rstb}
+T {injector enable, off while the lockout
+holds the IP in reset, so the start
+begins at the release; a few mV at
+the injector current} 1440 540 0 0 0.25 0.25 {}
 N 1320 480 1400 480 {lab=vss}
 N 1400 480 1400 640 {lab=vss}
 T {injector, 1.2 times the pull-up,

@@ -19,7 +19,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 XSCHEMRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/xschem/xschemrc"
-CELLS = ["pheref_ptat_amp", "pheref_ctat_amp", "pheref_mirror", "pheref_start", "pheref_trim"]
+CELLS = ["pheref_ptat_amp", "pheref_ctat_amp", "pheref_mirror", "pheref_start", "pheref_trim",
+         "pheref_uvlo"]
 SVG_DIR = ROOT / "build/schematics"
 PNG_DIR = ROOT / "doc/schematics"
 
