@@ -29,7 +29,9 @@ output resistor ROUT:
 R1, R2, ROUT and the trim segments are built from one res_xhigh_po unit, so
 the sheet resistance drops out of VREF. A 5-bit binary trim at the ground
 end of ROUT is set from static pins, and a static current-injection circuit
-starts the core from any supply ramp. The output is a high-impedance node
+starts the core from any supply ramp. An under-voltage lockout holds
+both loops in reset while the supply lies below their floor, so the IP
+always comes up through its start-up. The output is a high-impedance node
 (about 217 kOhm) for a capacitive load of up to 2 pF and no DC load.
 
 The blocks are connected as shown below.
@@ -54,6 +56,8 @@ The blocks are connected as shown below.
    A2: ctat_top against unit_emitter, sinks the ctat_gate diodes  (V-to-I converter)
    start-up: senses the core current through the nbias copy and sinks
              current from ptat_gate while the core is off
+   lockout: below the loops' floor holds the drives at vss and the gate
+            nets at vdd, so the IP restarts through the start-up
 
 Each gate net of the mirror is the gate and drain of two PMOS diodes from
 vdd, units like the rest of the mirror, and each amplifier ends in an NMOS
@@ -95,7 +99,7 @@ The IP has the following pins.
 The table gives the characteristics at a 2 pF load over -40 to 125 C and
 1.62 to 1.98 V at the tt, ss and ff corners, unless the conditions say
 otherwise. The source column names the view and the run of section 12. E
-is the extracted core (capacitance only) with the other five cells as
+is the extracted core (capacitance only) with the other six cells as
 schematics with their wire-load estimates, S the schematic and M the
 behavioural model. Where a row is held with the kit's stated
 res_xhigh_po temperature coefficient (kit TC), the table says so. The
@@ -123,7 +127,7 @@ other rows use the kit as ngspice reads it, which drops that coefficient
    * - Supply current
      - tt, 1.8 V, 27 C
      -
-     - 22.85
+     - 23.27
      -
      - uA
      - E, run 1
@@ -131,23 +135,23 @@ other rows use the kit as ngspice reads it, which drops that coefficient
      - code 16, tt at 1.8 V and 27 C, ss_cold at 1.62 V and -40 C,
        ff_hot at 1.98 V and 125 C
      - 497.11
-     - 501.12
-     - 502.15
+     - 501.01
+     - 501.96
      - mV
      - E, run 1
    * - Output sigma, untrimmed
      - code 16, tt, 20 mismatch samples
      -
-     - 6.08
+     - 6.24
      -
      - mV
      - E, run 1
    * - Output after one 27 C trim
      - -40 to 125 C, 1.62 to 1.98 V, 20 samples at each of tt, ss_cold and
        ff_hot, kit TC
-     - 497.09
+     - 495.69
      -
-     - 502.47
+     - 502.72
      - mV
      - E, run 1
    * - Output after one 27 C trim
@@ -159,16 +163,16 @@ other rows use the kit as ngspice reads it, which drops that coefficient
      - M, run 3
    * - Temperature coefficient
      - box method, code 16, kit TC
-     - 5.78
-     - 8.33
-     - 10.94
+     - 8.13
+     - 10.56
+     - 13.04
      - ppm/C
      - E, run 1
    * - Temperature coefficient
      - box method, code 16, kit as ngspice reads it
-     - 47.56
-     - 50.74
-     - 54.81
+     - 45.67
+     - 48.71
+     - 52.70
      - ppm/C
      - E, run 1
    * - Line regulation
@@ -180,36 +184,36 @@ other rows use the kit as ngspice reads it, which drops that coefficient
      - E, run 2
    * - Trim range down
      - code 16 less code 0
-     - 44.95
-     - 45.24
+     - 44.97
+     - 45.26
      -
      - mV
      - E, run 1
    * - Trim range up
      - code 31 less code 16
-     - 42.02
-     - 42.27
+     - 42.04
+     - 42.29
      -
      - mV
      - E, run 1
    * - Trim step
      - adjacent codes, monotonic
-     - 2.78
+     - 2.79
      -
-     - 2.87
+     - 2.86
      - mV
      - E, run 1
    * - Supply rejection
      - 1 kHz, code 16
-     - 68.36
-     - 75.63
+     - 67.68
+     - 78.20
      -
      - dB
      - E, run 1
    * - Supply rejection, lowest
      - 10 Hz to 10 MHz, code 16, at 0.4 to 0.63 MHz
-     - 24.08
-     - 27.33
+     - 24.74
+     - 27.01
      -
      - dB
      - E, run 1
@@ -217,51 +221,117 @@ other rows use the kit as ngspice reads it, which drops that coefficient
      - 1.62 to 1.98 V in 1 us and back, largest deviation from the
        settled value
      -
-     - 7.32
-     - 10.30
+     - 7.31
+     - 10.31
      - mV
      - E, run 1
    * - Settling after a supply step
      - as above, to within 1% of the settled value, from the start of
        the edge
      -
-     - 1.32
-     - 1.67
+     - 1.28
+     - 1.61
      - us
      - E, run 1
    * - Output shift under supply ripple
      - 100 mV sine on 1.8 V, at the rejection dip and at 10 MHz, shift of
        the mean
      -
-     - 0.07
-     - 0.11
+     - 0.14
+     - 0.16
      - mV
      - E, run 1
    * - Start-up time
      - 10 us ramp to 1.62 V, to within 1% of final, -40 and 125 C
-     - 23.42
+     - 25.17
      -
-     - 39.29
+     - 41.27
      - us
      - E, run 1
    * - Output peak at power-up
      - as above
      -
      -
-     - 502.15
+     - 501.96
      - mV
      - E, run 1
+   * - Start-up time, 20 mismatch samples
+     - as above, ss_cold, -40 C
+     - 39.91
+     -
+     - 42.34
+     - us
+     - E, run 7
+   * - Output above final, power-up to 1.98 V
+     - 10 us ramp to 1.98 V, -40 and 125 C
+     -
+     -
+     - 0.00
+     - mV
+     - E, run 1
+   * - Settling after a power-up to 1.98 V
+     - as above, to within 1% of final, from the end of the ramp
+     - 7.71
+     -
+     - 15.35
+     - us
+     - E, run 1
+   * - Output above final, slow ramps
+     - ramps from 0 V to the corner supply in 300 us and in 1 ms, -40
+       and 125 C
+     -
+     -
+     - 0.14
+     - mV
+     - E, run 1
+   * - Settling after a slow ramp
+     - as above, to within 1% of final, from the end of the ramp
+     -
+     -
+     - 15.65
+     - us
+     - E, run 1
+   * - Output above final, brown-out
+     - dips from the corner supply to 1.4 V and to 0.9 V, 1 us fall, 50 us
+       low, 10 us return, -40 and 125 C; and at 125 C returning to 1.98 V
+     -
+     -
+     - 1.49
+     - mV
+     - E, run 1
+   * - Settling after a brown-out
+     - as above, to within 1% of the settled value, from the end of the
+       return
+     -
+     -
+     - 26.91
+     - us
+     - E, run 1
+   * - Lockout release
+     - slow rising supply, -40 and 125 C
+     - 1.420
+     -
+     - 1.538
+     - V
+     - S, run 1
+   * - Lockout hysteresis
+     - release less assert, -40 and 125 C
+     - 25.4
+     -
+     - 26.5
+     - mV
+     - S, run 1
    * - Phase margin, A1 loop
      - including ff, -40 C, 1.98 V
-     - 65.99
-     - 68.33
+     - 67.65
+     - 69.98
      -
      - deg
      - E, run 1
    * - Phase margin, A2 loop
      - including ff, -40 C, 1.98 V
-     - 101.76
-     - 110.78
+     - 105.40
+     - 113.84
      -
      - deg
      - E, run 1
@@ -275,7 +345,7 @@ other rows use the kit as ngspice reads it, which drops that coefficient
    * - Model against transistors
      - code 16, 1.8 V, -40 to 125 C, tt
      -
-     - 0.13
+     - 0.12
      -
      - mV
      - M and E, run 2
@@ -314,6 +384,12 @@ move vref most.
    :width: 600
 
 .. image:: curves/startup.png
+   :width: 600
+
+The supply history below is shown at tt and 125 C: the two brown-out dips,
+which the lockout turns into restarts, and the 1 ms ramp from 0 V.
+
+.. image:: curves/supply_history.png
    :width: 600
 
 .. image:: curves/loop_gain.png
@@ -365,6 +441,14 @@ input pair needs about 0.53 V of source-gate voltage at ss and -40 C, and
 the tail needs at least 0.15 V. That stack is about 1.5 V, which leaves
 0.12 V of margin at 1.62 V.
 
+The loops themselves hold regulation down to a lower supply, their floor,
+below which vref leaves its value by more than 2 mV on a slow fall. The
+floor is set by the gate-net diodes and the output transconductors, whose
+drains are the gate nets: one diode VSG plus about 0.09 V. With mirror
+units of W/L = 2 it lies at 1.38 to 1.44 V at -40 C and 1.19 to 1.26 V at
+125 C over tt, ss, ff, sf and fs (run 6). Below the floor the lockout of
+section 6.5 holds the IP in reset.
+
 6.2 Device choices
 ------------------
 
@@ -395,17 +479,18 @@ The devices were chosen as listed below.
      - its offset reaches the output 0.4 times only, small to unload
        ctat_top
    * - mirror
-     - pfet_01v8 8/8 um units
-     - every ratio is a count of identical units, about 0.3% matching a
-       unit
+     - pfet_01v8 12/6 um units
+     - every ratio is a count of identical units; a W/L of 2 puts the
+       diode VSG, and with it the loops' floor, about 70 mV below that of
+       8/8 um units of nearly the same area
    * - gate-net diodes
-     - pfet_01v8 8/8 um, two units on each gate net
-     - units like the mirror they bias; their gm (21 and 24 uS) over the
-       gate capacitance puts the gate-net poles near 1 and 1.8 MHz
+     - pfet_01v8 12/6 um, two units on each gate net
+     - units like the mirror they bias, so the gate nets follow vdd at
+       every frequency
    * - output transconductors
      - nfet_01v8_lvt 8/4 um with 40 and 30 kOhm of res_xhigh_po in the
        source
-     - 0.09 V of saturation voltage at the lowest gate net (0.30 V at
+     - 0.09 V of saturation voltage at the lowest gate net (0.35 V at
        ss, -40 C), output gain 0.6 to 0.9
    * - compensation
      - MIM capacitors (cap_mim_m3_1)
@@ -413,6 +498,19 @@ The devices were chosen as listed below.
    * - trim switches
      - nfet_01v8 160/0.15 um
      - full gate drive at the ground end of ROUT
+   * - lockout sense
+     - pfet_01v8, four of 0.5/6 um in series
+     - the L of the mirror diodes, so its threshold follows their VSG over
+       process; 0.1 uA of trip current keeps its gate small for a fast
+       assert
+   * - lockout divider and load
+     - res_xhigh_po 0.35 um wide, 2.13 and 4.9 MOhm
+     - 0.5 uA in all at 1.98 V
+   * - reset switches
+     - nfet_01v8 0.42/1 um on drive, drain_p and comp; pfet_01v8 2/0.5 um
+       on the gate nets
+     - each overpowers what drives its node, with off leakage near 15 pA
+       at ff, 125 C
 
 6.3 Supply rejection and power-up
 ---------------------------------
@@ -421,24 +519,23 @@ A PMOS mirror rejects the supply only while its gate moves with vdd. Both
 gate nets are diode-connected to vdd and carry about 3.2 pF (ptat_gate,
 with the two amplifier tails) and 2.2 pF (ctat_gate) of gate capacitance
 to vdd, against some 60 fF to vss at the transconductor's drain and the
-wiring. Below the diode poles (gm over the gate capacitance, about 1.0 and
-1.8 MHz at tt) the diodes hold the gate nets one source-gate voltage below
+wiring. Below the diode poles (gm over the gate capacitance) the diodes hold the gate nets one source-gate voltage below
 vdd, and above them the capacitive division does, to within 2 to 4 %. The
 transconductors are ground-referred current sources, so a supply change
 reaches the mirror currents only through their small output conductance and
 through the channel-length modulation of the mirror legs. The loops remove
-both at low frequency: A1 crosses unity at 144 to 310 kHz with 66 to 69
-degrees of margin and A2 at 447 to 694 kHz with 102 to 113 degrees, with an
+both at low frequency: A1 crosses unity at 146 to 315 kHz with 68 to 70
+degrees of margin and A2 at 405 to 690 kHz with 105 to 115 degrees, with an
 A2 nulling zero near 0.85 MHz. Above the loop bandwidths the output legs
-keep a residue, so the rejection falls from 68 to 76 dB at 1 kHz to its
-lowest value of 24 to 28 dB between 0.4 and 0.63 MHz, and rises again above
+keep a residue, so the rejection falls from 68 to 78 dB at 1 kHz to its
+lowest value of 25 to 28 dB between 0.4 and 0.7 MHz, and rises again above
 the diode poles (run 1, curves of section 4). No filter is needed at vref
 for the rows of section 3, and vref keeps its 217 kOhm source resistance.
 
 The ripple bench finds the frequency of the lowest rejection at each corner
-(473, 398 and 631 kHz at tt, ss_cold and ff_hot) and applies 100 mV of sine
+(531, 422 and 668 kHz at tt, ss_cold and ff_hot) and applies 100 mV of sine
 ripple on 1.8 V there and at 10 MHz. The mean of vref moves by at most
-0.11 mV (run 1). The mirrors rectify the little ripple left on their gates
+0.16 mV (run 1). The mirrors rectify the little ripple left on their gates
 alike, and the loops hold the mean of the core.
 
 The start-up sinks current from ptat_gate, which biases the core, both
@@ -449,16 +546,18 @@ of the core current, pulls it down. The sense then trips at 0.2 to 0.8 of
 the final core current, the kit's resistor TC included. The injector
 mirrors a second copy of the pull-up, 1.2 times over, switched by the sense
 node, so on its own it sets about 0.6 of the trip current at every corner.
-During the ramp the diodes hold every gate net near vdd, so nothing
-conducts until the injector acts, and the core never runs above its final
-current before A1 takes over. A 10 us ramp to 1.62 V settles within 1 % in
-23 to 39 us, and vref never rises above its final value (run 1).
+Until the lockout releases, rstb holds the injector off and every gate net
+at vdd, so nothing conducts until the injector acts, and the core never
+runs above its final current before A1 takes over. A 10 us ramp to 1.62 V
+settles within 1 % in 25 to 41 us, and vref never rises above its final
+value (run 1).
 
-The converter loop needs about 1.44 V at ss, -40 C. On a slow ramp A2
-drives its output to the rail below that supply and slews back at
-50 mV/us once the supply passes it, so on ramps near 1 ms vref overshoots
-by up to 10 % for a few tens of microseconds (run 5, section 11). Ramps of
-100 us or 10 ms do not overshoot.
+Below the loops' floor both output transconductors lose their headroom,
+both drives rail and pin their gate nets near 0 V, and ptat_gate, through
+the bias line, raises both second-stage loads. Left alone, the loops would
+return from that state with every mirror current grown with the supply,
+and vref would overshoot by up to 400 mV after a brown-out. The lockout of
+section 6.5 prevents it.
 
 6.4 Resistor temperature coefficient
 ------------------------------------
@@ -494,6 +593,93 @@ The two views give the following temperature coefficients at code 16
 
 If a later ngspice applies the stated TC, tests/test_res_tc.py fails, and
 the benches that restore it must drop the copy.
+
+6.5 Under-voltage lockout
+-------------------------
+
+The cell pheref_uvlo holds both loops in reset while the supply lies below
+their floor. A res_xhigh_po divider (2.13 MOhm) holds the gates of a
+stack of four pfet_01v8 0.5/6 um at 0.952 of vdd below vdd. The stack has
+the L of the mirror diodes, so the supply at which it conducts its trip
+current of about 0.1 uA into a 4.9 MOhm load follows their VSG over
+process. Three inverters make rst, high in reset, and rstb. Once released,
+rstb shorts a small part of the divider, so the threshold drops by about
+26 mV of hysteresis. The cell draws 0.30 to 0.65 uA.
+
+In reset, rst pulls each amplifier's drive, drain_p and comp to vss, and
+rstb pulls both gate nets to vdd and opens the start-up injector. The
+mirror, the tails, the bias line and both second-stage loads then carry no
+current, and the Miller capacitors are discharged, which is the state of a
+power-up. When the supply rises past the release threshold, the start-up
+injector starts the core, and the loops come back from below as after a
+power-up.
+
+The thresholds and the loops' floor at the corners of the specification
+and at the sf and fs crossings are given below, from runs 1 and 6. The
+assert threshold lies 77 to 94 mV above the floor at -40 C and 169 to
+196 mV above it at 125 C, and the release threshold at least 56 mV below
+1.62 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Corner
+     - Release, -40 C
+     - Assert, -40 C
+     - Floor, -40 C
+     - Release, 125 C
+     - Assert, 125 C
+     - Floor, 125 C
+   * - tt
+     - 1.523
+     - 1.497
+     - 1.416
+     - 1.427
+     - 1.402
+     - 1.221
+   * - ss, high resistors
+     - 1.515
+     - 1.489
+     - 1.411
+     - 1.420
+     - 1.395
+     - 1.219
+   * - ff, low resistors
+     - 1.538
+     - 1.512
+     - 1.417
+     - 1.449
+     - 1.422
+     - 1.227
+   * - sf
+     - 1.564
+     - 1.536
+     - 1.444
+     - 1.466
+     - 1.439
+     - 1.257
+   * - fs
+     - 1.484
+     - 1.457
+     - 1.381
+     - 1.389
+     - 1.363
+     - 1.194
+
+The thresholds are in volts. Over 20 mismatch samples at tt the release
+threshold spans 1.516 to 1.528 V at -40 C and 1.419 to 1.433 V at 125 C,
+with a sigma of 3.4 to 3.9 mV, and the hysteresis stays at 25.0 to
+27.2 mV. The resistor corner moves both thresholds by about 40 mV, in the
+sense of the core current and of the floor: at -40 C the lockout releases
+at 1.553 V at ss with nominal and 1.515 V with high resistors. At sf with
+low resistors and -40 C a single run released at 1.607 V, 13 mV below the
+lowest supply. The lockout asserts within 0.45 us of a
+1 us fall through its threshold.
+
+The hysteresis must not be crossed by the supply's own drop when the IP
+starts. The supply current rises by up to about 30 uA at release, so the
+supply's source resistance must stay below about 400 Ohm.
 
 7. Behavioural model
 ====================
@@ -622,7 +808,7 @@ columns of ten with a dummy unit at each end and a dummy column at each
 side, each resistor in columns mirrored about the centre. Q1 sits at the
 centre of the 3 by 3 pnp array inside a ring of 16 dummies, and the input
 pairs are common-centroid rows (ABBA BAAB for A1, ABBA for A2) with end
-dummies. Every bench simulates the extracted core. The other five cells
+dummies. Every bench simulates the extracted core. The other six cells
 are not drawn yet.
 
 .. image:: pheref_core.png
@@ -668,7 +854,7 @@ tt is 501.1 mV.
 10. Schematics
 ==============
 
-The five small leaves are drawn by hand in xschem. pheref_core, which is
+The six small leaves are drawn by hand in xschem. pheref_core, which is
 regular, is generated by design/schgen.py from design/pheref_core.py.
 
 .. image:: schematics/pheref_ptat_amp.png
@@ -686,20 +872,27 @@ regular, is generated by design/schgen.py from design/pheref_core.py.
 .. image:: schematics/pheref_trim.png
    :width: 600
 
+.. image:: schematics/pheref_uvlo.png
+   :width: 600
+
 11. Known limitations
 =====================
 
 The following is known and not covered by a row of the specification.
 
-- The untrimmed sigma is 6.08 mV at tt against the stretch figure of 5 mV.
-- On supply ramps near 1 ms, vref overshoots by up to 10 % (553 mV at tt,
-  -40 C) for a few tens of microseconds, because the converter loop runs
-  out of headroom below about 1.44 V and A2 winds up (run 5). Ramps of
-  10 us, 100 us and 10 ms do not overshoot.
-- The start-up is judged on a ramp to 1.62 V. Ramps to 1.98 V were checked
-  with the kit's resistor TC in single runs only (doc/failures.rst, note
-  21).
-- Only pheref_core is drawn. The other five cells are simulated as
+- The untrimmed sigma is 6.24 mV at tt against the stretch figure of 5 mV.
+- The supply, ripple included, must stay at or above 1.62 V, and its
+  source resistance below about 400 Ohm, so that the lockout's 25 mV of
+  hysteresis is not crossed when the IP starts (section 6.5).
+- At sf with low resistors and -40 C the lockout released at 1.607 V in a
+  single run, 13 mV below the lowest supply. The rows hold it at the tt,
+  ss and ff corners of the specification only.
+- The start-up at ss, -40 C takes 41.3 us of the 50 us row, 2 us more than
+  before the lockout, because the start now begins at its release.
+- The start-up is judged on ramps to 1.62 and 1.98 V from 0 V, and the
+  brown-out on dips to 1.4 and 0.9 V, at the three corners of the
+  specification.
+- Only pheref_core is drawn. The other six cells are simulated as
   schematics with estimated wire loads.
 - The model draws no supply current and holds no dynamics. Its amplifier
   input errors come from the circuit runs of its own corner.

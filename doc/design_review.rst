@@ -677,7 +677,7 @@ changed plan only (D1 to D6 below). That review saw the plan as it stood
 after the first measurements, with one diode on ctat_gate, a quarter-unit
 A2 tail, the tail floors and a sense of 3/4 of the nbias diode. Its findings
 led to the later changes. Runs named ``signoff run`` are the CI run listed
-first in section 9, on the extracted core with the other cells as
+at 1f0c24a in section 10, on the extracted core with the other cells as
 schematics. The single runs of doc/failures.rst, notes 16 to 22, are named
 there.
 
@@ -731,7 +731,7 @@ of its own.
        and a power-up from 0 V reaching it within 10 uV and 1 uV, so none
        was a second solution. They were the sense of note 21.
      - ``signoff run``: 60 of 60 samples pass, 0 mended points, the
-       longest sample 37 s with eight samples at a time (section 9).
+       longest sample 37 s with eight samples at a time (section 10).
    * - L7
      - 100 mV of ripple on 1.8 V moves the mean vref by tens of mV near
        the rejection dip and at 10 MHz.
@@ -833,11 +833,293 @@ floors. The cause of the rise was not traced, and the final design was not
 run on 200 samples. Its 20 samples in ``signoff run`` give 6.08 mV, and the
 row stays a stretch row in signoff/pending.
 
-9. Runs
-=======
+9. Supply history
+=================
 
-The figures above come from these runs. Those named ``signoff run`` come
-from the CI run in the first row, in which every bench of signoff/pheref.toml
+A review of the motion landing found that vref overshot whenever the
+supply rose from a level at which the loops had lost regulation (M1 to M4
+below), and a review of the plan for the fix added S1 to S5. The fix
+changed the architecture: an under-voltage lockout, pheref_uvlo, holds
+both loops in reset below their floor (drives, drain_p and comp at vss,
+both gate nets at vdd, the start-up injector off), and the IP restarts
+through its own start-up once the supply passes the lockout's release
+threshold. The floor was lowered first by mirror units of twice the W/L.
+The changed plan was reviewed before it was kept, by a reviewer who had no
+part in it and received the specification and the changed plan only (U1
+to U6 below, the reviewer's findings F1 to F6). The numbers M1 to M4 and S1
+to S5 are those of the design review of the motion landing and of its
+plan, not those of section 7. Runs named ``signoff run`` are run 1 of
+section 10, on the extracted core with the other cells as schematics.
+
+Before the lockout was chosen the loops were measured as numbers
+(``make floor``). The table gives, at 1.8 V on a slow fall,
+the supply below which vref leaves its value by 2 mV (the floor) and below
+which each drive comes within 0.15 V of vdd, with the lockout's outputs
+held released. The A1 drive did not rail down to 1.0 V at sf, -40 C, and
+A1's drive rails below 1.29 V at -40 C elsewhere, so A2 sets the floor
+when cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - Floor, -40 C
+     - A2 drive railed, -40 C
+     - Floor, 125 C
+     - A1 drive railed, 125 C
+     - A2 drive railed, 125 C
+   * - tt
+     - 1.416
+     - 1.380
+     - 1.221
+     - 1.166
+     - 1.063
+   * - ss_cold, high resistors
+     - 1.411
+     - 1.376
+     - 1.219
+     - 1.160
+     - 1.058
+   * - ff_hot, low resistors
+     - 1.417
+     - 1.384
+     - 1.227
+     - 1.174
+     - 1.070
+   * - sf
+     - 1.444
+     - 1.411
+     - 1.257
+     - 1.200
+     - 1.096
+   * - fs
+     - 1.381
+     - 1.345
+     - 1.194
+     - 1.130
+     - 1.028
+
+The loops' working and railed currents, also from ``make floor``, are
+given below.
+A railed transconductor is taken with its drive at the supply and its
+drain at 0.5 V, and the railed bias line with ptat_gate at 0 V. The slew
+of each drive node is the second-stage load current into its Miller
+capacitor (3.2 to 4.1 pF for A1, 6.4 to 8.2 pF for A2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Quantity
+     - Working, -40 to 125 C
+     - Railed
+     - Ratio
+   * - A1 transconductor MND
+     - 1.36 to 3.11 uA
+     - 7.95 to 11.03 uA
+     - 3.4 to 6.1
+   * - A2 transconductor MND
+     - 1.68 to 3.59 uA
+     - 10.42 to 14.55 uA
+     - 4.0 to 6.2
+   * - Bias line MPBA
+     - 0.68 to 1.56 uA
+     - 29.0 to 38.0 uA
+     - 20 to 50
+   * - A1 drive slew
+     - 0.16 to 0.49 V/us
+     - 
+     - 
+   * - A2 drive slew
+     - 0.08 to 0.24 V/us
+     - 
+     - 
+
+The table below gives the findings and how each is covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - M1
+     - vref overshot after any supply history that left the loops out of
+       regulation: 546 to 553 mV on 1 ms ramps at -40 C, up to 898 mV
+       after a 50 us dip to 0.9 V at 125 C.
+     - serious
+     - The lockout holds both loops in reset below their floor, so they
+       return through a normal start (doc/failures.rst, note 26). The
+       mechanism, from node waveforms, is in the same note.
+     - Rows ramp_over, ramp_settle, powerup_high_over,
+       powerup_high_settle, dip_over, dip_settle, dip_high_return_over and
+       dip_high_return_settle in ``signoff run``: at most 0.14 mV above
+       the final value on ramps, 3.5e-6 mV on the power-up to 1.98 V,
+       0.62 mV after the dips and 1.49 mV after the dips that return to
+       1.98 V; settled within 1 % in at most 26.9 us. ``make ramps``:
+       RAMPS_TEXT
+   * - M3
+     - Start-up at ss, -40 C took 39.3 us of the 50 us row.
+     - minor
+     - The start now begins at the lockout's release, near 9.6 us on the
+       10 us ramp to 1.62 V, and takes 41.3 us. The margin fell by 2 us and
+       was not bought back.
+     - Row startup in ``signoff run``: 41.27 us at ss_cold, -40 C. ``signoff sim
+       signoff/pheref.toml startup --corner ss_cold --at temp=-40
+       --samples 20``: 39.91 to 42.34 us over 20 mismatch samples there (37.9 to 40.2 us
+       before the lockout), vref never above its final value.
+   * - M4
+     - A2's 7.3 pF gives 101 to 115 degrees and sets its slew.
+     - minor
+     - Not adopted. With 2.4 pF (64.5 to 82 degrees) the 10 us power-up
+       overshot by 9.0 to 11.1 mV at 125 C, and by 8.7 mV with 3.7 pF
+       (doc/failures.rst, note 29). After a brown-out A2 now starts from
+       reset, so its slew no longer sets any overshoot.
+     - Rows pm_a2 and pm_a2_fast_cold in ``signoff run``: 105.4 to
+       114.8 degrees. Row startup_peak: at most 501.96 mV, the final
+       value.
+   * - S1
+     - A fixed bound on a transconductor or a clamp on a drive cannot
+       hold 10 mV, because the currents the loops need move by 60 % over
+       temperature.
+     - serious
+     - No bound or clamp is used. The pass condition is the one S1 names:
+       out of regulation no gate net is pinned below the supply, since
+       the lockout holds both at vdd.
+     - The dip and ramp rows of M1. The railed currents are in the table
+       above.
+   * - S2
+     - The bias line latches both drives: ptat_gate sets pbias through
+       MPBA, nbias and MNP, and pbias biases both second-stage loads.
+     - serious
+     - The bias line is not bounded. It latches only with the drives
+       railed, which needs the supply below the floor, and there the
+       lockout holds ptat_gate at vdd, so MPBA, nbias, pbias and both
+       loads are off. Above the floor the lockout is released and the
+       loops regulate. The railed bias current (29 to 38 uA, 20 to 50
+       times its working current) is therefore never reached in a run of
+       the rows.
+     - The dip rows of M1, whose 0.9 V dips rail both drives in the design
+       without the lockout (note 26).
+   * - S3
+     - A supply detector has no room at sf, -40 C: the floor lay at
+       1.53 V against the 1.62 V start-up row.
+     - serious
+     - The floor was lowered to 1.381 to 1.444 V at -40 C (note 27). The
+       lockout releases at 1.484 to 1.564 V and asserts at 1.457 to
+       1.536 V at -40 C over the five process corners, with 25 to 27 mV of
+       hysteresis, and releases at 1.516 to 1.528 V over 20 mismatch
+       samples at tt, -40 C.
+     - Rows uvlo_release (at most 1.59 V) and uvlo_hysteresis (at least
+       20 mV) in ``signoff run``. ``make floor`` at tt, ss, ff, sf and fs,
+       and 20 mismatch samples at tt.
+   * - S4
+     - Dips to 1.2 V and 0.6 V miss the window in which the core still
+       runs while the loops are railed.
+     - serious
+     - Dips to 1.4 V and to 0.9 V, and once returning to 1.98 V at 125 C,
+       are rows. At ss_cold, 125 C the 1.4 V dip stays above the lockout's
+       assert threshold and rides through in regulation, so that run
+       measures the closing edge alone: 0.62 mV, and 1.49 mV when the
+       supply returns to 1.98 V.
+     - Rows dip_over, dip_settle, dip_high_return_over and
+       dip_high_return_settle in ``signoff run``.
+   * - S5
+     - Ramps of 200 to 500 us may overshoot more than 1 ms, and the ramp
+       row had no settling clause.
+     - serious
+     - Ramps of 300 us and 1 ms, each with settling within 1 % in 50 us,
+       are rows. ``make ramps`` keeps 100 us and 10 ms ramps and a 50 us
+       supply cut.
+     - Rows ramp_over and ramp_settle in ``signoff run``. ``make ramps``.
+
+The review of the changed plan found the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - U1
+     - A threshold proportional to one pfet VSG cannot follow a floor
+       that holds a part the sensor cannot see; across corners and
+       temperature the planned window (1.84 % wide at best) closes.
+     - serious
+     - The built lockout runs its sense stack at a high current density,
+       so its threshold falls 0.6 mV/K against the floor's 1.2 mV/K and
+       the margin grows when hot. It asserts 77 to 94 mV above the floor
+       at -40 C and 169 to 196 mV above it at 125 C at tt, ss_cold,
+       ff_hot, sf and fs (note 28 gives the cost of asserting below the
+       floor).
+     - ``make floor``. Rows uvlo_release and uvlo_hysteresis in ``signoff
+       run``.
+   * - U2
+     - If the ripple rode on 1.62 V, a lockout that may assert up to
+       1.57 V would toggle on every trough.
+     - moderate
+     - The ripple row rides on 1.8 V, whose troughs lie at 1.7 V, above
+       the highest release threshold (1.564 V), and the supply steps go
+       no lower than 1.62 V. The datasheet states that the supply,
+       ripple included, must stay at or above 1.62 V.
+     - Rows ripple_shift (at most 0.165 mV) and supply_step_dev (at most
+       10.31 mV) in ``signoff run``, with the lockout in place.
+   * - U3
+     - The rows leave out sf and fs, where the thresholds lie highest and
+       lowest, and the hysteresis allows a second DC state just above the
+       release threshold.
+     - moderate
+     - sf and fs are in ``make floor``. The highest release over the five corners
+       is 1.564 V at sf, -40 C, 56 mV below 1.62 V, and the mismatch
+       sigma is 3.4 to 3.9 mV, so every DC sweep of the rows lies above
+       the band. A single run at sf with low resistors, -40 C, released at
+       1.607 V, 13 mV below 1.62 V, which the datasheet states.
+     - ``make floor``; the trimmed and tc benches in ``signoff run``, whose ops
+       start from the lockout's released state.
+   * - U4
+     - The 1.98 to 1.4 V dip at 125 C may ride through without a reset
+       and move vref by about 17 mV on its fast edge.
+     - moderate
+     - Measured. It rides through at ss_cold, 125 C, and vref stays within
+       1.49 mV above its final value. Elsewhere the lockout asserts.
+     - Row dip_high_return_over in ``signoff run``.
+   * - U5
+     - During a reset the start-up injector sinks a few uA from ptat_gate
+       against the reset switch, which is weak at low supply when cold.
+     - minor
+     - The injector has an nfet on rstb in series with its source, so it
+       is off in reset and starts the core at the release.
+     - The dip rows in ``signoff run``. The planted start-up fault still
+       fails the startup row.
+   * - U6
+     - The supply current steps up at release; a supply source resistance
+       above a few hundred ohm could drop vdd back through the assert
+       threshold and make the lockout chatter.
+     - minor
+     - The datasheet requires a source resistance below about 400 Ohm
+       (26 mV of hysteresis against a step of up to 30 uA). The benches
+       use 10 Ohm.
+     - none, a condition of use
+
+The reviewer's checks that held: the lower floor (64 mV at -40 C), the
+mismatch of the sense device (not the limiting term), the static current,
+the reset-switch leakage, the start-up delay at release, the dips to 1.4 V
+when cold, the 1 ms ramps, and the bias-line argument of S2 once the
+lockout asserts above the floor everywhere.
+
+10. Runs
+========
+
+The figures above come from these runs. Those named ``signoff run`` in
+sections 1 to 8 come from the CI run at 1f0c24a, those of section 9 from
+the CI run in the first row, in which every bench of signoff/pheref.toml
 simulated the extracted pheref_core with the other five cells as schematics
 with their wire-load estimates. Runs of earlier commits were made on the
 schematic alone.

@@ -13,8 +13,9 @@ is named, the figures come from single ngspice runs of the bench decks, or
 of the decks that the trimmed bench writes for one sample, made while the
 failure was traced on the trees of commits 622d071 and b3d319a (notes 1 to
 4), 2897121 to 3d1dd88 (notes 5 to 12), 5fb9326 to b041b44 (notes 14 and
-15), c601036 to 349c683 (notes 16 to 22) or eb8658d to 88407d1 (notes 23
-to 25) with the change described. Such a run takes the deck that ``signoff
+15), c601036 to 349c683 (notes 16 to 22), eb8658d to 88407d1 (notes 23
+to 25) or 6f36194 with the working tree of the lockout (notes 26 to 30)
+with the change described. Such a run takes the deck that ``signoff
 sim`` leaves in build/signoff and reruns it with the netlist or the include
 line edited by hand. No make target repeats them.
 
@@ -539,3 +540,70 @@ ends in the zero state, with the core below a tenth of its design current
 and vref below a tenth of its window, reports the length of the run as its
 settling time. Any other rejected state still gives no figure. The fault
 then fails the startup row at every corner with 150 us.
+
+26. Overshoot after any supply history
+======================================
+
+On the design of 6f36194 vref overshot whenever the supply rose from a
+level at which the loops had lost regulation. A dip from 1.8 V to 0.9 V
+for 50 us, back in 10 us, peaked at 898 mV at tt, 125 C, and a 1 ms ramp
+at 553 mV at tt, -40 C. Below the floor each output transconductor runs out
+of headroom, both drives rail to the supply and pin their gate nets near
+0 V, and ptat_gate, through MPBA, nbias and pbias, raises both second-stage
+loads, which holds the drives there. When the supply returns, every mirror
+current grows with it until the drives slew back. Fix: the lockout
+pheref_uvlo holds both loops in reset below a threshold just above the
+floor (drives, drain_p and comp to vss, both gate nets to vdd, the
+injector off), and the IP starts afresh through its own start-up once the
+supply passes the threshold. The floor was lowered first (note 27). With a
+threshold switch of ideal behaviour in place of the lockout, every dip and
+ramp of the rows then peaked at the final value.
+
+27. Floor too close to the start-up supply
+==========================================
+
+The loops' floor, the supply below which vref moves by more than 2 mV on
+a slow fall, lay at 1.437 to 1.505 V at -40 C over tt, ss, ff, sf and fs.
+A lockout threshold with room for its spread and hysteresis did not fit
+between that floor and 1.62 V at the slow-PMOS corner. The floor is the VSG
+of the gate-net diodes plus about 0.09 V for the transconductor. Fix: every
+device on the two gate nets, the bias copy MPBA and the amplifier tails
+get twice the W/L at about the same area (12/6 um units in place of 8/8),
+which lowered the floor to 1.381 to 1.444 V at -40 C (``make floor``). Halving the A2 source
+resistor made the floor at sf, -40 C worse (1.468 V), because A1's tail
+then leaves saturation first, and was not kept.
+
+28. Partial wind-up just below the floor
+========================================
+
+With a threshold that let a 1.4 V dip through at -40 C, where the floor
+lies at 1.40 to 1.43 V, vref peaked 93 to 166 mV above its final value at
+tt, ss_cold and ff_hot. Loops only a few millivolts out of regulation wind
+up as far as in a deep dip, because nothing limits the drives. The same
+ride-through at 125 C, 200 mV above the floor there, moved vref by at most
+1.1 mV. Fix: the lockout asserts at least 77 mV above the floor at -40 C
+at tt, ss, ff, sf and fs, and its threshold has a smaller slope over
+temperature than the floor, so the margin grows when hot.
+
+29. Faster A2 and the power-up overshoot
+========================================
+
+Cutting A2's Miller capacitor from 7.3 to 2.4 pF brought its phase margin
+to 64.5 to 82 degrees, but the 10 us power-up to 1.62 V then overshot by
+9.0 to 11.1 mV at 125 C at all three corners (8.7 mV with 3.7 pF), where
+it had been clean. A2 slews out of its reset state fast enough to carry
+the CTAT current past its final value before A1 settles. Fix: A2 keeps its
+7.3 pF. Its slew no longer matters after a brown-out, since the lockout
+restarts the loops from reset.
+
+30. Lockout that released late or asserted slowly
+=================================================
+
+The first cuts of the lockout failed in two ways. A sense stack of eight
+pfet_01v8 1/6 um devices coupled enough gate charge into the divider tap
+that the reset came 1 to 2 us after a fast fall passed the threshold. Four
+devices of 0.5/6 um assert within 0.4 us. With L = 0.5 um pull-ups, the
+inverter chain could not hold rst at the supply between 0.8 and 0.9 V at
+-40 C, so the reset would have let go at low supply. Fix: the first
+inverter's pfet has L = 0.25 um and rst is driven by a pfet_01v8_lvt,
+which hold rst within 0.1 mV of vdd from 0.8 V up to the threshold.

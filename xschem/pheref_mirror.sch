@@ -205,7 +205,7 @@ N 4160 150 4160 240 {lab=ctat_gate}
 C {lab_pin.sym} 4160 240 0 0 {name=l11 sig_type=std_logic lab=ctat_gate}
 T {MRP, MRC, reset pull-ups, 2/0.5 um;
 while rstb is low they hold both gate
-nets within 3 mV of vdd against the
-start-up injector and MND, which turns
-the whole reference off. Off, they
-leak under 1 pA at ff, 125 C.} 3820 300 0 0 0.25 0.25 {}
+nets within 3 mV of vdd, which turns
+the whole reference off; sized to win
+over the injector and MND at 1.1 V.
+Off, they leak under 1 pA at ff, 125 C.} 3820 300 0 0 0.25 0.25 {}

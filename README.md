@@ -17,10 +17,16 @@ out in Magic, DRC and LVS clean, and every bench simulates its extracted
 netlist. A Verilog-A model, fitted to block simulations in each run, agrees
 with the extracted core and runs the 200-sample trim yield sweep. The
 datasheet is doc/datasheet.rst, with the electrical characteristics, the
-typical curves, the trim procedure, the model and the yield. vref stays
-clean in motion: it does not overshoot at power-up, a 1 us supply step
-moves it by at most 10.3 mV, and 100 mV of supply ripple shifts its mean
-by at most 0.11 mV.
+typical curves, the trim procedure, the model and the yield.
+
+An under-voltage lockout holds both loops in reset while the supply lies
+below their floor, so the IP always starts through its own start-up. The
+project's rows hold vref at most 10 mV above its final value, and within
+1 % of it 50 us after the supply has settled, at every corner and both
+temperature ends: on 10 us power-ups to 1.62 and 1.98 V, on 300 us and
+1 ms ramps from 0 V, and after 50 us dips to 1.4 V and to 0.9 V. A 1 us
+supply step moves vref by at most 100 mV, and 100 mV of supply ripple
+shifts its mean by at most 1 mV.
 
 ## 1. Block diagram
 
@@ -46,6 +52,8 @@ output resistor ROUT and its trim segments.
    A2: ctat_top against unit_emitter, sinks the ctat_gate diodes  (V-to-I converter)
    start-up: senses the core current through the nbias copy and sinks
              current from ptat_gate while the core is off
+   lockout: below the loops' floor holds the drives at vss and the gate
+            nets at vdd, so the IP restarts through the start-up
 ```
 
 VREF = ROUT (N dVBE / R1 + M VBE / R2), with R1, R2 and ROUT built from one
