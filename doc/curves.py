@@ -736,8 +736,8 @@ def history_curve(folder, source, figures):
 def history(commit):
     temp = f"temp={HISTORY_TEMP_C:g}"
     dip_command, dip_out = run_sim("brownout", HISTORY_CORNER, temp)
-    found = temperature_runs(dip_out, "brownout", HISTORY_CORNER)
-    folder, supply = found[HISTORY_TEMP_C]
+    folder = run_folder(dip_out, "brownout", f"{HISTORY_CORNER}_temp_{HISTORY_TEMP_C}")
+    supply = corner_conditions(HISTORY_CORNER)[1]
     dips = history_curve(folder, "brownout.dat", benchpost.brownout(folder, supply))
     ramp_command, ramp_out = run_sim("supply_ramp", HISTORY_CORNER,
                                      [temp, f"tr={HISTORY_RAMP_S:g}"])
