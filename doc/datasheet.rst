@@ -386,8 +386,10 @@ move vref most.
 .. image:: curves/startup.png
    :width: 600
 
-The supply history below is shown at tt and 125 C: the two brown-out dips,
-which the lockout turns into restarts, and the 1 ms ramp from 0 V.
+The supply history below is shown at ss_cold moved to 125 C, where the
+dips move vref most: the dip to 1.4 V stays above the lockout's assert
+threshold and rides through, the dip to 0.9 V becomes a restart, and the
+1 ms ramp from 0 V starts the IP at the lockout's release.
 
 .. image:: curves/supply_history.png
    :width: 600

@@ -24,7 +24,7 @@ Each plot is listed below with the bench runs it is drawn from.
 | supply_step.png | vdd and vref around a 1 us step from 1.62 to 1.98 V and back | supply_step at ss_cold |
 | startup.png | vref and vdd during the 10 us ramp to 1.62 V, at -40 and 125 C | startup at ss_cold with `--at temp=-40,125`, at tt when that fails |
 | loop_gain.png | magnitude and phase of the A1 and A2 loop gains | loops at tt |
-| supply_history.png | vdd and vref through the two brown-out dips and through the 1 ms ramp, 125 C | brownout and supply_ramp at tt with `--at temp=125` (and `tr=0.001` for the ramp) |
+| supply_history.png | vdd and vref through the two brown-out dips and through the 1 ms ramp, 125 C, where the dips move vref most | brownout and supply_ramp at ss_cold with `--at temp=125` (and `tr=0.001` for the ramp) |
 
 ## 2. Notes
 
