@@ -893,7 +893,13 @@ The following is known and not covered by a row of the specification.
   before the lockout, because the start now begins at its release.
 - The start-up is judged on ramps to 1.62 and 1.98 V from 0 V, and the
   brown-out on dips to 1.4 and 0.9 V, at the three corners of the
-  specification.
+  specification. On 10 ms ramps at 125 C, where the IP starts just above
+  the lockout's release threshold, vref peaks 8.5 to 9.8 mV above its
+  final value (run 5).
+- The model parameters of section 7 and the yield of section 9 come from
+  runs of the design before the lockout and the 12/6 um mirror units
+  (runs 2 and 3). The model agreement and the pnp ratio in section 3 come
+  from run 1, in which the model is fitted afresh.
 - Only pheref_core is drawn. The other six cells are simulated as
   schematics with estimated wire loads.
 - The model draws no supply current and holds no dynamics. Its amplifier

@@ -961,7 +961,10 @@ The table below gives the findings and how each is covered.
        the final value on ramps, 3.5e-6 mV on the power-up to 1.98 V,
        0.62 mV after the dips and 1.49 mV after the dips that return to
        1.98 V; settled within 1 % in at most 26.9 us. ``make ramps``:
-       RAMPS_TEXT
+       100 us ramps at most 0.31 mV above, 50 us supply cuts at
+       most 0.0002 mV above and settled in at most 28.8 us, 10 ms ramps
+       at most 0.62 mV above at -40 C but 8.5 to 9.8 mV above at 125 C
+       (note 31).
    * - M3
      - Start-up at ss, -40 C took 39.3 us of the 50 us row.
      - minor

@@ -14,7 +14,8 @@ of the decks that the trimmed bench writes for one sample, made while the
 failure was traced on the trees of commits 622d071 and b3d319a (notes 1 to
 4), 2897121 to 3d1dd88 (notes 5 to 12), 5fb9326 to b041b44 (notes 14 and
 15), c601036 to 349c683 (notes 16 to 22), eb8658d to 88407d1 (notes 23
-to 25) or 6f36194 with the working tree of the lockout (notes 26 to 30)
+to 25) or 6f36194 with the working tree of the lockout (notes 26 to 30, and
+note 31 from ``make ramps`` at 8d7a692)
 with the change described. Such a run takes the deck that ``signoff
 sim`` leaves in build/signoff and reruns it with the netlist or the include
 line edited by hand. No make target repeats them.
@@ -607,3 +608,16 @@ inverter chain could not hold rst at the supply between 0.8 and 0.9 V at
 -40 C, so the reset would have let go at low supply. Fix: the first
 inverter's pfet has L = 0.25 um and rst is driven by a pfet_01v8_lvt,
 which hold rst within 0.1 mV of vdd from 0.8 V up to the threshold.
+
+31. Start at the release threshold on a 10 ms ramp
+==================================================
+
+On 10 ms ramps from 0 V at 125 C vref peaked 8.5 to 9.8 mV above its final
+value at tt, ss_cold and ff_hot (``make ramps``), against at most 0.03 mV
+on 1 ms ramps and 0.62 mV on 10 ms ramps at -40 C. The peak lies right at
+the start, at about 1.43 V, where the supply has barely passed the
+lockout's release threshold and rises by only 0.18 mV/us during the start.
+The loops are in regulation there (the floor lies near 1.22 V at 125 C),
+so the start transient itself, at the lowest supply at which the IP ever
+starts, carries the excess. Not fixed: the peak stays within 10 mV, and
+ramps this slow are not a row. It is recorded in the datasheet.
