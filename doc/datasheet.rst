@@ -910,7 +910,7 @@ The following is known and not covered by a row of the specification.
 ========
 
 The figures above come from the runs below. A run of ``signoff run``
-simulates every bench on the extracted pheref_core with the other five
+simulates every bench on the extracted pheref_core with the other six
 cells as schematics, at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and
 cap high) and ff_hot (1.98 V, 125 C, res and cap low).
 
@@ -923,31 +923,43 @@ cap high) and ff_hot (1.98 V, 125 C, res and cap low).
      - Commit
      - Figures
    * - 1
-     - ``bash .ci/run`` in a clean clone, HOME an empty folder, SIGNOFF
-       PASS for both configurations
-     - 1f0c24a
+     - ``bash .ci/run`` in a clean clone beside a copy of the shared
+       folder, HOME an empty folder, SIGNOFF PASS for both configurations
+     - CI_COMMIT
      - every row of the sign-off at the three corners, the layout checks
-       and both planted circuit faults
+       and the planted faults
    * - 2
      - ``signoff sim signoff/pheref.toml model --corner C`` for C in tt,
        ss_cold and ff_hot
      - 1f0c24a
-     - the model's parameters and its agreement (section 7), the line
-       regulation of the circuit from the model bench's circuit runs
+     - the model's parameters (section 7), the line regulation and output
+       resistance of section 3, on the design before the lockout
    * - 3
      - ``make yield``
      - 63b80eb
-     - the trim yield (section 9)
+     - the trim yield (section 9), on the design before the lockout
    * - 4
-     - ``make curves``
-     - 28b9728
+     - ``make curves``, and ``python doc/curves.py history`` for the
+       supply history
+     - 45ba9f2, f96a9c5
      - the typical curves (section 4)
    * - 5
      - ``make ramps``
-     - 63b80eb
-     - power-up on 100 us and 1 ms ramps (sections 6.3 and 11)
+     - 8d7a692
+     - power-up on 100 us and 10 ms ramps and a 50 us supply cut
+       (section 11)
+   * - 6
+     - ``make floor``
+     - 8d7a692
+     - the loops' floor and the lockout's thresholds over corners and
+       mismatch (sections 6.1 and 6.5)
+   * - 7
+     - ``signoff sim signoff/pheref.toml startup --corner ss_cold --at
+       temp=-40 --samples 20``
+     - 8d7a692
+     - the start-up over 20 mismatch samples (section 3)
 
-Runs 3 and 5 were made at 63b80eb and run 4 at 28b9728. The later commits
-up to run 1 change the startup post for a core that never starts, the
-schematic notes and documents, and none of them moves a figure of those
-runs. The commits after run 1 change documents only.
+The commits between runs 4 to 7 and run 1 add the lockout rows and the
+floor review runs, a schematic note, documents and the curve script. None
+of them changes a netlist or moves a figure of those runs. The commits
+after run 1 change documents only.

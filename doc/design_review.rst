@@ -1134,6 +1134,27 @@ schematic alone.
    * - Command
      - Commit
      - Result
+   * - ``bash .ci/run`` in a clean clone beside a copy of the shared
+       folder, HOME an empty folder
+     - CI_COMMIT
+     - CI_RESULT
+   * - ``make floor``
+     - 8d7a692
+     - section 9, the floor, the railed currents and the lockout
+       thresholds (build/review/floor/summary.txt)
+   * - ``make ramps``
+     - 8d7a692
+     - section 9, M1 and S5 (build/review/ramps/summary.txt)
+   * - ``signoff sim signoff/pheref.toml startup --corner ss_cold --at
+       temp=-40 --samples 20``
+     - 8d7a692
+     - section 9, M3
+   * - ``signoff run signoff/pheref.toml`` in the working tree
+     - the tree committed as 8d7a692, before the lockout rows
+     - SIGNOFF PASS, 33 of 33 rows, both circuit faults caught. An earlier
+       run of the same tree without guesses for the lockout's nodes lost
+       the ops of loops and trim at ff, -40 C, 1.98 V and of tc at ff_hot,
+       which the guesses mended
    * - ``git clone . /tmp/ci/pheref && cd /tmp/ci/pheref && bash
        .ci/run``, HOME an empty folder
      - 1f0c24a
@@ -1229,6 +1250,13 @@ schematic alone.
      - SIGNOFF OPEN on the schematic, 23 min on 8 cores, the figures of
        the first cut
 
+The single runs of doc/failures.rst, notes 26 to 30, were made on copies of
+the leaf netlists and of the top level edited by hand, with a threshold
+switch of ideal behaviour in place of the lockout where the note says so,
+with the benches of 6f36194 and the new dip and ramp decks. The review of
+the lockout plan (U1 to U6) was a hand calculation with single-device
+ngspice runs of the kit's models. No simulation of the whole circuit was
+part of it.
 The single runs of doc/failures.rst, notes 16 to 22, were made on copies of
 the leaf netlists edited by hand, with the benches of their time and, for
 the kit's resistor TC, small command benches built on pheref/restc.py, on

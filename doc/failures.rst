@@ -14,11 +14,12 @@ of the decks that the trimmed bench writes for one sample, made while the
 failure was traced on the trees of commits 622d071 and b3d319a (notes 1 to
 4), 2897121 to 3d1dd88 (notes 5 to 12), 5fb9326 to b041b44 (notes 14 and
 15), c601036 to 349c683 (notes 16 to 22), eb8658d to 88407d1 (notes 23
-to 25) or 6f36194 with the working tree of the lockout (notes 26 to 30, and
-note 31 from ``make ramps`` at 8d7a692)
-with the change described. Such a run takes the deck that ``signoff
-sim`` leaves in build/signoff and reruns it with the netlist or the include
-line edited by hand. No make target repeats them.
+to 25) or 6f36194 with the working tree of the lockout (notes 26 to 30)
+with the change described. Such a run takes the deck that ``signoff sim``
+leaves in build/signoff and reruns it with the netlist or the include line
+edited by hand. No make target repeats them. Note 31 comes from ``make
+ramps`` at 8d7a692 and note 32 from ``signoff run`` on the tree that became
+8d7a692.
 
 1. False operating points in the temperature sweep
 ===================================================
@@ -621,3 +622,16 @@ The loops are in regulation there (the floor lies near 1.22 V at 125 C),
 so the start transient itself, at the lowest supply at which the IP ever
 starts, carries the excess. Not fixed: the peak stays within 10 mV, and
 ramps this slow are not a row. It is recorded in the datasheet.
+
+32. Deck ops that failed without the lockout's nodes in the guess
+=================================================================
+
+The first sign-off run with the lockout lost three ops at ff, 1.98 V: the
+loops and trim decks at -40 C and the tc bench at 125 C failed to converge
+from their guess, with stepping turned off as note 23 requires. The
+guesses held every named node but the lockout's 13 and the injector
+source, so Newton started the latch of the lockout at 0 V with rstb low,
+half-way into its reset state. Fix: every deck guess, the trimmed bench's
+starting guess and benches/guess.spice carry the lockout's nodes, taken
+from the power-up like the others or, in the static guesses, at their
+released values. The three ops then converged at every corner.

@@ -94,6 +94,30 @@ class BenchError(RuntimeError):
     """An operating point or a data file that no figure may come from."""
 
 
+def positive(text):
+    """text as a finite positive number, or None."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        return None
+    return value if np.isfinite(value) and value > 0 else None
+
+
+def run_environment(tool):
+    """The run folder and the corner supply that signoff sets for a post,
+    or None after saying on stderr what is missing."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not folder or not vdd:
+        print(f"{tool}: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
+        return None
+    supply = positive(vdd)
+    if supply is None:
+        print(f"{tool}: SIGNOFF_VDD {vdd!r} is not a supply voltage", file=sys.stderr)
+        return None
+    return Path(folder), supply
+
+
 # ----------------------------------------------------------------------
 # wrdata files
 # ----------------------------------------------------------------------
@@ -612,11 +636,8 @@ def read_ripple_freq(folder):
         raise BenchError("ripple_freq.txt is missing, the simulation did not finish")
     lines = [line for line in path.read_text().splitlines() if line.strip()]
     match = re.fullmatch(r"\s*ripple_hz\s*=\s*(\S+)\s*", lines[0]) if len(lines) == 1 else None
-    try:
-        value = float(match[1]) if match else float("nan")
-    except ValueError:
-        value = float("nan")
-    if not np.isfinite(value) or value <= 0:
+    value = positive(match[1]) if match else None
+    if value is None:
         raise BenchError(f"ripple_freq.txt is garbled: {path.read_text()!r}")
     return value
 
@@ -706,11 +727,8 @@ def deck_parameter(name, default=None):
         if default is None:
             raise BenchError(f"{variable} is not set, so the post does not know the deck's {name}")
         return default
-    try:
-        value = float(text)
-    except ValueError:
-        value = float("nan")
-    if not np.isfinite(value) or value <= 0:
+    value = positive(text)
+    if value is None:
         raise BenchError(f"{variable} {text!r} is not a positive number")
     return value
 
@@ -731,18 +749,10 @@ def main(argv=None):
         print(f"usage: python3 -m pheref.benchpost {{{','.join(BENCHES)}}}",
               file=sys.stderr)
         return 2
-    folder = os.environ.get("SIGNOFF_DIR")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not folder or not vdd:
-        print("benchpost: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
+    environment = run_environment("benchpost")
+    if environment is None:
         return 2
-    try:
-        supply = float(vdd)
-    except ValueError:
-        supply = float("nan")
-    if not np.isfinite(supply) or supply <= 0:
-        print(f"benchpost: SIGNOFF_VDD {vdd!r} is not a supply voltage", file=sys.stderr)
-        return 2
+    folder, supply = environment
     # review runs at other trim codes set the code as a corner parameter
     code = os.environ.get("SIGNOFF_CODE")
     try:

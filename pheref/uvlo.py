@@ -4,14 +4,13 @@
 """Run after benches/uvlo.sp as `python3 -m pheref.uvlo`, in the project
 root with SIGNOFF_DIR and SIGNOFF_VDD set."""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from pheref import measure
-from pheref.benchpost import BenchError, check_supply, read_wrdata
+from pheref.benchpost import BenchError, check_supply, read_wrdata, run_environment
 
 # ----------------------------------------------------------------------
 # Supply waveform of uvlo.sp
@@ -137,18 +136,10 @@ def main(argv=None):
     if argv:
         print("usage: python3 -m pheref.uvlo", file=sys.stderr)
         return 2
-    folder = os.environ.get("SIGNOFF_DIR")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not folder or not vdd:
-        print("uvlo: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
+    environment = run_environment("uvlo")
+    if environment is None:
         return 2
-    try:
-        level = float(vdd)
-    except ValueError:
-        level = float("nan")
-    if not np.isfinite(level) or level <= 0:
-        print(f"uvlo: SIGNOFF_VDD {vdd!r} is not a supply voltage", file=sys.stderr)
-        return 2
+    folder, level = environment
     try:
         results = figures(folder, level)
     except (BenchError, measure.MeasureError, ValueError) as error:
