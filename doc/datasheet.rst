@@ -506,7 +506,7 @@ The devices were chosen as listed below.
        process; 0.1 uA of trip current keeps its gate small for a fast
        assert
    * - lockout divider and load
-     - res_xhigh_po 0.35 um wide, 2.13 and 4.9 MOhm
+     - res_xhigh_po 0.35 um wide, about 17 and 4.9 MOhm
      - 0.5 uA in all at 1.98 V
    * - reset switches
      - nfet_01v8 0.42/1 um on drive, drain_p and comp; pfet_01v8 2/0.5 um
@@ -600,7 +600,7 @@ the benches that restore it must drop the copy.
 -------------------------
 
 The cell pheref_uvlo holds both loops in reset while the supply lies below
-their floor. A res_xhigh_po divider (2.13 MOhm) holds the gates of a
+their floor. A res_xhigh_po divider (about 17 MOhm) holds the gates of a
 stack of four pfet_01v8 0.5/6 um at 0.952 of vdd below vdd. The stack has
 the L of the mirror diodes, so the supply at which it conducts its trip
 current of about 0.1 uA into a 4.9 MOhm load follows their VSG over
