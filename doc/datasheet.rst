@@ -925,7 +925,7 @@ cap high) and ff_hot (1.98 V, 125 C, res and cap low).
    * - 1
      - ``bash .ci/run`` in a clean clone beside a copy of the shared
        folder, HOME an empty folder, SIGNOFF PASS for both configurations
-     - CI_COMMIT
+     - 3bac645
      - every row of the sign-off at the three corners, the layout checks
        and the planted faults
    * - 2

@@ -1003,9 +1003,10 @@ The table below gives the findings and how each is covered.
        railed, which needs the supply below the floor, and there the
        lockout holds ptat_gate at vdd, so MPBA, nbias, pbias and both
        loads are off. Above the floor the lockout is released and the
-       loops regulate. The railed bias current (29 to 38 uA, 20 to 50
-       times its working current) is therefore never reached in a run of
-       the rows.
+       loops regulate. On a fast fall the drives can rail only for the
+       lockout's assert delay, at most 0.45 us, before the reset clears
+       them, so the railed bias current (29 to 38 uA, 20 to 50 times its
+       working current) cannot hold.
      - The dip rows of M1, whose 0.9 V dips rail both drives in the design
        without the lockout (note 26).
    * - S3
@@ -1136,8 +1137,11 @@ schematic alone.
      - Result
    * - ``bash .ci/run`` in a clean clone beside a copy of the shared
        folder, HOME an empty folder
-     - CI_COMMIT
-     - CI_RESULT
+     - 3bac645
+     - SIGNOFF PASS for signoff/pheref.toml (35 of 35 rows) and
+       signoff/pheref_core.toml, 19.0 min on 8 cores, all three planted
+       faults caught, the lock compared. The same run at 2190400 gave the
+       same table in 17.2 min. Later commits change documents only
    * - ``make floor``
      - 8d7a692
      - section 9, the floor, the railed currents and the lockout

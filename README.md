@@ -99,45 +99,55 @@ view, kept for comparison as a stretch row. The model rows compare the
 Verilog-A model, fitted in the same run, with the extracted core. The one
 missed row, a stretch row, stands in signoff/pending with its reason.
 
-The run was `git clone . /tmp/ci/pheref && cd /tmp/ci/pheref && HOME=/tmp/ci/home
-bash .ci/run` at commit 1f0c24a, with the HOME folder empty. It ended in
-SIGNOFF PASS for signoff/pheref.toml and for signoff/pheref_core.toml after
-11.5 minutes on 8 cores, with the three planted faults caught (the start-up
-injector, the 1:7 pnp pair and the open via). The trimmed bench took 28
-CPU-minutes for its 60 samples, at most 37 s a sample, and mended no point.
-No shared folder lay beside that clone, so the lock was not compared there.
-The later commits change documents only.
+The run was `git clone . /tmp/ci3/main && cd /tmp/ci3/main &&
+HOME=/tmp/ci3/home CI=true bash .ci/run` at commit 3bac645, with the HOME
+folder empty and a copy of the shared folder beside the clone, so the lock
+was compared. It ended in SIGNOFF PASS for signoff/pheref.toml and for
+signoff/pheref_core.toml after 19.0 minutes on 8 cores, with the three
+planted faults caught (the start-up injector, the 1:7 pnp pair and the open
+via). The two lockout rows simulate pheref_uvlo alone. The later commits
+change documents only.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core | Resistor TC |
 |---|---|---|---|---|---|---|---|---|---|
-| output at mid-code after power-up, typical corner alone | at least 492.5, at most 507.5 | 501.12 | mV | tt | 501.12 | 501.12 | met on the schematic | extracted | as ngspice reads it |
-| output at mid-code after power-up, inside the trim range | at least 460, at most 540 | 497.11 | mV | ff_hot | 497.11 | 502.15 | met on the schematic | extracted | as ngspice reads it |
-| supply current in steady state, taken from a transient | at most 40 | 22.848 | uA | tt | 22.848 | 22.848 | met on the schematic | extracted | as ngspice reads it |
-| lowest output after one 27 C trim, -40 to 125 C, 1.62 to 1.98 V | at least 492.5 | 497.09 | mV | tt sample 1 | 497.09 | 500.54 | met | extracted | stated by the kit |
-| highest output after one 27 C trim, -40 to 125 C, 1.62 to 1.98 V | at most 507.5 | 502.47 | mV | ss_cold sample 6 | 498.81 | 502.47 | met | extracted | stated by the kit |
-| box method, -40 to 125 C, mid-code | at most 60 | 10.938 | ppm/C | ff_hot | 5.7784 | 10.938 | met | extracted | stated by the kit |
-| box method, -40 to 125 C, mid-code | at most 30 | 8.3334 | ppm/C | tt | 8.3334 | 8.3334 | met (stretch) | extracted | stated by the kit |
-| mid-code output less code 0 output | at least 40 | 44.945 | mV | ff_hot | 44.945 | 45.238 | met on the schematic | extracted | as ngspice reads it |
-| code 31 output less mid-code output | at least 40 | 42.017 | mV | ff_hot | 42.017 | 42.271 | met on the schematic | extracted | as ngspice reads it |
-| largest step between adjacent codes | at most 3 | 2.8627 | mV | tt | 2.8558 | 2.8627 | met on the schematic | extracted | as ngspice reads it |
-| smallest step between adjacent codes | at least 0 | 2.7836 | mV | ff_hot | 2.7836 | 2.8057 | met on the schematic | extracted | as ngspice reads it |
-| supply rejection at 1 kHz, mid-code, 2 pF load | at least 42 | 68.355 | dB | ss_cold | 68.355 | 75.629 | met on the schematic | extracted | as ngspice reads it |
-| from the start of a 10 us supply ramp to 1.62 V until within 1% of final value | at most 50 | 39.289 | us | ss_cold temp=-40 vdd=1.62 | 23.42 | 39.289 | met on the schematic | extracted | as ngspice reads it |
-| phase margin of the PTAT loop closed by A1 | at least 50 | 65.986 | deg | ff_hot | 65.986 | 68.808 | met on the schematic | extracted | as ngspice reads it |
-| phase margin of the converter loop closed by A2 | at least 50 | 101.76 | deg | ff_hot | 101.76 | 113.43 | met on the schematic | extracted | as ngspice reads it |
-| untrimmed output sigma at mid-code | at most 5 | 6.0752 | mV | tt, sigma of 20 samples | 6.0752 | 6.0752 | missed on the schematic (stretch) | extracted | as ngspice reads it |
-| model against transistors, output from -40 to 125 C | at most 2 | 0.1252 | mV | tt | 0.1252 | 0.1252 | met on the schematic | model and extracted | stated by the kit |
-| box method, -40 to 125 C, mid-code, the kit's resistor TC as ngspice reads it | at most 60 | 54.811 | ppm/C | ss_cold | 47.556 | 54.811 | met on the schematic (stretch) | extracted | as ngspice reads it |
+| output at mid-code after power-up, typical corner alone | at least 492.5, at most 507.5 | 501.01 | mV | tt | 501.01 | 501.01 | met on the schematic | extracted | as ngspice reads it |
+| output at mid-code after power-up, inside the trim range | at least 460, at most 540 | 497.11 | mV | ff_hot | 497.11 | 501.96 | met on the schematic | extracted | as ngspice reads it |
+| supply current in steady state, taken from a transient | at most 40 | 23.267 | uA | tt | 23.267 | 23.267 | met on the schematic | extracted | as ngspice reads it |
+| lowest output after one 27 C trim, -40 to 125 C, 1.62 to 1.98 V | at least 492.5 | 495.69 | mV | ff_hot sample 10 | 495.69 | 500.35 | met | extracted | stated by the kit |
+| highest output after one 27 C trim, -40 to 125 C, 1.62 to 1.98 V | at most 507.5 | 502.72 | mV | ss_cold sample 10 | 498.22 | 502.72 | met | extracted | stated by the kit |
+| box method, -40 to 125 C, mid-code | at most 60 | 13.043 | ppm/C | ff_hot | 8.1332 | 13.043 | met | extracted | stated by the kit |
+| box method, -40 to 125 C, mid-code | at most 30 | 10.565 | ppm/C | tt | 10.565 | 10.565 | met (stretch) | extracted | stated by the kit |
+| mid-code output less code 0 output | at least 40 | 44.967 | mV | ff_hot | 44.967 | 45.256 | met on the schematic | extracted | as ngspice reads it |
+| code 31 output less mid-code output | at least 40 | 42.041 | mV | ff_hot | 42.041 | 42.291 | met on the schematic | extracted | as ngspice reads it |
+| largest step between adjacent codes | at most 3 | 2.864 | mV | tt | 2.8568 | 2.864 | met on the schematic | extracted | as ngspice reads it |
+| smallest step between adjacent codes | at least 0 | 2.7853 | mV | ff_hot | 2.7853 | 2.8072 | met on the schematic | extracted | as ngspice reads it |
+| supply rejection at 1 kHz, mid-code, 2 pF load | at least 42 | 67.677 | dB | ss_cold | 67.677 | 78.197 | met on the schematic | extracted | as ngspice reads it |
+| from the start of a 10 us supply ramp to 1.62 V until within 1% of final value | at most 50 | 41.274 | us | ss_cold temp=-40 vdd=1.62 | 25.168 | 41.274 | met on the schematic | extracted | as ngspice reads it |
+| phase margin of the PTAT loop closed by A1 | at least 50 | 68.457 | deg | ff_hot | 68.457 | 69.984 | met on the schematic | extracted | as ngspice reads it |
+| phase margin of the converter loop closed by A2 | at least 50 | 105.4 | deg | ff_hot | 105.4 | 114.85 | met on the schematic | extracted | as ngspice reads it |
+| untrimmed output sigma at mid-code | at most 5 | 6.2411 | mV | tt, sigma of 20 samples | 6.2411 | 6.2411 | missed on the schematic (stretch) | extracted | as ngspice reads it |
+| model against transistors, output from -40 to 125 C | at most 2 | 0.1236 | mV | tt | 0.1236 | 0.1236 | met on the schematic | model and extracted | stated by the kit |
+| box method, -40 to 125 C, mid-code, the kit's resistor TC as ngspice reads it | at most 60 | 52.698 | ppm/C | ss_cold | 45.668 | 52.698 | met on the schematic (stretch) | extracted | as ngspice reads it |
 | pnp area ratio Q2:Q1 found by the model's fit from the core block | at least 7.5, at most 8.5 | 7.9231 |  | tt | 7.9231 | 7.9231 | met on the schematic | model fit of the extracted core | stated by the kit |
-| phase margin of the PTAT loop closed by A1, ff, -40 C, 1.98 V | at least 50 | 65.991 | deg | ff_hot temp=-40 | 65.991 | 65.991 | met on the schematic | extracted | as ngspice reads it |
-| phase margin of the converter loop closed by A2, ff, -40 C, 1.98 V | at least 50 | 105.55 | deg | ff_hot temp=-40 | 105.55 | 105.55 | met on the schematic | extracted | as ngspice reads it |
-| largest step between adjacent codes, ff, -40 C, 1.98 V | at most 3 | 2.8524 | mV | ff_hot temp=-40 | 2.8524 | 2.8524 | met on the schematic | extracted | as ngspice reads it |
-| largest step between adjacent codes, ff, 125 C, 1.62 V | at most 3 | 2.8671 | mV | ff_hot vdd=1.62 | 2.8671 | 2.8671 | met on the schematic | extracted | as ngspice reads it |
-| largest deviation of vref from its settled value after a 1 us supply step, 1.62 to 1.98 V and back | at most 100 | 10.302 | mV | ss_cold | 5.0821 | 10.302 | met on the schematic | extracted | as ngspice reads it |
-| from the start of a 1 us supply step, 1.62 to 1.98 V and back, until vref stays within 1% of its settled value | at most 10 | 1.6681 | us | ss_cold | 1.0251 | 1.6681 | met on the schematic | extracted | as ngspice reads it |
-| shift of the mean vref under 100 mV sine ripple on 1.8 V, at the rejection dip and at 10 MHz, larger magnitude | at most 1 | 0.10985 | mV | ss_cold | 0.070121 | 0.10985 | met on the schematic | extracted | as ngspice reads it |
-| lowest supply rejection from 10 Hz to 10 MHz, 40 points a decade, mid-code, 2 pF load | at least 20 | 24.075 | dB | ss_cold | 24.075 | 27.926 | met on the schematic | extracted | as ngspice reads it |
-| highest vref during a 10 us supply ramp to 1.62 V and the settling after it | at most 550 | 502.15 | mV | ss_cold temp=-40 vdd=1.62 | 497.04 | 502.15 | met on the schematic | extracted | as ngspice reads it |
+| phase margin of the PTAT loop closed by A1, ff, -40 C, 1.98 V | at least 50 | 67.646 | deg | ff_hot temp=-40 | 67.646 | 67.646 | met on the schematic | extracted | as ngspice reads it |
+| phase margin of the converter loop closed by A2, ff, -40 C, 1.98 V | at least 50 | 108.17 | deg | ff_hot temp=-40 | 108.17 | 108.17 | met on the schematic | extracted | as ngspice reads it |
+| largest step between adjacent codes, ff, -40 C, 1.98 V | at most 3 | 2.8532 | mV | ff_hot temp=-40 | 2.8532 | 2.8532 | met on the schematic | extracted | as ngspice reads it |
+| largest step between adjacent codes, ff, 125 C, 1.62 V | at most 3 | 2.8684 | mV | ff_hot vdd=1.62 | 2.8684 | 2.8684 | met on the schematic | extracted | as ngspice reads it |
+| largest deviation of vref from its settled value after a 1 us supply step, 1.62 to 1.98 V and back | at most 100 | 10.31 | mV | ss_cold | 4.979 | 10.31 | met on the schematic | extracted | as ngspice reads it |
+| from the start of a 1 us supply step, 1.62 to 1.98 V and back, until vref stays within 1% of its settled value | at most 10 | 1.6138 | us | ss_cold | 0 | 1.6138 | met on the schematic | extracted | as ngspice reads it |
+| shift of the mean vref under 100 mV sine ripple on 1.8 V, at the rejection dip and at 10 MHz, larger magnitude | at most 1 | 0.16461 | mV | ss_cold | 0.13545 | 0.16461 | met on the schematic | extracted | as ngspice reads it |
+| lowest supply rejection from 10 Hz to 10 MHz, 40 points a decade, mid-code, 2 pF load | at least 20 | 24.739 | dB | ss_cold | 24.739 | 27.604 | met on the schematic | extracted | as ngspice reads it |
+| highest vref during a 10 us supply ramp to 1.62 V and the settling after it | at most 550 | 501.96 | mV | ss_cold temp=-40 vdd=1.62 | 497.05 | 501.96 | met on the schematic | extracted | as ngspice reads it |
+| highest vref above its final value during a 300 us or 1 ms supply ramp from 0 V and the settling after it | at most 10 | 0.14293 | mV | tt temp=-40 tr=0.0003 | 6.8032e-05 | 0.14293 | met on the schematic | extracted | as ngspice reads it |
+| from the end of a 300 us or 1 ms supply ramp from 0 V until vref stays within 1% of its final value | at most 50 | 15.651 | us | ss_cold temp=-40 tr=0.0003 | 0 | 15.651 | met on the schematic | extracted | as ngspice reads it |
+| highest vref above its final value during a 10 us supply ramp to 1.98 V and the settling after it | at most 10 | 3.4887e-06 | mV | ss_cold temp=125 vdd=1.98 | 1.2473e-06 | 3.4887e-06 | met on the schematic | extracted | as ngspice reads it |
+| from the end of a 10 us supply ramp to 1.98 V until vref stays within 1% of its final value | at most 50 | 15.351 | us | ss_cold temp=-40 vdd=1.98 | 7.7073 | 15.351 | met on the schematic | extracted | as ngspice reads it |
+| highest vref above its settled value after 50 us supply dips to 1.4 V and to 0.9 V, larger of the two | at most 10 | 0.61737 | mV | ss_cold temp=125 | 3.2451e-05 | 0.61737 | met on the schematic | extracted | as ngspice reads it |
+| from the return of the supply after 50 us dips to 1.4 V and to 0.9 V until vref stays within 1% of its settled value, longer of the two | at most 50 | 26.906 | us | ss_cold temp=-40 | 5.5213 | 26.906 | met on the schematic | extracted | as ngspice reads it |
+| highest vref above its settled value after 50 us supply dips to 1.4 V and to 0.9 V with returns to 1.98 V, 125 C, larger of the two | at most 10 | 1.4852 | mV | ss_cold temp=125 vret=1.98 | 3.541e-05 | 1.4852 | met on the schematic | extracted | as ngspice reads it |
+| from the return of the supply to 1.98 V after 50 us dips to 1.4 V and to 0.9 V until vref stays within 1% of its settled value, 125 C, longer of the two | at most 50 | 8.8213 | us | ss_cold temp=125 vret=1.98 | 5.5213 | 8.8213 | met on the schematic | extracted | as ngspice reads it |
+| supply at which the lockout releases the loops on a slow rise | at most 1.59 | 1.538 | V | ff_hot temp=-40 | 1.4199 | 1.538 | met on the schematic | none, the lockout alone | as ngspice reads it |
+| release threshold less assert threshold of the lockout | at least 20 | 25.407 | mV | ss_cold temp=125 | 25.407 | 26.475 | met on the schematic | none, the lockout alone | as ngspice reads it |
 
 The drawn core's own configuration, signoff/pheref_core.toml, holds zero DRC
 errors in the Magic and KLayout decks, the LVS match and one row, with the
@@ -145,7 +155,7 @@ other six cells as schematics.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| output at mid-code after power-up, drawn core extracted, inside the trim range | at least 460, at most 540 | 497.11 | mV | ff_hot | 497.11 | 502.15 | met |
+| output at mid-code after power-up, drawn core extracted, inside the trim range | at least 460, at most 540 | 497.11 | mV | ff_hot | 497.11 | 501.96 | met |
 
 ## 4. Open work
 
