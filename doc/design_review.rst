@@ -964,7 +964,8 @@ The table below gives the findings and how each is covered.
        100 us ramps at most 0.31 mV above, 50 us supply cuts at
        most 0.0002 mV above and settled in at most 28.8 us, 10 ms ramps
        at most 0.62 mV above at -40 C but 8.5 to 9.8 mV above at 125 C
-       (note 31).
+       (note 31). The planted fault that ties A2's rst to vss fails
+       dip_over, up to 25.3 mV at ss_cold, 125 C.
    * - M3
      - Start-up at ss, -40 C took 39.3 us of the 50 us row.
      - minor
