@@ -925,7 +925,7 @@ cap high) and ff_hot (1.98 V, 125 C, res and cap low).
    * - 1
      - ``bash .ci/run`` in a clean clone beside a copy of the shared
        folder, HOME an empty folder, SIGNOFF PASS for both configurations
-     - 3bac645
+     - 636b364
      - every row of the sign-off at the three corners, the layout checks
        and the planted faults
    * - 2
@@ -959,7 +959,8 @@ cap high) and ff_hot (1.98 V, 125 C, res and cap low).
      - 8d7a692
      - the start-up over 20 mismatch samples (section 3)
 
-The commits between runs 4 to 7 and run 1 add the lockout rows and the
-floor review runs, a schematic note, documents and the curve script. None
-of them changes a netlist or moves a figure of those runs. The commits
+The commits between runs 4 to 7 and run 1 add the lockout rows, a planted
+fault, the floor review runs, a helper shared by the posts, a schematic
+note, documents and the curve script. None of them changes a netlist or
+moves a figure of those runs. The commits
 after run 1 change documents only.
