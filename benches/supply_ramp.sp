@@ -26,8 +26,8 @@ Cload vref 0 2p
 .option rshunt=1e12
 
 * The step is at most a 4000th of the ramp, 75 ns at 300 us and 250 ns at
-* 1 ms. At 1 ms, -40 C and tt this gave the overshoot of a 50 ns step to
-* 0.02 mV in a fifth of the time. The times depend on tr, so the analysis
+* 1 ms. At 1 ms, -40 C and tt, on the design before the lockout, this gave
+* the overshoot of a 50 ns step to 0.02 mV in a fifth of the time. The times depend on tr, so the analysis
 * is a dot card run from the control block.
 .tran {tr / 4000} {tr + 60u} 0 {tr / 4000} uic
 

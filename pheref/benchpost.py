@@ -431,6 +431,13 @@ def _settled_means(data, windows, supply, drift, source, window=VREF_WINDOW_V):
     return means
 
 
+def check_uic_span(time, stop, source):
+    """A uic transient that starts at the power-up and runs to at least stop."""
+    if not 0 <= time[0] < UIC_FIRST_S or time[-1] < stop - 1e-12:
+        raise BenchError(f"{source} runs from {time[0] * 1e6:.2f} to {time[-1] * 1e6:.2f} us, "
+                         f"not from the power-up at 0 to at least {stop * 1e6:g} us")
+
+
 def halves(start, stop):
     middle = (start + stop) / 2
     return [(start, middle), (middle, stop)]
@@ -459,9 +466,7 @@ def supply_step(folder, vdd):
     source = "supply_step.dat"
     data = read_wrdata(folder / source, TRAN_NODES)
     time, vref = data["scale"], data["vref"]
-    if not 0 <= time[0] < UIC_FIRST_S or time[-1] < STEP_END_S - 1e-12:
-        raise BenchError(f"{source} runs from {time[0] * 1e6:.2f} to {time[-1] * 1e6:.2f} us, "
-                         f"not from the power-up at 0 to {STEP_END_S * 1e6:.0f} us")
+    check_uic_span(time, STEP_END_S, source)
     check_supply(time, data["vdd"], step_supply(time), SUPPLY_TOL_V, source)
 
     # settled value before each edge and at the end, the op checked there;
@@ -529,10 +534,7 @@ def supply_ramp(folder, vdd, ramp_s):
     source = "supply_ramp.dat"
     data = read_wrdata(folder / source, TRAN_NODES)
     time = data["scale"]
-    if not 0 <= time[0] < UIC_FIRST_S or time[-1] < ramp_s + RAMP_HOLD_S - 1e-12:
-        raise BenchError(f"{source} runs from {time[0] * 1e6:.2f} to {time[-1] * 1e6:.2f} us, "
-                         f"not from the start of the ramp at 0 to at least "
-                         f"{(ramp_s + RAMP_HOLD_S) * 1e6:g} us")
+    check_uic_span(time, ramp_s + RAMP_HOLD_S, source)
     check_supply(time, data["vdd"], ramp_supply(time, vdd, ramp_s), SUPPLY_TOL_V, source)
     result = after_change(data, time[0], ramp_s, time[-1], vdd, source)
     return {"over_mv": result["over_mv"], "settle_us": result["settle_us"],
@@ -555,9 +557,7 @@ def dips(data, vdd, levels, back, source):
     """Figures of after_change for each dip, by the dip's name in levels."""
     time = data["scale"]
     end = DIP_FIRST_S + len(levels) * DIP_PERIOD_S
-    if not 0 <= time[0] < UIC_FIRST_S or time[-1] < end - 1e-12:
-        raise BenchError(f"{source} runs from {time[0] * 1e6:.2f} to {time[-1] * 1e6:.2f} us, "
-                         f"not from the power-up at 0 to {end * 1e6:g} us")
+    check_uic_span(time, end, source)
     check_supply(time, data["vdd"], dip_supply(time, vdd, levels.values(), back),
                  SUPPLY_TOL_V, source)
 
@@ -605,9 +605,7 @@ def floor(folder, vdd):
     source = "floor.dat"
     data = read_wrdata(folder / source, FLOOR_NODES)
     time, supply = data["scale"], data["vdd"]
-    if not 0 <= time[0] < UIC_FIRST_S or time[-1] < FLOOR_END_S - 1e-12:
-        raise BenchError(f"{source} runs from {time[0] * 1e6:.2f} to {time[-1] * 1e6:.2f} us, "
-                         f"not from the power-up at 0 to {FLOOR_END_S * 1e6:g} us")
+    check_uic_span(time, FLOOR_END_S, source)
     check_supply(time, supply, floor_supply(time, vdd), SUPPLY_TOL_V, source)
     settled, dead = final_state(data, FLOOR_SETTLED_S, vdd, source)
     if dead:
