@@ -925,7 +925,7 @@ cap high) and ff_hot (1.98 V, 125 C, res and cap low).
    * - 1
      - ``bash .ci/run`` in a clean clone beside a copy of the shared
        folder, HOME an empty folder, SIGNOFF PASS for both configurations
-     - 636b364
+     - 65906bd
      - every row of the sign-off at the three corners, the layout checks
        and the planted faults
    * - 2
@@ -960,7 +960,7 @@ cap high) and ff_hot (1.98 V, 125 C, res and cap low).
      - the start-up over 20 mismatch samples (section 3)
 
 The commits between runs 4 to 7 and run 1 add the lockout rows, a planted
-fault, the floor review runs, a helper shared by the posts, a schematic
+fault, the floor review runs, helpers shared by the posts, a schematic
 note, documents and the curve script. None of them changes a netlist or
 moves a figure of those runs. The commits
 after run 1 change documents only.

@@ -1138,12 +1138,12 @@ schematic alone.
      - Result
    * - ``bash .ci/run`` in a clean clone beside a copy of the shared
        folder, HOME an empty folder
-     - 636b364
+     - 65906bd
      - SIGNOFF PASS for signoff/pheref.toml (35 of 35 rows) and
-       signoff/pheref_core.toml, 20.7 min on 8 cores, all four planted
+       signoff/pheref_core.toml, 18.1 min on 8 cores, all four planted
        faults caught, the lock compared. The same run gave the same table
-       at 2190400 (17.2 min, before the A2 reset fault) and at 3bac645
-       (19.0 min). Later commits change documents only
+       at 2190400 (17.2 min, before the A2 reset fault), 3bac645 (19.0 min)
+       and 636b364 (20.7 min). Later commits change documents only
    * - ``make floor``
      - 8d7a692
      - section 9, the floor, the railed currents and the lockout

@@ -99,11 +99,11 @@ view, kept for comparison as a stretch row. The model rows compare the
 Verilog-A model, fitted in the same run, with the extracted core. The one
 missed row, a stretch row, stands in signoff/pending with its reason.
 
-The run was `git clone . /tmp/ci4/main && cd /tmp/ci4/main &&
-HOME=/tmp/ci4/home CI=true bash .ci/run` at commit 636b364, with the HOME
+The run was `git clone . /tmp/ci5/main && cd /tmp/ci5/main &&
+HOME=/tmp/ci5/home CI=true bash .ci/run` at commit 65906bd, with the HOME
 folder empty and a copy of the shared folder beside the clone, so the lock
 was compared. It ended in SIGNOFF PASS for signoff/pheref.toml and for
-signoff/pheref_core.toml after 20.7 minutes on 8 cores, with the four
+signoff/pheref_core.toml after 18.1 minutes on 8 cores, with the four
 planted faults caught (the start-up injector, A2 left out of the reset, the
 1:7 pnp pair and the open via). The two lockout rows simulate pheref_uvlo
 alone. The later commits change documents only.
