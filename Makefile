@@ -216,14 +216,14 @@ floor: all
 	        || { echo "$$bench: no figure, see $$log" >> $$summary; failed=1; }; \
 	    grep -E "^$$bench " $$log >> $$summary; \
 	done; \
-	for samples in 0 20; do \
-	    corners=tt,ss,ff,sf,fs; [ $$samples -eq 0 ] || corners=tt; \
-	    log=$(REVIEW_OUT)/floor/uvlo_$$samples.log; \
-	    $(RUN) signoff sim review/uvlo.toml uvlo --corner $$corners --at temp=-40,27,125 \
-	        --samples $$samples -j 4 --out $(REVIEW_OUT)/floor/run_uvlo_$$samples > $$log 2>&1 \
-	        || { echo "uvlo $$samples samples: no figure, see $$log" >> $$summary; failed=1; }; \
-	    grep -E "^uvlo " $$log >> $$summary; \
-	done; \
+	for bench in uvlo uvlo_tc; do for samples in 0 20; do \
+	    corners=tt,ss,ff,sf,fs,ss_low; [ $$samples -eq 0 ] || corners=tt; \
+	    log=$(REVIEW_OUT)/floor/$${bench}_$$samples.log; \
+	    $(RUN) signoff sim review/uvlo.toml $$bench --corner $$corners --at temp=-40,27,125 \
+	        --samples $$samples -j 4 --out $(REVIEW_OUT)/floor/run_$${bench}_$$samples > $$log 2>&1 \
+	        || { echo "$$bench $$samples samples: no figure, see $$log" >> $$summary; failed=1; }; \
+	    grep -E "^$$bench " $$log >> $$summary; \
+	done; done; \
 	cat $$summary; exit $$failed
 
 # ---------------------------------------------------------------- yield

@@ -32,11 +32,15 @@ Cload vref 0 2p
 * matrix regular and moves no figure by more than a few microvolts.
 .option rshunt=1e12
 
+* The transient starts from 0 V with uic, as a power-up does. An op at the
+* 0 V start of the ramp is singular, and with the lockout's resistor
+* strings it landed on a state with both gate nets at 0.55 V that the ramp
+* then carried into a false steady state.
 .control
 set num_threads=1
 save v(vref) v(vdd) v(xdut.ptat_top) v(xdut.unit_emitter) v(xdut.xcore.q2_emitter)
 + v(xdut.ctat_top) v(xdut.ptat_gate) v(xdut.ctat_gate) i(vsup)
-tran 100n 200u 0 100n
+tran 100n 200u 0 100n uic
 wrdata function.dat v(vref) v(vdd) v(xdut.ptat_top) v(xdut.unit_emitter)
 + v(xdut.xcore.q2_emitter) v(xdut.ctat_top) v(xdut.ptat_gate) v(xdut.ctat_gate) i(vsup)
 .endc

@@ -16,8 +16,8 @@
 + v(xdut.xa2.nd_source)=0.101 v(xdut.pbias)={vdd-1.20} v(xdut.nbias)=0.655
 + v(xdut.start_sense)=0.035 v(xdut.xstart.pull)={vdd-0.22} v(xdut.xstart.pullb)={vdd}
 + v(xdut.xstart.refb)={vdd} v(xdut.xstart.injg)=0.009 v(xdut.xstart.injs)=0
-+ v(xdut.rst)=0 v(xdut.rstb)={vdd} v(xdut.xuvlo.top1)={0.762*vdd}
-+ v(xdut.xuvlo.top2)={0.524*vdd} v(xdut.xuvlo.top3)={0.286*vdd}
-+ v(xdut.xuvlo.tap)={0.0477*vdd} v(xdut.xuvlo.mid)=0.0002 v(xdut.xuvlo.stack1)={vdd-0.06}
-+ v(xdut.xuvlo.stack2)={vdd-0.13} v(xdut.xuvlo.stack3)={vdd-0.22}
-+ v(xdut.xuvlo.sense)={vdd-0.33} v(xdut.xuvlo.load)={0.5*vdd-0.165} v(xdut.xuvlo.flag)=0
++ v(xdut.rst)=0 v(xdut.rstb)={vdd} v(xdut.xuvlo.base)={0.707*vdd}
++ v(xdut.xuvlo.tap)={0.189*vdd} v(xdut.xuvlo.mid)={0.040*vdd} v(xdut.xuvlo.c1)={vdd-0.49}
++ v(xdut.xuvlo.c2)={vdd-0.46} v(xdut.xuvlo.e)={0.664*vdd-0.577}
++ v(xdut.xuvlo.e2)={0.664*vdd-0.508} v(xdut.xuvlo.n1)=0.52 v(xdut.xuvlo.f)=0.03
++ v(xdut.xuvlo.s)={vdd-0.015} v(xdut.xuvlo.x)=0 v(xdut.xuvlo.p4)={vdd}

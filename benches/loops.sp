@@ -53,9 +53,9 @@ Iinj2 0 ctat_drive DC 0 AC 0
 + guess_a2_drain_n=0 guess_xa2_comp=0 guess_xa2_drive=0 guess_xa2_nd_source=0
 + guess_pbias=0 guess_nbias=0 guess_start_sense=0 guess_xstart_pull=0
 + guess_xstart_pullb=0 guess_xstart_refb=0 guess_xstart_injg=0
-+ guess_rst=0 guess_rstb=0 guess_xuvlo_top1=0 guess_xuvlo_top2=0 guess_xuvlo_top3=0
-+ guess_xuvlo_tap=0 guess_xuvlo_mid=0 guess_xuvlo_stack1=0 guess_xuvlo_stack2=0
-+ guess_xuvlo_stack3=0 guess_xuvlo_sense=0 guess_xuvlo_load=0 guess_xuvlo_flag=0
++ guess_rst=0 guess_rstb=0 guess_xuvlo_base=0 guess_xuvlo_tap=0 guess_xuvlo_mid=0
++ guess_xuvlo_c1=0 guess_xuvlo_c2=0 guess_xuvlo_e=0 guess_xuvlo_e2=0 guess_xuvlo_n1=0
++ guess_xuvlo_f=0 guess_xuvlo_s=0 guess_xuvlo_x=0 guess_xuvlo_p4=0
 + guess_xstart_injs=0
 .nodeset v(vref)={guess_vref} v(ptat_top)={guess_ptat_top}
 + v(xcore.q2_emitter)={guess_xcore_q2_emitter} v(unit_emitter)={guess_unit_emitter}
@@ -72,12 +72,11 @@ Iinj2 0 ctat_drive DC 0 AC 0
 + v(start_sense)={guess_start_sense} v(xstart.pull)={guess_xstart_pull}
 + v(xstart.pullb)={guess_xstart_pullb} v(xstart.refb)={guess_xstart_refb}
 + v(xstart.injg)={guess_xstart_injg}
-+ v(rst)={guess_rst} v(rstb)={guess_rstb} v(xuvlo.top1)={guess_xuvlo_top1}
-+ v(xuvlo.top2)={guess_xuvlo_top2} v(xuvlo.top3)={guess_xuvlo_top3}
++ v(rst)={guess_rst} v(rstb)={guess_rstb} v(xuvlo.base)={guess_xuvlo_base}
 + v(xuvlo.tap)={guess_xuvlo_tap} v(xuvlo.mid)={guess_xuvlo_mid}
-+ v(xuvlo.stack1)={guess_xuvlo_stack1} v(xuvlo.stack2)={guess_xuvlo_stack2}
-+ v(xuvlo.stack3)={guess_xuvlo_stack3} v(xuvlo.sense)={guess_xuvlo_sense}
-+ v(xuvlo.load)={guess_xuvlo_load} v(xuvlo.flag)={guess_xuvlo_flag}
++ v(xuvlo.c1)={guess_xuvlo_c1} v(xuvlo.c2)={guess_xuvlo_c2} v(xuvlo.e)={guess_xuvlo_e}
++ v(xuvlo.e2)={guess_xuvlo_e2} v(xuvlo.n1)={guess_xuvlo_n1} v(xuvlo.f)={guess_xuvlo_f}
++ v(xuvlo.s)={guess_xuvlo_s} v(xuvlo.x)={guess_xuvlo_x} v(xuvlo.p4)={guess_xuvlo_p4}
 + v(xstart.injs)={guess_xstart_injs}
 
 .control
@@ -89,9 +88,9 @@ save v(ptat_drive) v(ctat_drive) v(vref) v(ptat_top) v(xcore.q2_emitter) v(unit_
 + v(xa1.drive) v(xa1.nd_source) v(a2_tail) v(a2_drain_p) v(a2_drain_n) v(xa2.comp)
 + v(xa2.drive) v(xa2.nd_source) v(pbias) v(nbias) v(start_sense) v(xstart.pull)
 + v(xstart.pullb) v(xstart.refb) v(xstart.injg) i(vinj1) i(vinj2)
-+ v(rst) v(rstb) v(xuvlo.top1) v(xuvlo.top2) v(xuvlo.top3) v(xuvlo.tap) v(xuvlo.mid)
-+ v(xuvlo.stack1) v(xuvlo.stack2) v(xuvlo.stack3) v(xuvlo.sense) v(xuvlo.load)
-+ v(xuvlo.flag) v(xstart.injs)
++ v(rst) v(rstb) v(xuvlo.base) v(xuvlo.tap) v(xuvlo.mid) v(xuvlo.c1) v(xuvlo.c2)
++ v(xuvlo.e) v(xuvlo.e2) v(xuvlo.n1) v(xuvlo.f) v(xuvlo.s) v(xuvlo.x) v(xuvlo.p4)
++ v(xstart.injs)
 
 * power-up, then its last point as the guess
 tran 200n 80u 0 200n uic
@@ -130,17 +129,18 @@ let guess_xstart_refb      = v(xstart.refb)[last]
 let guess_xstart_injg      = v(xstart.injg)[last]
 let guess_rst              = v(rst)[last]
 let guess_rstb             = v(rstb)[last]
-let guess_xuvlo_top1       = v(xuvlo.top1)[last]
-let guess_xuvlo_top2       = v(xuvlo.top2)[last]
-let guess_xuvlo_top3       = v(xuvlo.top3)[last]
+let guess_xuvlo_base       = v(xuvlo.base)[last]
 let guess_xuvlo_tap        = v(xuvlo.tap)[last]
 let guess_xuvlo_mid        = v(xuvlo.mid)[last]
-let guess_xuvlo_stack1     = v(xuvlo.stack1)[last]
-let guess_xuvlo_stack2     = v(xuvlo.stack2)[last]
-let guess_xuvlo_stack3     = v(xuvlo.stack3)[last]
-let guess_xuvlo_sense      = v(xuvlo.sense)[last]
-let guess_xuvlo_load       = v(xuvlo.load)[last]
-let guess_xuvlo_flag       = v(xuvlo.flag)[last]
+let guess_xuvlo_c1         = v(xuvlo.c1)[last]
+let guess_xuvlo_c2         = v(xuvlo.c2)[last]
+let guess_xuvlo_e          = v(xuvlo.e)[last]
+let guess_xuvlo_e2         = v(xuvlo.e2)[last]
+let guess_xuvlo_n1         = v(xuvlo.n1)[last]
+let guess_xuvlo_f          = v(xuvlo.f)[last]
+let guess_xuvlo_s          = v(xuvlo.s)[last]
+let guess_xuvlo_x          = v(xuvlo.x)[last]
+let guess_xuvlo_p4         = v(xuvlo.p4)[last]
 let guess_xstart_injs      = v(xstart.injs)[last]
 alterparam guess_vref             = $&guess_vref
 alterparam guess_ptat_top         = $&guess_ptat_top
@@ -176,17 +176,18 @@ alterparam guess_xstart_refb      = $&guess_xstart_refb
 alterparam guess_xstart_injg      = $&guess_xstart_injg
 alterparam guess_rst              = $&guess_rst
 alterparam guess_rstb             = $&guess_rstb
-alterparam guess_xuvlo_top1       = $&guess_xuvlo_top1
-alterparam guess_xuvlo_top2       = $&guess_xuvlo_top2
-alterparam guess_xuvlo_top3       = $&guess_xuvlo_top3
+alterparam guess_xuvlo_base       = $&guess_xuvlo_base
 alterparam guess_xuvlo_tap        = $&guess_xuvlo_tap
 alterparam guess_xuvlo_mid        = $&guess_xuvlo_mid
-alterparam guess_xuvlo_stack1     = $&guess_xuvlo_stack1
-alterparam guess_xuvlo_stack2     = $&guess_xuvlo_stack2
-alterparam guess_xuvlo_stack3     = $&guess_xuvlo_stack3
-alterparam guess_xuvlo_sense      = $&guess_xuvlo_sense
-alterparam guess_xuvlo_load       = $&guess_xuvlo_load
-alterparam guess_xuvlo_flag       = $&guess_xuvlo_flag
+alterparam guess_xuvlo_c1         = $&guess_xuvlo_c1
+alterparam guess_xuvlo_c2         = $&guess_xuvlo_c2
+alterparam guess_xuvlo_e          = $&guess_xuvlo_e
+alterparam guess_xuvlo_e2         = $&guess_xuvlo_e2
+alterparam guess_xuvlo_n1         = $&guess_xuvlo_n1
+alterparam guess_xuvlo_f          = $&guess_xuvlo_f
+alterparam guess_xuvlo_s          = $&guess_xuvlo_s
+alterparam guess_xuvlo_x          = $&guess_xuvlo_x
+alterparam guess_xuvlo_p4         = $&guess_xuvlo_p4
 alterparam guess_xstart_injs      = $&guess_xstart_injs
 
 reset

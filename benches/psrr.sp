@@ -41,9 +41,9 @@ Cload vref 0 2p
 + guess_a2_drain_n=0 guess_xa2_comp=0 guess_xa2_drive=0 guess_xa2_nd_source=0
 + guess_pbias=0 guess_nbias=0 guess_start_sense=0 guess_xstart_pull=0
 + guess_xstart_pullb=0 guess_xstart_refb=0 guess_xstart_injg=0
-+ guess_rst=0 guess_rstb=0 guess_xuvlo_top1=0 guess_xuvlo_top2=0 guess_xuvlo_top3=0
-+ guess_xuvlo_tap=0 guess_xuvlo_mid=0 guess_xuvlo_stack1=0 guess_xuvlo_stack2=0
-+ guess_xuvlo_stack3=0 guess_xuvlo_sense=0 guess_xuvlo_load=0 guess_xuvlo_flag=0
++ guess_rst=0 guess_rstb=0 guess_xuvlo_base=0 guess_xuvlo_tap=0 guess_xuvlo_mid=0
++ guess_xuvlo_c1=0 guess_xuvlo_c2=0 guess_xuvlo_e=0 guess_xuvlo_e2=0 guess_xuvlo_n1=0
++ guess_xuvlo_f=0 guess_xuvlo_s=0 guess_xuvlo_x=0 guess_xuvlo_p4=0
 + guess_xstart_injs=0
 .nodeset v(vref)={guess_vref} v(xdut.ptat_top)={guess_ptat_top}
 + v(xdut.xcore.q2_emitter)={guess_xcore_q2_emitter}
@@ -63,12 +63,12 @@ Cload vref 0 2p
 + v(xdut.xstart.pullb)={guess_xstart_pullb} v(xdut.xstart.refb)={guess_xstart_refb}
 + v(xdut.xstart.injg)={guess_xstart_injg}
 + v(xdut.rst)={guess_rst} v(xdut.rstb)={guess_rstb}
-+ v(xdut.xuvlo.top1)={guess_xuvlo_top1} v(xdut.xuvlo.top2)={guess_xuvlo_top2}
-+ v(xdut.xuvlo.top3)={guess_xuvlo_top3} v(xdut.xuvlo.tap)={guess_xuvlo_tap}
-+ v(xdut.xuvlo.mid)={guess_xuvlo_mid} v(xdut.xuvlo.stack1)={guess_xuvlo_stack1}
-+ v(xdut.xuvlo.stack2)={guess_xuvlo_stack2}
-+ v(xdut.xuvlo.stack3)={guess_xuvlo_stack3} v(xdut.xuvlo.sense)={guess_xuvlo_sense}
-+ v(xdut.xuvlo.load)={guess_xuvlo_load} v(xdut.xuvlo.flag)={guess_xuvlo_flag}
++ v(xdut.xuvlo.base)={guess_xuvlo_base} v(xdut.xuvlo.tap)={guess_xuvlo_tap}
++ v(xdut.xuvlo.mid)={guess_xuvlo_mid} v(xdut.xuvlo.c1)={guess_xuvlo_c1}
++ v(xdut.xuvlo.c2)={guess_xuvlo_c2} v(xdut.xuvlo.e)={guess_xuvlo_e}
++ v(xdut.xuvlo.e2)={guess_xuvlo_e2} v(xdut.xuvlo.n1)={guess_xuvlo_n1}
++ v(xdut.xuvlo.f)={guess_xuvlo_f} v(xdut.xuvlo.s)={guess_xuvlo_s}
++ v(xdut.xuvlo.x)={guess_xuvlo_x} v(xdut.xuvlo.p4)={guess_xuvlo_p4}
 + v(xdut.xstart.injs)={guess_xstart_injs}
 
 .control
@@ -82,9 +82,9 @@ save v(vdd) v(vref) v(xdut.ptat_top) v(xdut.xcore.q2_emitter) v(xdut.unit_emitte
 + v(xdut.a2_drain_n) v(xdut.xa2.comp) v(xdut.xa2.drive) v(xdut.xa2.nd_source)
 + v(xdut.pbias) v(xdut.nbias) v(xdut.start_sense) v(xdut.xstart.pull)
 + v(xdut.xstart.pullb) v(xdut.xstart.refb) v(xdut.xstart.injg)
-+ v(xdut.rst) v(xdut.rstb) v(xdut.xuvlo.top1) v(xdut.xuvlo.top2) v(xdut.xuvlo.top3)
-+ v(xdut.xuvlo.tap) v(xdut.xuvlo.mid) v(xdut.xuvlo.stack1) v(xdut.xuvlo.stack2)
-+ v(xdut.xuvlo.stack3) v(xdut.xuvlo.sense) v(xdut.xuvlo.load) v(xdut.xuvlo.flag)
++ v(xdut.rst) v(xdut.rstb) v(xdut.xuvlo.base) v(xdut.xuvlo.tap) v(xdut.xuvlo.mid)
++ v(xdut.xuvlo.c1) v(xdut.xuvlo.c2) v(xdut.xuvlo.e) v(xdut.xuvlo.e2) v(xdut.xuvlo.n1)
++ v(xdut.xuvlo.f) v(xdut.xuvlo.s) v(xdut.xuvlo.x) v(xdut.xuvlo.p4)
 + v(xdut.xstart.injs)
 
 * power-up, then its last point as the guess
@@ -124,17 +124,18 @@ let guess_xstart_refb      = v(xdut.xstart.refb)[last]
 let guess_xstart_injg      = v(xdut.xstart.injg)[last]
 let guess_rst              = v(xdut.rst)[last]
 let guess_rstb             = v(xdut.rstb)[last]
-let guess_xuvlo_top1       = v(xdut.xuvlo.top1)[last]
-let guess_xuvlo_top2       = v(xdut.xuvlo.top2)[last]
-let guess_xuvlo_top3       = v(xdut.xuvlo.top3)[last]
+let guess_xuvlo_base       = v(xdut.xuvlo.base)[last]
 let guess_xuvlo_tap        = v(xdut.xuvlo.tap)[last]
 let guess_xuvlo_mid        = v(xdut.xuvlo.mid)[last]
-let guess_xuvlo_stack1     = v(xdut.xuvlo.stack1)[last]
-let guess_xuvlo_stack2     = v(xdut.xuvlo.stack2)[last]
-let guess_xuvlo_stack3     = v(xdut.xuvlo.stack3)[last]
-let guess_xuvlo_sense      = v(xdut.xuvlo.sense)[last]
-let guess_xuvlo_load       = v(xdut.xuvlo.load)[last]
-let guess_xuvlo_flag       = v(xdut.xuvlo.flag)[last]
+let guess_xuvlo_c1         = v(xdut.xuvlo.c1)[last]
+let guess_xuvlo_c2         = v(xdut.xuvlo.c2)[last]
+let guess_xuvlo_e          = v(xdut.xuvlo.e)[last]
+let guess_xuvlo_e2         = v(xdut.xuvlo.e2)[last]
+let guess_xuvlo_n1         = v(xdut.xuvlo.n1)[last]
+let guess_xuvlo_f          = v(xdut.xuvlo.f)[last]
+let guess_xuvlo_s          = v(xdut.xuvlo.s)[last]
+let guess_xuvlo_x          = v(xdut.xuvlo.x)[last]
+let guess_xuvlo_p4         = v(xdut.xuvlo.p4)[last]
 let guess_xstart_injs      = v(xdut.xstart.injs)[last]
 alterparam guess_vref             = $&guess_vref
 alterparam guess_ptat_top         = $&guess_ptat_top
@@ -170,17 +171,18 @@ alterparam guess_xstart_refb      = $&guess_xstart_refb
 alterparam guess_xstart_injg      = $&guess_xstart_injg
 alterparam guess_rst              = $&guess_rst
 alterparam guess_rstb             = $&guess_rstb
-alterparam guess_xuvlo_top1       = $&guess_xuvlo_top1
-alterparam guess_xuvlo_top2       = $&guess_xuvlo_top2
-alterparam guess_xuvlo_top3       = $&guess_xuvlo_top3
+alterparam guess_xuvlo_base       = $&guess_xuvlo_base
 alterparam guess_xuvlo_tap        = $&guess_xuvlo_tap
 alterparam guess_xuvlo_mid        = $&guess_xuvlo_mid
-alterparam guess_xuvlo_stack1     = $&guess_xuvlo_stack1
-alterparam guess_xuvlo_stack2     = $&guess_xuvlo_stack2
-alterparam guess_xuvlo_stack3     = $&guess_xuvlo_stack3
-alterparam guess_xuvlo_sense      = $&guess_xuvlo_sense
-alterparam guess_xuvlo_load       = $&guess_xuvlo_load
-alterparam guess_xuvlo_flag       = $&guess_xuvlo_flag
+alterparam guess_xuvlo_c1         = $&guess_xuvlo_c1
+alterparam guess_xuvlo_c2         = $&guess_xuvlo_c2
+alterparam guess_xuvlo_e          = $&guess_xuvlo_e
+alterparam guess_xuvlo_e2         = $&guess_xuvlo_e2
+alterparam guess_xuvlo_n1         = $&guess_xuvlo_n1
+alterparam guess_xuvlo_f          = $&guess_xuvlo_f
+alterparam guess_xuvlo_s          = $&guess_xuvlo_s
+alterparam guess_xuvlo_x          = $&guess_xuvlo_x
+alterparam guess_xuvlo_p4         = $&guess_xuvlo_p4
 alterparam guess_xstart_injs      = $&guess_xstart_injs
 
 reset

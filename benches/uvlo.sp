@@ -19,6 +19,10 @@ Xdut vdd 0 rst rstb pheref_uvlo
 Crst  rst  0 0.2p
 Crstb rstb 0 0.2p
 
+* The res_xhigh_po strings can jump to a false state in mid-transient. The
+* 1 TOhm shunt on every node keeps them off it.
+.option rshunt=1e12
+
 * The transient starts from 0 V with uic. Its 1 us step limit is 1 mV of
 * supply on the slow ramps.
 .control

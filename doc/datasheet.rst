@@ -500,14 +500,19 @@ The devices were chosen as listed below.
    * - trim switches
      - nfet_01v8 160/0.15 um
      - full gate drive at the ground end of ROUT
-   * - lockout sense
-     - pfet_01v8, four of 0.5/6 um in series
-     - the L of the mirror diodes, so its threshold follows their VSG over
-       process; 0.1 uA of trip current keeps its gate small for a fast
-       assert
-   * - lockout divider and load
-     - res_xhigh_po 0.35 um wide, about 17 and 4.9 MOhm
-     - 0.5 uA in all at 1.98 V
+   * - lockout pair
+     - npn_05v5 W1p00L1p00, one and eight
+     - the emitter-base voltages set a threshold that hangs on resistor
+       ratios only, about 50 nA a side at -40 C
+   * - lockout mirrors
+     - pfet_01v8_lvt 8/6 um and nfet_01v8 2/6 um, each source degenerated
+       by three res_xhigh_po units
+     - the lvt's low VSG keeps the collectors near the base at 125 C; the
+       degeneration holds the release sigma near 14 mV with little gate
+       charge, so the mirrors settle within a few us of a power-up
+   * - lockout divider and loads
+     - res_xhigh_po 0.35 um wide, units of 73.2 um, about 26 MOhm in all
+     - 0.7 to 1.8 uA in all at 1.8 V
    * - reset switches
      - nfet_01v8 0.42/1 um on drive, drain_p and comp; pfet_01v8 2/0.5 um
        on the gate nets
@@ -600,13 +605,28 @@ the benches that restore it must drop the copy.
 -------------------------
 
 The cell pheref_uvlo holds both loops in reset while the supply lies below
-their floor. A res_xhigh_po divider (about 17 MOhm) holds the gates of a
-stack of four pfet_01v8 0.5/6 um at 0.952 of vdd below vdd. The stack has
-the L of the mirror diodes, so the supply at which it conducts its trip
-current of about 0.1 uA into a 4.9 MOhm load follows their VSG over
-process. Three inverters make rst, high in reset, and rstb. Once released,
-rstb shorts a small part of the divider, so the threshold drops by about
-26 mV of hysteresis. The cell draws 0.30 to 0.65 uA.
+their floor. Its threshold is set by a Brokaw pair, so it depends on
+resistor ratios and on VBE, not on the value of any resistor. A
+res_xhigh_po divider puts the common base of the pair at 0.70 of vdd in
+reset. Q1 is one npn_05v5 and Q2 eight, with R1 (two units) in the
+emitters of Q2 and R2 (seven units) from both emitters to vss. The
+collector currents are equal when
+
+.. code-block:: text
+
+    V(base) = VBE1 + 2 * (R2 / R1) * VT * ln 8,   R2 / R1 = 3.5
+
+which is about 1.03 V at 27 C and falls by about 0.6 mV/K, so the release
+falls with the loops' floor. Degenerated PMOS mirrors compare the two
+collector currents at node f, which is high while Q2 carries more. A
+second detector, a pfet with its gate at a divider tap and a resistor
+load, forces reset below about 1.2 to 1.4 V at -40 C and 0.95 to 1.2 V at
+125 C, where the pair carries too little current to decide quickly. While
+it holds reset it also joins the two mirror diodes, so that neither starts
+from vdd when the pair turns on. rstb is NOR(f, low supply) and rst its
+complement. While f is high an nfet shorts 40 um of the divider, which
+gives about 20 mV of static hysteresis. The cell draws 0.7 to 1.8 uA at
+1.8 V.
 
 In reset, rst pulls each amplifier's drive, drain_p and comp to vss, and
 rstb pulls both gate nets to vdd and opens the start-up injector. The
@@ -616,68 +636,68 @@ power-up. When the supply rises past the release threshold, the start-up
 injector starts the core, and the loops come back from below as after a
 power-up.
 
-The thresholds and the loops' floor at the corners of the specification
-and at the sf and fs crossings are given below, from runs 1 and 6. The
-assert threshold lies 77 to 94 mV above the floor at -40 C and 169 to
-196 mV above it at 125 C, and the release threshold at least 56 mV below
-1.62 V.
+The thresholds on a 1 mV/us ramp are given below for the five processes
+with nominal passives and for ss with low resistors and capacitors, from
+run 6. The release at 125 C is given as ngspice reads the kit, which drops
+the body TC of res_xhigh_po, and with that TC restored.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 13 13 13 13 13 13
+   :widths: 22 13 13 13 13 13
 
    * - Corner
      - Release, -40 C
      - Assert, -40 C
-     - Floor, -40 C
      - Release, 125 C
+     - Release, 125 C, kit's TC
      - Assert, 125 C
-     - Floor, 125 C
    * - tt
-     - 1.523
-     - 1.497
-     - 1.416
-     - 1.427
-     - 1.402
-     - 1.221
-   * - ss, high resistors
-     - 1.515
-     - 1.489
-     - 1.411
-     - 1.420
-     - 1.395
-     - 1.219
-   * - ff, low resistors
-     - 1.538
-     - 1.512
-     - 1.417
-     - 1.449
-     - 1.422
-     - 1.227
-   * - sf
-     - 1.564
-     - 1.536
-     - 1.444
-     - 1.466
-     - 1.439
-     - 1.257
-   * - fs
-     - 1.484
-     - 1.457
-     - 1.381
+     - 1.547
+     - 1.509
+     - 1.390
+     - 1.399
+     - 1.356
+   * - ss
+     - 1.547
+     - 1.509
+     - 1.390
+     - 1.399
+     - 1.356
+   * - ff
+     - 1.546
+     - 1.509
      - 1.389
-     - 1.363
-     - 1.194
+     - 1.399
+     - 1.357
+   * - sf
+     - 1.547
+     - 1.510
+     - 1.388
+     - 1.397
+     - 1.353
+   * - fs
+     - 1.547
+     - 1.508
+     - 1.389
+     - 1.399
+     - 1.356
+   * - ss, low resistors
+     - 1.550
+     - 1.514
+     - 1.389
+     - 1.398
+     - 1.357
 
-The thresholds are in volts. Over 20 mismatch samples at tt the release
-threshold spans 1.516 to 1.528 V at -40 C and 1.419 to 1.433 V at 125 C,
-with a sigma of 3.4 to 3.9 mV, and the hysteresis stays at 25.0 to
-27.2 mV. The resistor corner moves both thresholds by about 40 mV, in the
-sense of the core current and of the floor: at -40 C the lockout releases
-at 1.553 V at ss with nominal and 1.515 V with high resistors. At sf with
-low resistors and -40 C a single run released at 1.607 V, 13 mV below the
-lowest supply. The lockout asserts within 0.45 us of a
-1 us fall through its threshold.
+The thresholds are in volts. The assert threshold lies 66 to 127 mV above
+the floor of section 6.1 at -40 C and 96 to 162 mV above it at 125 C. With
+the kit's TC restored the release moves by at most 10 mV at every corner
+and temperature. Over 20 mismatch samples at tt the release spans 1.512 to
+1.574 V at -40 C (sigma 13.5 mV) and 1.351 to 1.418 V at 125 C, and 1.386
+to 1.431 V at 125 C with the kit's TC; the assert stays at or above
+1.475 V at -40 C. The hysteresis on this ramp is 29 to 42 mV, more than
+the static 20 mV because the comparator lags a moving supply. On a 10 us
+ramp to 1.62 V the lockout releases 12.6 to 15.1 us after the ramp starts
+at -40 C. It asserts within 0.5 us of a 1 us fall through its threshold.
 
 The hysteresis must not be crossed by the supply's own drop when the IP
 starts. The supply current rises by up to about 30 uA at release, so the
@@ -882,15 +902,14 @@ regular, is generated by design/schgen.py from design/pheref_core.py.
 
 The following is known and not covered by a row of the specification.
 
-- The untrimmed sigma is 6.24 mV at tt against the stretch figure of 5 mV.
+- The untrimmed sigma is 7.06 mV at tt against the stretch figure of 5 mV.
+  The 20 samples follow the netlist's draw order, in which the lockout's
+  npn draw their mismatch ahead of the other cells.
 - The supply, ripple included, must stay at or above 1.62 V, and its
-  source resistance below about 400 Ohm, so that the lockout's 25 mV of
-  hysteresis is not crossed when the IP starts (section 6.5).
-- At sf with low resistors and -40 C the lockout released at 1.607 V in a
-  single run, 13 mV below the lowest supply. The rows hold it at the tt,
-  ss and ff corners of the specification only.
-- The start-up at ss, -40 C takes 41.3 us of the 50 us row, 2 us more than
-  before the lockout, because the start now begins at its release.
+  source resistance below about 400 Ohm, so that the lockout's 20 mV of
+  static hysteresis is not crossed when the IP starts (section 6.5).
+- The start-up at ss, -40 C takes 45.0 us of the 50 us row, because the
+  lockout releases only 12.6 to 15.1 us into the 10 us ramp when cold.
 - The start-up is judged on ramps to 1.62 and 1.98 V from 0 V, and the
   brown-out on dips to 1.4 and 0.9 V, at the three corners of the
   specification. On 10 ms ramps at 125 C, where the IP starts just above

@@ -969,9 +969,9 @@ The table below gives the findings and how each is covered.
    * - M3
      - Start-up at ss, -40 C took 39.3 us of the 50 us row.
      - minor
-     - The start now begins at the lockout's release, near 9.6 us on the
-       10 us ramp to 1.62 V, and takes 41.3 us. The margin fell by 2 us and
-       was not bought back.
+     - The start now begins at the lockout's release, 12.6 to 15.1 us into
+       the 10 us ramp to 1.62 V at -40 C, and takes 45.0 us. The margin was
+       not bought back.
      - Row startup in ``signoff run``: 41.27 us at ss_cold, -40 C. ``signoff sim
        signoff/pheref.toml startup --corner ss_cold --at temp=-40
        --samples 20``: 39.91 to 42.34 us over 20 mismatch samples there (37.9 to 40.2 us
@@ -1005,7 +1005,7 @@ The table below gives the findings and how each is covered.
        lockout holds ptat_gate at vdd, so MPBA, nbias, pbias and both
        loads are off. Above the floor the lockout is released and the
        loops regulate. On a fast fall the drives can rail only for the
-       lockout's assert delay, at most 0.45 us, before the reset clears
+       lockout's assert delay, at most 0.5 us, before the reset clears
        them, so the railed bias current (29 to 38 uA, 20 to 50 times its
        working current) cannot hold.
      - The dip rows of M1, whose 0.9 V dips rail both drives in the design
@@ -1015,13 +1015,13 @@ The table below gives the findings and how each is covered.
        1.53 V against the 1.62 V start-up row.
      - serious
      - The floor was lowered to 1.381 to 1.444 V at -40 C (note 27). The
-       lockout releases at 1.484 to 1.564 V and asserts at 1.457 to
-       1.536 V at -40 C over the five process corners, with 25 to 27 mV of
-       hysteresis, and releases at 1.516 to 1.528 V over 20 mismatch
-       samples at tt, -40 C.
+       lockout releases at 1.546 to 1.550 V and asserts at 1.508 to
+       1.514 V at -40 C over the five processes and ss with low passives,
+       and releases at 1.512 to 1.574 V over 20 mismatch samples at tt,
+       -40 C, asserting at 1.475 V or above.
      - Rows uvlo_release (at most 1.59 V) and uvlo_hysteresis (at least
-       20 mV) in ``signoff run``. ``make floor`` at tt, ss, ff, sf and fs,
-       and 20 mismatch samples at tt.
+       20 mV) in ``signoff run``. ``make floor`` at tt, ss, ff, sf, fs and
+       ss with low passives, and 20 mismatch samples at tt.
    * - S4
      - Dips to 1.2 V and 0.6 V miss the window in which the core still
        runs while the loops are railed.
@@ -1058,12 +1058,11 @@ The review of the changed plan found the following.
        that holds a part the sensor cannot see; across corners and
        temperature the planned window (1.84 % wide at best) closes.
      - serious
-     - The built lockout runs its sense stack at a high current density,
-       so its threshold falls 0.6 mV/K against the floor's 1.2 mV/K and
-       the margin grows when hot. It asserts 77 to 94 mV above the floor
-       at -40 C and 169 to 196 mV above it at 125 C at tt, ss_cold,
-       ff_hot, sf and fs (note 28 gives the cost of asserting below the
-       floor).
+     - The built lockout sets its threshold with a Brokaw pair, which
+       falls about 0.9 mV/K against the floor's 1.2 mV/K. It asserts 66 to
+       127 mV above the floor at -40 C and 96 to 162 mV above it at 125 C
+       at tt, ss, ff, sf and fs (note 28 gives the cost of asserting below
+       the floor).
      - ``make floor``. Rows uvlo_release and uvlo_hysteresis in ``signoff
        run``.
    * - U2
@@ -1081,11 +1080,10 @@ The review of the changed plan found the following.
        lowest, and the hysteresis allows a second DC state just above the
        release threshold.
      - moderate
-     - sf and fs are in ``make floor``. The highest release over the five corners
-       is 1.564 V at sf, -40 C, 56 mV below 1.62 V, and the mismatch
-       sigma is 3.4 to 3.9 mV, so every DC sweep of the rows lies above
-       the band. A single run at sf with low resistors, -40 C, released at
-       1.607 V, 13 mV below 1.62 V, which the datasheet states.
+     - sf and fs are in ``make floor``. The highest release over the five
+       processes is 1.547 V at -40 C, and 1.550 V at ss with low passives,
+       70 mV below 1.62 V, and the mismatch sigma is 13.5 to 15.5 mV, so
+       every DC sweep of the rows lies above the band.
      - ``make floor``; the trimmed and tc benches in ``signoff run``, whose ops
        start from the lockout's released state.
    * - U4
@@ -1109,9 +1107,16 @@ The review of the changed plan found the following.
        threshold and make the lockout chatter.
      - minor
      - The datasheet requires a source resistance below about 400 Ohm
-       (26 mV of hysteresis against a step of up to 30 uA). The benches
-       use 10 Ohm.
+       (20 mV of static hysteresis against a step of up to 30 uA). The
+       benches use 10 Ohm.
      - none, a condition of use
+   * - U7
+     - With the kit's resistor TC, the lockout released at 1.68 V (ss, low
+       resistors, 125 C).
+     - serious
+     - Brokaw threshold on resistor ratios, reviewed twice (note 33).
+     - Rows uvlo_release_tc, uvlo_release_tc_passives_low,
+       startup_tc_passives_low.
 
 The reviewer's checks that held: the lower floor (64 mV at -40 C), the
 mismatch of the sense device (not the limiting term), the static current,

@@ -19,7 +19,10 @@ with the change described. Such a run takes the deck that ``signoff sim``
 leaves in build/signoff and reruns it with the netlist or the include line
 edited by hand. No make target repeats them. Note 31 comes from ``make
 ramps`` at 8d7a692 and note 32 from ``signoff run`` on the tree that became
-8d7a692.
+8d7a692. Notes 33 and 34 come from ``signoff sim`` of the lockout rows and
+from single runs of pheref_uvlo and its variants, typed as netlists beside
+the tree of a0d7a43, with the slow ramps of benches/uvlo.sp, 10 us ramps
+and dc sweeps.
 
 1. False operating points in the temperature sweep
 ===================================================
@@ -635,3 +638,60 @@ half-way into its reset state. Fix: every deck guess, the trimmed bench's
 starting guess and benches/guess.spice carry the lockout's nodes, taken
 from the power-up like the others or, in the static guesses, at their
 released values. The three ops then converged at every corner.
+
+33. Lockout release that hung on its load resistor
+==================================================
+
+With the kit's res_xhigh_po body TC restored, the first lockout released
+at 1.681 V at ss with low resistors and 125 C, so on a 10 us ramp to
+1.62 V the IP never started (vref at 0.03 mV after 150 us). Its sense
+stack tripped when its current lifted the node across a 4.9 MOhm load to
+an inverter threshold, and the stack ran near its zero-TC point, where
+its current hardly moves with the gate drive. The load fell by 20 % from
+27 to 125 C with the TC, and by more at low resistors, so the release
+rose by 110 to 130 mV; the ngspice view hid it because ngspice drops the
+body TC. Fix: a Brokaw pair compares the collector currents of one and
+eight npn_05v5 at a base set by a divider, so the threshold hangs on
+resistor ratios and VBE only (datasheet section 6.5).
+
+The first cuts of the Brokaw lockout failed in these ways, each on the
+schematic with the kit's models:
+
+- Weak-inversion collector mirrors of lvt 2/8 um moved the release by 55
+  to 70 mV (one sigma, 40 seeds), and a 1 us fall to 0.9 V at -40 C left
+  rst low, since the npn pair carries only picoamperes there (review of
+  the changed plan).
+- Mirrors of 16/16 um brought the sigma to 14 to 18 mV, but their diode
+  nodes took 20 to 30 us to reach their VSG on 50 nA, so the release came
+  28 to 37 us into a 10 us ramp and the IP settled after 68.7 us at
+  ss_cold, -40 C.
+- pfet_01v8 mirrors, with their higher VSG, pulled the collectors 0.2 to
+  0.3 V below the bases at 125 C. The forward-biased collector junctions
+  moved the threshold by 390 mV at sf, -40 C, and left none at 125 C.
+- An lvt pull-up on f, meant to force reset at low supply, leaked enough
+  at 125 C at fs to delay the release to 1.78 V.
+- A first version that pulled both diode nodes to vss below the
+  low-supply threshold released at 1.42 V on a fast ramp at -40 C, while
+  the over-biased Q1 copy settled.
+
+Fix: mirrors of lvt 8/6 um with three resistor units on each source
+(about 0.1 V), which keep the sigma near 14 mV with little gate charge; a
+low-supply detector whose output forces rstb low through a NOR gate, so
+reset no longer needs the pair below 1.2 to 1.4 V; a pfet that joins the
+two diode nodes while that detector holds reset; R2/R1 = 3.5 rather than a
+flat bandgap, which lowers the PTAT share of the base and with it the
+mismatch gain, and lets the release fall with the loops' floor. The
+release then comes 12.6 to 15.1 us into the 10 us ramp at -40 C, and the
+IP settles in 45.0 us at ss_cold, -40 C.
+
+34. False state of a resistor string in the lockout deck
+========================================================
+
+One of 20 mismatch samples of the lockout, with the kit's TC restored at
+27 C, jumped on the 10 us return to 1.98 V to a state with the divider
+node between two units at -2.2 MV and 5.6 mA flowing back into the supply,
+and stayed there. It is the false solution of the res_xhigh_po voltage
+coefficient (note 1), met here in a transient: the lockout deck was the
+only bench without the 1 TOhm node shunt. Fix: benches/uvlo.sp sets
+rshunt=1e12 like the other decks; the same sample then runs clean, as it
+also does with a 0.1 us step limit.

@@ -41,8 +41,8 @@ RUN_TIMEOUT  = 1500
 # start-up: left without the transconductor sources and the mirror gates, the
 # first Newton iteration did not converge, and source stepping then found
 # false solutions of the res_xhigh_po strings. Nodes that follow the supply
-# are written relative to it, and the lockout's nodes hold its released
-# state.
+# are written relative to it, and the lockout's nodes outside its resistor
+# strings hold its released state.
 GUESS = {
     "vref":                  "0.50",
     "xdut.ptat_top":         "0.70",
@@ -79,17 +79,18 @@ GUESS = {
     "xdut.xstart.injs":      "0",
     "xdut.rst":              "0",
     "xdut.rstb":             "{supply_v}",
-    "xdut.xuvlo.top1":       "{0.762*supply_v}",
-    "xdut.xuvlo.top2":       "{0.524*supply_v}",
-    "xdut.xuvlo.top3":       "{0.286*supply_v}",
-    "xdut.xuvlo.tap":        "{0.0477*supply_v}",
-    "xdut.xuvlo.mid":        "0.0002",
-    "xdut.xuvlo.stack1":     "{supply_v-0.06}",
-    "xdut.xuvlo.stack2":     "{supply_v-0.13}",
-    "xdut.xuvlo.stack3":     "{supply_v-0.22}",
-    "xdut.xuvlo.sense":      "{supply_v-0.33}",
-    "xdut.xuvlo.load":       "{0.5*supply_v-0.165}",
-    "xdut.xuvlo.flag":       "0",
+    "xdut.xuvlo.base":       "{0.707*supply_v}",
+    "xdut.xuvlo.tap":        "{0.189*supply_v}",
+    "xdut.xuvlo.mid":        "{0.040*supply_v}",
+    "xdut.xuvlo.c1":         "{supply_v-0.49}",
+    "xdut.xuvlo.c2":         "{supply_v-0.46}",
+    "xdut.xuvlo.e":          "{0.664*supply_v-0.577}",
+    "xdut.xuvlo.e2":         "{0.664*supply_v-0.508}",
+    "xdut.xuvlo.n1":         "0.52",
+    "xdut.xuvlo.f":          "0.03",
+    "xdut.xuvlo.s":          "{supply_v-0.015}",
+    "xdut.xuvlo.x":          "0",
+    "xdut.xuvlo.p4":         "{supply_v}",
 }
 
 NODES   = ["vref", "vdd", "xdut.ptat_top", "xdut.xcore.q2_emitter", "xdut.unit_emitter",

@@ -20,7 +20,10 @@ datasheet is doc/datasheet.rst, with the electrical characteristics, the
 typical curves, the trim procedure, the model and the yield.
 
 An under-voltage lockout holds both loops in reset while the supply lies
-below their floor, so the IP always starts through its own start-up. The
+below their floor, so the IP always starts through its own start-up. Its
+threshold comes from a Brokaw pair of npn_05v5 and resistor ratios, so it
+holds with the kit's resistor TC restored, at every corner and at ss with
+low resistors. The
 project's rows hold vref at most 10 mV above its final value, and within
 1 % of it 50 us after the supply has settled, at every corner and both
 temperature ends: on 10 us power-ups to 1.62 and 1.98 V, on 300 us and
