@@ -622,9 +622,9 @@ collector currents at node f, which is high while Q2 carries more. A
 second detector, a pfet with its gate at a divider tap and a resistor
 load, forces reset below about 1.2 to 1.4 V at -40 C and 0.95 to 1.2 V at
 125 C, where the pair carries too little current to decide quickly. While
-it holds reset it also joins the two mirror diodes, so that neither starts
-from vdd when the pair turns on. rstb is NOR(f, low supply) and rst its
-complement. While f is high an nfet shorts 40 um of the divider, which
+it holds reset it also pulls f high and joins the two mirror diodes, so
+that the pair starts from its reset state when it turns on. rstb is
+NOR(f, low supply) and rst its complement. While f is high an nfet shorts 40 um of the divider, which
 gives about 20 mV of static hysteresis. The cell draws 0.7 to 1.8 uA at
 1.8 V.
 
@@ -908,8 +908,13 @@ The following is known and not covered by a row of the specification.
 - The supply, ripple included, must stay at or above 1.62 V, and its
   source resistance below about 400 Ohm, so that the lockout's 20 mV of
   static hysteresis is not crossed when the IP starts (section 6.5).
-- The start-up at ss, -40 C takes 45.0 us of the 50 us row, because the
+- The start-up at ss, -40 C takes 45.2 us of the 50 us row, because the
   lockout releases only 12.6 to 15.1 us into the 10 us ramp when cold.
+- After a fast fall to a supply between the lockout's low-supply detector
+  and its assert threshold, the lockout asserts within about 1 us at tt
+  and ss, -40 C, but takes 3 to 7 us at fs and at 125 C, where the loops
+  can run below their floor for that long. A dip shorter than that is not
+  reset.
 - The start-up is judged on ramps to 1.62 and 1.98 V from 0 V, and the
   brown-out on dips to 1.4 and 0.9 V, at the three corners of the
   specification. On 10 ms ramps at 125 C, where the IP starts just above

@@ -970,7 +970,7 @@ The table below gives the findings and how each is covered.
      - Start-up at ss, -40 C took 39.3 us of the 50 us row.
      - minor
      - The start now begins at the lockout's release, 12.6 to 15.1 us into
-       the 10 us ramp to 1.62 V at -40 C, and takes 45.0 us. The margin was
+       the 10 us ramp to 1.62 V at -40 C, and takes 45.2 us. The margin was
        not bought back.
      - Row startup in ``signoff run``: 41.27 us at ss_cold, -40 C. ``signoff sim
        signoff/pheref.toml startup --corner ss_cold --at temp=-40

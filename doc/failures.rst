@@ -682,7 +682,21 @@ two diode nodes while that detector holds reset; R2/R1 = 3.5 rather than a
 flat bandgap, which lowers the PTAT share of the base and with it the
 mismatch gain, and lets the release fall with the loops' floor. The
 release then comes 12.6 to 15.1 us into the 10 us ramp at -40 C, and the
-IP settles in 45.0 us at ss_cold, -40 C.
+IP settles in 45.2 us at ss_cold, -40 C.
+
+A second review of that design found that f kept its released level
+while the detector held reset, because the joined diodes make the two
+copies equal. On a fast return from a dip that tripped the detector, rst
+then let go at the detector's threshold, 1.02 V at fs, 125 C, for 1.4 us
+before the pair asserted again, and a 1 us edge from 0 to 1.50 V at sf,
+-40 C, released and then asserted. Fix: a pfet on s pulls f high while the
+detector holds reset; both cases then stay in reset. The review also
+found that after a fast fall to a supply between the detector and the
+assert threshold the pair takes 3 to 7 us to assert at fs and at 125 C,
+since its mirror nodes settle on tens of nanoamperes. At tt and ss_cold,
+-40 C, a 3 us dip from 1.62 V to 1.38 or 1.30 V is reset within 1 us and
+vref restarts with no overshoot; the slower cases are stated in the
+datasheet.
 
 34. False state of a resistor string in the lockout deck
 ========================================================

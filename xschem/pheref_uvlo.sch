@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {pheref_uvlo: under-voltage lockout, rst high while vdd is low} 0 -460 0 0 0.5 0.5 {}
+T {pheref_uvlo: under-voltage lockout, rst high while vdd is low} 0 -960 0 0 0.5 0.5 {}
 C {iopin.sym} 0 -360 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 0 -320 0 1 {name=p2 lab=vss}
 C {iopin.sym} 2160 -120 0 0 {name=p3 lab=rst}
@@ -12,7 +12,7 @@ C {iopin.sym} 2160 -80 0 0 {name=p4 lab=rstb}
 T {divider, res_xhigh_po units of L = 73.2 um;
 base = 0.70 of vdd in reset, which puts the
 release near 1.53 V at -40 C; RT_4 is
-shortened to centre it} 130 40 0 0 0.25 0.25 {}
+shortened to centre it} -330 120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 100 0 0 {name=RT_1 L=73.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 100 70 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 130 0 0 {name=l2 sig_type=std_logic lab=rt1}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 100 1570 0 0 {name=l38 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 80 1540 0 0 {name=l39 sig_type=std_logic lab=vss}
 T {RH adds the hysteresis, about
 20 mV static and 29 to 42 mV on
-a 1 mV/us ramp} 130 1620 0 0 0.25 0.25 {}
+a 1 mV/us ramp} -260 1640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 1660 0 0 {name=RH L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 100 1630 0 0 {name=l40 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 100 1690 0 0 {name=l41 sig_type=std_logic lab=vss}
@@ -145,7 +145,7 @@ C {lab_pin.sym} 1100 370 0 0 {name=l89 sig_type=std_logic lab=e}
 C {lab_pin.sym} 1080 340 0 0 {name=l90 sig_type=std_logic lab=vss}
 T {R2, seven units; a smaller
 R2/R1 lowers the PTAT share,
-the TC and the mismatch gain} 1270 20 0 0 0.25 0.25 {}
+the TC and the mismatch gain} 1180 880 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1240 100 0 0 {name=R2_1 L=73.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1240 70 0 0 {name=l91 sig_type=std_logic lab=e}
 C {lab_pin.sym} 1240 130 0 0 {name=l92 sig_type=std_logic lab=r2m1}
@@ -280,6 +280,14 @@ C {lab_pin.sym} 1020 -230 0 1 {name=l249 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 980 -200 0 0 {name=l250 sig_type=std_logic lab=s}
 C {lab_pin.sym} 1020 -170 0 1 {name=l251 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 1020 -200 0 1 {name=l252 sig_type=std_logic lab=vdd}
+T {holds f high while the low-supply
+detector holds reset, so the pair
+starts from its reset state} 1180 -560 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -460 0 0 {name=MPF L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -490 0 1 {name=l253 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1180 -460 0 0 {name=l254 sig_type=std_logic lab=s}
+C {lab_pin.sym} 1220 -430 0 1 {name=l255 sig_type=std_logic lab=f}
+C {lab_pin.sym} 1220 -460 0 1 {name=l256 sig_type=std_logic lab=vdd}
 T {f is pulled up by the copy of Q2's current and
 down by the copy of Q1's, so it is high (reset)
 until Q1 carries more; nfet 2/6 um, degenerated} 560 -130 0 0 0.25 0.25 {}
