@@ -705,7 +705,9 @@ def startup(commit):
     failures = []
     for corner in STARTUP_CORNERS:
         try:
-            command, out = run_sim("startup", corner, f"temp={temps}")
+            # the corner's own supply, not the 1.98 V power-up rows
+            supply_at = f"vdd={corner_conditions(corner)[1]:g}"
+            command, out = run_sim("startup", corner, [f"temp={temps}", supply_at])
             found = temperature_runs(out, "startup", corner)
             missing = [temp for temp in STARTUP_TEMPS_C if temp not in found]
             if missing:

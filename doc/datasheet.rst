@@ -655,20 +655,20 @@ the body TC of res_xhigh_po, and with that TC restored.
      - 1.547
      - 1.509
      - 1.390
-     - 1.399
-     - 1.356
+     - 1.400
+     - 1.357
    * - ss
      - 1.547
      - 1.509
      - 1.390
-     - 1.399
+     - 1.400
      - 1.356
    * - ff
-     - 1.546
+     - 1.547
      - 1.509
-     - 1.389
+     - 1.390
      - 1.399
-     - 1.357
+     - 1.358
    * - sf
      - 1.547
      - 1.510
@@ -678,26 +678,27 @@ the body TC of res_xhigh_po, and with that TC restored.
    * - fs
      - 1.547
      - 1.508
-     - 1.389
+     - 1.390
      - 1.399
      - 1.356
    * - ss, low resistors
      - 1.550
      - 1.514
-     - 1.389
+     - 1.390
      - 1.398
      - 1.357
 
 The thresholds are in volts. The assert threshold lies 66 to 127 mV above
 the floor of section 6.1 at -40 C and 96 to 162 mV above it at 125 C. With
-the kit's TC restored the release moves by at most 10 mV at every corner
-and temperature. Over 20 mismatch samples at tt the release spans 1.512 to
-1.574 V at -40 C (sigma 13.5 mV) and 1.351 to 1.418 V at 125 C, and 1.386
+the kit's TC restored the release moves by at most 11 mV at every corner
+and temperature. Over 20 mismatch samples at tt the release spans 1.517 to
+1.577 V at -40 C (sigma 14.2 mV) and 1.354 to 1.419 V at 125 C, and 1.361
 to 1.431 V at 125 C with the kit's TC; the assert stays at or above
-1.475 V at -40 C. The hysteresis on this ramp is 29 to 42 mV, more than
-the static 20 mV because the comparator lags a moving supply. On a 10 us
-ramp to 1.62 V the lockout releases 12.6 to 15.1 us after the ramp starts
-at -40 C. It asserts within 0.5 us of a 1 us fall through its threshold.
+1.479 V at -40 C, and 1.465 V with the kit's TC. The hysteresis on this
+ramp is 29 to 41 mV, more than the static 20 mV because the comparator
+lags a moving supply. On a 10 us ramp to 1.62 V the lockout releases 12.6
+to 15.1 us after the ramp starts at -40 C. It asserts within 0.5 us of a
+1 us fall from the corner's supply to 0.9 V.
 
 The hysteresis must not be crossed by the supply's own drop when the IP
 starts. The supply current rises by up to about 30 uA at release, so the
@@ -917,9 +918,10 @@ The following is known and not covered by a row of the specification.
   reset.
 - The start-up is judged on ramps to 1.62 and 1.98 V from 0 V, and the
   brown-out on dips to 1.4 and 0.9 V, at the three corners of the
-  specification. On 10 ms ramps at 125 C, where the IP starts just above
-  the lockout's release threshold, vref peaks 8.5 to 9.8 mV above its
-  final value (run 5).
+  specification. On 10 ms ramps at 125 C vref peaked 8.5 to 9.8 mV above
+  its final value with the previous lockout, which released at about
+  1.43 V there (run 5). That run was not repeated with the present
+  lockout, which releases at 1.39 V at 125 C.
 - The model parameters of section 7 and the yield of section 9 come from
   runs of the design before the lockout and the 12/6 um mirror units
   (runs 2 and 3). The model agreement and the pnp ratio in section 3 come
@@ -971,16 +973,17 @@ cap high) and ff_hot (1.98 V, 125 C, res and cap low).
      - ``make ramps``
      - 8d7a692
      - power-up on 100 us and 10 ms ramps and a 50 us supply cut
-       (section 11)
+       (section 11), with the previous lockout
    * - 6
      - ``make floor``
-     - 8d7a692
+     - 7d63ba4
      - the loops' floor and the lockout's thresholds over corners and
-       mismatch (sections 6.1 and 6.5)
+       mismatch, as ngspice reads the kit and with its TC (sections 6.1
+       and 6.5)
    * - 7
      - ``signoff sim signoff/pheref.toml startup --corner ss_cold --at
        temp=-40 --samples 20``
-     - 8d7a692
+     - 7d63ba4
      - the start-up over 20 mismatch samples (section 3)
 
 The commits between runs 4 to 7 and run 1 add the lockout rows, a planted

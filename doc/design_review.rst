@@ -974,8 +974,8 @@ The table below gives the findings and how each is covered.
        not bought back.
      - Row startup in ``signoff run``: 41.27 us at ss_cold, -40 C. ``signoff sim
        signoff/pheref.toml startup --corner ss_cold --at temp=-40
-       --samples 20``: 39.91 to 42.34 us over 20 mismatch samples there (37.9 to 40.2 us
-       before the lockout), vref never above its final value.
+       --samples 20``: 43.41 to 46.26 us over 20 mismatch samples there,
+       vref never above its final value.
    * - M4
      - A2's 7.3 pF gives 101 to 115 degrees and sets its slew.
      - minor
@@ -1017,8 +1017,8 @@ The table below gives the findings and how each is covered.
      - The floor was lowered to 1.381 to 1.444 V at -40 C (note 27). The
        lockout releases at 1.546 to 1.550 V and asserts at 1.508 to
        1.514 V at -40 C over the five processes and ss with low passives,
-       and releases at 1.512 to 1.574 V over 20 mismatch samples at tt,
-       -40 C, asserting at 1.475 V or above.
+       and releases at 1.517 to 1.577 V over 20 mismatch samples at tt,
+       -40 C, asserting at 1.479 V or above.
      - Rows uvlo_release (at most 1.59 V) and uvlo_hysteresis (at least
        20 mV) in ``signoff run``. ``make floor`` at tt, ss, ff, sf, fs and
        ss with low passives, and 20 mismatch samples at tt.
@@ -1082,7 +1082,7 @@ The review of the changed plan found the following.
      - moderate
      - sf and fs are in ``make floor``. The highest release over the five
        processes is 1.547 V at -40 C, and 1.550 V at ss with low passives,
-       70 mV below 1.62 V, and the mismatch sigma is 13.5 to 15.5 mV, so
+       70 mV below 1.62 V, and the mismatch sigma is 14.2 to 15.4 mV, so
        every DC sweep of the rows lies above the band.
      - ``make floor``; the trimmed and tc benches in ``signoff run``, whose ops
        start from the lockout's released state.
