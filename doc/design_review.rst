@@ -958,9 +958,10 @@ The table below gives the findings and how each is covered.
      - Rows ramp_over, ramp_settle, powerup_high_over,
        powerup_high_settle, dip_over, dip_settle, dip_high_return_over and
        dip_high_return_settle in ``signoff run``: at most 0.14 mV above
-       the final value on ramps, 3.5e-6 mV on the power-up to 1.98 V,
-       0.62 mV after the dips and 1.49 mV after the dips that return to
-       1.98 V; settled within 1 % in at most 26.9 us. ``make ramps``:
+       the final value on ramps, 1.2e-5 mV on the power-up to 1.98 V,
+       1.10 mV after the dips and 1.49 mV after the dips that return to
+       1.98 V; settled within 1 % in at most 33.3 us. ``make ramps``, with
+       the previous lockout:
        100 us ramps at most 0.31 mV above, 50 us supply cuts at
        most 0.0002 mV above and settled in at most 28.8 us, 10 ms ramps
        at most 0.62 mV above at -40 C but 8.5 to 9.8 mV above at 125 C
@@ -972,7 +973,7 @@ The table below gives the findings and how each is covered.
      - The start now begins at the lockout's release, 12.6 to 15.1 us into
        the 10 us ramp to 1.62 V at -40 C, and takes 45.2 us. The margin was
        not bought back.
-     - Row startup in ``signoff run``: 41.27 us at ss_cold, -40 C. ``signoff sim
+     - Row startup in ``signoff run``: 45.16 us at ss_cold, -40 C. ``signoff sim
        signoff/pheref.toml startup --corner ss_cold --at temp=-40
        --samples 20``: 43.41 to 46.26 us over 20 mismatch samples there,
        vref never above its final value.
@@ -1027,10 +1028,10 @@ The table below gives the findings and how each is covered.
        runs while the loops are railed.
      - serious
      - Dips to 1.4 V and to 0.9 V, and once returning to 1.98 V at 125 C,
-       are rows. At ss_cold, 125 C the 1.4 V dip stays above the lockout's
-       assert threshold and rides through in regulation, so that run
-       measures the closing edge alone: 0.62 mV, and 1.49 mV when the
-       supply returns to 1.98 V.
+       are rows. At 125 C the 1.4 V dip stays above the lockout's assert
+       threshold (1.353 to 1.358 V) and rides through in regulation at
+       every corner, so those runs measure the closing edge alone: at most
+       1.10 mV, and 1.49 mV when the supply returns to 1.98 V.
      - Rows dip_over, dip_settle, dip_high_return_over and
        dip_high_return_settle in ``signoff run``.
    * - S5
@@ -1070,7 +1071,7 @@ The review of the changed plan found the following.
        1.57 V would toggle on every trough.
      - moderate
      - The ripple row rides on 1.8 V, whose troughs lie at 1.7 V, above
-       the highest release threshold (1.564 V), and the supply steps go
+       the highest release threshold (1.550 V), and the supply steps go
        no lower than 1.62 V. The datasheet states that the supply,
        ripple included, must stay at or above 1.62 V.
      - Rows ripple_shift (at most 0.165 mV) and supply_step_dev (at most
@@ -1090,8 +1091,9 @@ The review of the changed plan found the following.
      - The 1.98 to 1.4 V dip at 125 C may ride through without a reset
        and move vref by about 17 mV on its fast edge.
      - moderate
-     - Measured. It rides through at ss_cold, 125 C, and vref stays within
-       1.49 mV above its final value. Elsewhere the lockout asserts.
+     - Measured. It rides through at 125 C at every corner, and vref
+       stays within 1.49 mV above its final value. At -40 C the lockout
+       asserts.
      - Row dip_high_return_over in ``signoff run``.
    * - U5
      - During a reset the start-up injector sinks a few uA from ptat_gate
@@ -1141,6 +1143,21 @@ schematic alone.
    * - Command
      - Commit
      - Result
+   * - ``bash .ci/run`` in a clean clone beside a copy of the shared
+       folder, HOME an empty folder
+     - 7b8b70b
+     - SIGNOFF PASS for signoff/pheref.toml (38 of 38 rows) and
+       signoff/pheref_core.toml, 19.7 min on 8 cores, all four planted
+       faults caught, the lock compared, pytest 958 passed. Later commits
+       change documents and the text of the pending list only
+   * - ``make floor``
+     - 7d63ba4
+     - section 9, the lockout thresholds in both views of the kit and at
+       ss with low passives (build/review/floor/summary.txt)
+   * - ``signoff sim signoff/pheref.toml startup --corner ss_cold --at
+       temp=-40 --samples 20``
+     - 7d63ba4
+     - section 9, M3
    * - ``bash .ci/run`` in a clean clone beside a copy of the shared
        folder, HOME an empty folder
      - 65906bd

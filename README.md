@@ -102,34 +102,37 @@ view, kept for comparison as a stretch row. The model rows compare the
 Verilog-A model, fitted in the same run, with the extracted core. The one
 missed row, a stretch row, stands in signoff/pending with its reason.
 
-The run was `git clone . /tmp/ci5/main && cd /tmp/ci5/main &&
-HOME=/tmp/ci5/home CI=true bash .ci/run` at commit 65906bd, with the HOME
+The run was `git clone . /tmp/ci6/main && cd /tmp/ci6/main &&
+HOME=/tmp/ci6/home CI=true bash .ci/run` at commit 7b8b70b, with the HOME
 folder empty and a copy of the shared folder beside the clone, so the lock
 was compared. It ended in SIGNOFF PASS for signoff/pheref.toml and for
-signoff/pheref_core.toml after 18.1 minutes on 8 cores, with the four
+signoff/pheref_core.toml after 19.7 minutes on 8 cores, with the four
 planted faults caught (the start-up injector, A2 left out of the reset, the
-1:7 pnp pair and the open via). The two lockout rows simulate pheref_uvlo
-alone. The later commits change documents only.
+1:7 pnp pair and the open via). The lockout rows simulate pheref_uvlo
+alone. The rows marked with the kit's TC restored run their deck on a copy
+of the kit that puts back the body TC of res_xhigh_po, one of them at ss
+with low resistors and capacitors. The later commits change documents and
+the text of the pending list only.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core | Resistor TC |
 |---|---|---|---|---|---|---|---|---|---|
 | output at mid-code after power-up, typical corner alone | at least 492.5, at most 507.5 | 501.01 | mV | tt | 501.01 | 501.01 | met on the schematic | extracted | as ngspice reads it |
 | output at mid-code after power-up, inside the trim range | at least 460, at most 540 | 497.11 | mV | ff_hot | 497.11 | 501.96 | met on the schematic | extracted | as ngspice reads it |
-| supply current in steady state, taken from a transient | at most 40 | 23.267 | uA | tt | 23.267 | 23.267 | met on the schematic | extracted | as ngspice reads it |
-| lowest output after one 27 C trim, -40 to 125 C, 1.62 to 1.98 V | at least 492.5 | 495.69 | mV | ff_hot sample 10 | 495.69 | 500.35 | met | extracted | stated by the kit |
-| highest output after one 27 C trim, -40 to 125 C, 1.62 to 1.98 V | at most 507.5 | 502.72 | mV | ss_cold sample 10 | 498.22 | 502.72 | met | extracted | stated by the kit |
+| supply current in steady state, taken from a transient | at most 40 | 23.869 | uA | tt | 23.869 | 23.869 | met on the schematic | extracted | as ngspice reads it |
+| lowest output after one 27 C trim, -40 to 125 C, 1.62 to 1.98 V | at least 492.5 | 496.35 | mV | tt sample 10 | 496.35 | 500.71 | met | extracted | stated by the kit |
+| highest output after one 27 C trim, -40 to 125 C, 1.62 to 1.98 V | at most 507.5 | 503.29 | mV | ff_hot sample 10 | 498.22 | 503.29 | met | extracted | stated by the kit |
 | box method, -40 to 125 C, mid-code | at most 60 | 13.043 | ppm/C | ff_hot | 8.1332 | 13.043 | met | extracted | stated by the kit |
 | box method, -40 to 125 C, mid-code | at most 30 | 10.565 | ppm/C | tt | 10.565 | 10.565 | met (stretch) | extracted | stated by the kit |
 | mid-code output less code 0 output | at least 40 | 44.967 | mV | ff_hot | 44.967 | 45.256 | met on the schematic | extracted | as ngspice reads it |
 | code 31 output less mid-code output | at least 40 | 42.041 | mV | ff_hot | 42.041 | 42.291 | met on the schematic | extracted | as ngspice reads it |
 | largest step between adjacent codes | at most 3 | 2.864 | mV | tt | 2.8568 | 2.864 | met on the schematic | extracted | as ngspice reads it |
 | smallest step between adjacent codes | at least 0 | 2.7853 | mV | ff_hot | 2.7853 | 2.8072 | met on the schematic | extracted | as ngspice reads it |
-| supply rejection at 1 kHz, mid-code, 2 pF load | at least 42 | 67.677 | dB | ss_cold | 67.677 | 78.197 | met on the schematic | extracted | as ngspice reads it |
-| from the start of a 10 us supply ramp to 1.62 V until within 1% of final value | at most 50 | 41.274 | us | ss_cold temp=-40 vdd=1.62 | 25.168 | 41.274 | met on the schematic | extracted | as ngspice reads it |
+| supply rejection at 1 kHz, mid-code, 2 pF load | at least 42 | 67.676 | dB | ss_cold | 67.676 | 78.197 | met on the schematic | extracted | as ngspice reads it |
+| from the start of a 10 us supply ramp to 1.62 V until within 1% of final value | at most 50 | 45.159 | us | ss_cold temp=-40 vdd=1.62 | 27.027 | 45.159 | met on the schematic | extracted | as ngspice reads it |
 | phase margin of the PTAT loop closed by A1 | at least 50 | 68.457 | deg | ff_hot | 68.457 | 69.984 | met on the schematic | extracted | as ngspice reads it |
 | phase margin of the converter loop closed by A2 | at least 50 | 105.4 | deg | ff_hot | 105.4 | 114.85 | met on the schematic | extracted | as ngspice reads it |
-| untrimmed output sigma at mid-code | at most 5 | 6.2411 | mV | tt, sigma of 20 samples | 6.2411 | 6.2411 | missed on the schematic (stretch) | extracted | as ngspice reads it |
-| model against transistors, output from -40 to 125 C | at most 2 | 0.1236 | mV | tt | 0.1236 | 0.1236 | met on the schematic | model and extracted | stated by the kit |
+| untrimmed output sigma at mid-code | at most 5 | 7.2665 | mV | tt, sigma of 20 samples | 7.2665 | 7.2665 | missed on the schematic (stretch) | extracted | as ngspice reads it |
+| model against transistors, output from -40 to 125 C | at most 2 | 0.1235 | mV | tt | 0.1235 | 0.1235 | met on the schematic | model and extracted | stated by the kit |
 | box method, -40 to 125 C, mid-code, the kit's resistor TC as ngspice reads it | at most 60 | 52.698 | ppm/C | ss_cold | 45.668 | 52.698 | met on the schematic (stretch) | extracted | as ngspice reads it |
 | pnp area ratio Q2:Q1 found by the model's fit from the core block | at least 7.5, at most 8.5 | 7.9231 |  | tt | 7.9231 | 7.9231 | met on the schematic | model fit of the extracted core | stated by the kit |
 | phase margin of the PTAT loop closed by A1, ff, -40 C, 1.98 V | at least 50 | 67.646 | deg | ff_hot temp=-40 | 67.646 | 67.646 | met on the schematic | extracted | as ngspice reads it |
@@ -138,19 +141,22 @@ alone. The later commits change documents only.
 | largest step between adjacent codes, ff, 125 C, 1.62 V | at most 3 | 2.8684 | mV | ff_hot vdd=1.62 | 2.8684 | 2.8684 | met on the schematic | extracted | as ngspice reads it |
 | largest deviation of vref from its settled value after a 1 us supply step, 1.62 to 1.98 V and back | at most 100 | 10.31 | mV | ss_cold | 4.979 | 10.31 | met on the schematic | extracted | as ngspice reads it |
 | from the start of a 1 us supply step, 1.62 to 1.98 V and back, until vref stays within 1% of its settled value | at most 10 | 1.6138 | us | ss_cold | 0 | 1.6138 | met on the schematic | extracted | as ngspice reads it |
-| shift of the mean vref under 100 mV sine ripple on 1.8 V, at the rejection dip and at 10 MHz, larger magnitude | at most 1 | 0.16461 | mV | ss_cold | 0.13545 | 0.16461 | met on the schematic | extracted | as ngspice reads it |
+| shift of the mean vref under 100 mV sine ripple on 1.8 V, at the rejection dip and at 10 MHz, larger magnitude | at most 1 | 0.16465 | mV | ss_cold | 0.13548 | 0.16465 | met on the schematic | extracted | as ngspice reads it |
 | lowest supply rejection from 10 Hz to 10 MHz, 40 points a decade, mid-code, 2 pF load | at least 20 | 24.739 | dB | ss_cold | 24.739 | 27.604 | met on the schematic | extracted | as ngspice reads it |
 | highest vref during a 10 us supply ramp to 1.62 V and the settling after it | at most 550 | 501.96 | mV | ss_cold temp=-40 vdd=1.62 | 497.05 | 501.96 | met on the schematic | extracted | as ngspice reads it |
-| highest vref above its final value during a 300 us or 1 ms supply ramp from 0 V and the settling after it | at most 10 | 0.14293 | mV | tt temp=-40 tr=0.0003 | 6.8032e-05 | 0.14293 | met on the schematic | extracted | as ngspice reads it |
-| from the end of a 300 us or 1 ms supply ramp from 0 V until vref stays within 1% of its final value | at most 50 | 15.651 | us | ss_cold temp=-40 tr=0.0003 | 0 | 15.651 | met on the schematic | extracted | as ngspice reads it |
-| highest vref above its final value during a 10 us supply ramp to 1.98 V and the settling after it | at most 10 | 3.4887e-06 | mV | ss_cold temp=125 vdd=1.98 | 1.2473e-06 | 3.4887e-06 | met on the schematic | extracted | as ngspice reads it |
-| from the end of a 10 us supply ramp to 1.98 V until vref stays within 1% of its final value | at most 50 | 15.351 | us | ss_cold temp=-40 vdd=1.98 | 7.7073 | 15.351 | met on the schematic | extracted | as ngspice reads it |
-| highest vref above its settled value after 50 us supply dips to 1.4 V and to 0.9 V, larger of the two | at most 10 | 0.61737 | mV | ss_cold temp=125 | 3.2451e-05 | 0.61737 | met on the schematic | extracted | as ngspice reads it |
-| from the return of the supply after 50 us dips to 1.4 V and to 0.9 V until vref stays within 1% of its settled value, longer of the two | at most 50 | 26.906 | us | ss_cold temp=-40 | 5.5213 | 26.906 | met on the schematic | extracted | as ngspice reads it |
-| highest vref above its settled value after 50 us supply dips to 1.4 V and to 0.9 V with returns to 1.98 V, 125 C, larger of the two | at most 10 | 1.4852 | mV | ss_cold temp=125 vret=1.98 | 3.541e-05 | 1.4852 | met on the schematic | extracted | as ngspice reads it |
-| from the return of the supply to 1.98 V after 50 us dips to 1.4 V and to 0.9 V until vref stays within 1% of its settled value, 125 C, longer of the two | at most 50 | 8.8213 | us | ss_cold temp=125 vret=1.98 | 5.5213 | 8.8213 | met on the schematic | extracted | as ngspice reads it |
-| supply at which the lockout releases the loops on a slow rise | at most 1.59 | 1.538 | V | ff_hot temp=-40 | 1.4199 | 1.538 | met on the schematic | none, the lockout alone | as ngspice reads it |
-| release threshold less assert threshold of the lockout | at least 20 | 25.407 | mV | ss_cold temp=125 | 25.407 | 26.475 | met on the schematic | none, the lockout alone | as ngspice reads it |
+| highest vref above its final value during a 300 us or 1 ms supply ramp from 0 V and the settling after it | at most 10 | 0.13791 | mV | tt temp=-40 tr=0.0003 | 0.00014608 | 0.13791 | met on the schematic | extracted | as ngspice reads it |
+| from the end of a 300 us or 1 ms supply ramp from 0 V until vref stays within 1% of its final value | at most 50 | 25.604 | us | ss_cold temp=-40 tr=0.0003 | 0 | 25.604 | met on the schematic | extracted | as ngspice reads it |
+| highest vref above its final value during a 10 us supply ramp to 1.98 V and the settling after it | at most 10 | 1.1634e-05 | mV | ss_cold temp=-40 vdd=1.98 | 1.568e-06 | 1.1634e-05 | met on the schematic | extracted | as ngspice reads it |
+| from the end of a 10 us supply ramp to 1.98 V until vref stays within 1% of its final value | at most 50 | 17.492 | us | ss_cold temp=-40 vdd=1.98 | 8.9779 | 17.492 | met on the schematic | extracted | as ngspice reads it |
+| highest vref above its settled value after 50 us supply dips to 1.4 V and to 0.9 V, larger of the two | at most 10 | 1.1036 | mV | ff_hot temp=125 | 3.524e-05 | 1.1036 | met on the schematic | extracted | as ngspice reads it |
+| from the return of the supply after 50 us dips to 1.4 V and to 0.9 V until vref stays within 1% of its settled value, longer of the two | at most 50 | 33.331 | us | ss_cold temp=-40 | 6.5736 | 33.331 | met on the schematic | extracted | as ngspice reads it |
+| highest vref above its settled value after 50 us supply dips to 1.4 V and to 0.9 V with returns to 1.98 V, 125 C, larger of the two | at most 10 | 1.4864 | mV | ss_cold temp=125 vret=1.98 | 1.1036 | 1.4864 | met on the schematic | extracted | as ngspice reads it |
+| from the return of the supply to 1.98 V after 50 us dips to 1.4 V and to 0.9 V until vref stays within 1% of its settled value, 125 C, longer of the two | at most 50 | 10.894 | us | ss_cold temp=125 vret=1.98 | 6.5736 | 10.894 | met on the schematic | extracted | as ngspice reads it |
+| supply at which the lockout releases the loops on a slow rise | at most 1.59 | 1.5499 | V | ff_hot temp=-40 | 1.3885 | 1.5499 | met on the schematic | none, the lockout alone | as ngspice reads it |
+| release threshold less assert threshold of the lockout | at least 20 | 29.793 | mV | ff_hot temp=125 | 29.793 | 36.276 | met on the schematic | none, the lockout alone | as ngspice reads it |
+| supply at which the lockout releases on a slow rise, the kit's resistor TC restored | at most 1.59 | 1.5469 | V | ff_hot temp=-40 vdd=1.98 | 1.3984 | 1.5469 | met on the schematic | none, the lockout alone | stated by the kit |
+| supply at which the lockout releases on a slow rise, ss with low resistors and capacitors, the kit's resistor TC restored | at most 1.59 | 1.5469 | V | ss_cold passives=low temp=-40 vdd=1.98 | 1.3984 | 1.5469 | met on the schematic | none, the lockout alone | stated by the kit |
+| start-up from a 10 us ramp to 1.62 V, ss with low resistors and capacitors, 125 C, the kit's resistor TC restored | at most 50 | 31.138 | us | ss_cold passives=low temp=125 | 31.138 | 31.138 | met on the schematic | extracted | stated by the kit |
 
 The drawn core's own configuration, signoff/pheref_core.toml, holds zero DRC
 errors in the Magic and KLayout decks, the LVS match and one row, with the
