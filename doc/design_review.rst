@@ -1118,7 +1118,7 @@ The review of the changed plan found the following.
      - serious
      - Brokaw threshold on resistor ratios, reviewed twice (note 33).
      - Rows uvlo_release_tc, uvlo_release_tc_passives_low,
-       startup_tc_passives_low.
+       startup_tc_passives_low; fault uvlo_divider_typo.
 
 The reviewer's checks that held: the lower floor (64 mV at -40 C), the
 mismatch of the sense device (not the limiting term), the static current,

@@ -19,10 +19,10 @@ with the change described. Such a run takes the deck that ``signoff sim``
 leaves in build/signoff and reruns it with the netlist or the include line
 edited by hand. No make target repeats them. Note 31 comes from ``make
 ramps`` at 8d7a692 and note 32 from ``signoff run`` on the tree that became
-8d7a692. Notes 33 and 34 come from ``signoff sim`` of the lockout rows and
-from single runs of pheref_uvlo and its variants, typed as netlists beside
-the tree of a0d7a43, with the slow ramps of benches/uvlo.sp, 10 us ramps
-and dc sweeps.
+8d7a692. Notes 33 to 35 come from ``signoff sim`` and ``signoff run`` of
+the lockout rows and from single runs of pheref_uvlo and its variants,
+typed as netlists beside the tree of a0d7a43, with the slow ramps of
+benches/uvlo.sp, 10 us ramps and dc sweeps.
 
 1. False operating points in the temperature sweep
 ===================================================
@@ -709,3 +709,16 @@ coefficient (note 1), met here in a transient: the lockout deck was the
 only bench without the 1 TOhm node shunt. Fix: benches/uvlo.sp sets
 rshunt=1e12 like the other decks; the same sample then runs clean, as it
 also does with a 0.1 us step limit.
+
+35. Function bench that started from a false operating point
+============================================================
+
+With the Brokaw lockout in place, every run of the function bench failed
+in the first whole sign-off run: vref sat at 30 mV and ctat_gate at 2.37 V,
+above the 1.8 V supply. The deck took its op at the 0 V start of the
+supply ramp, where the circuit is singular, and with the lockout's
+resistor strings that op held both gate nets at 0.55 V with vdd at 0 V.
+The ramp carried that state into a false steady state. Fix: the function
+deck starts its transient from 0 V with uic, as the start-up, dip and ramp
+decks do. The 20 mismatch samples of the function bench then ran clean.
+

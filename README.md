@@ -91,12 +91,14 @@ sign-off run named after this paragraph, with two columns added for the
 core netlist and the resistor model. Every row of it simulates the
 extracted pheref_core (capacitance only) with the other six cells as
 xschem schematics with their estimated wire loads, under the hand-written
-top level spice/pheref.spice. The status column is signoff's own, which says
-"on the schematic" for the benches that list the six schematic cells, and
+top level spice/pheref.spice, except the lockout rows, which simulate the
+schematic of pheref_uvlo alone. The status column is signoff's own, which
+says "on the schematic" for the benches that list schematic cells, and
 only "met" for the command benches that list the core alone (trimmed, tc).
-The tc, tc_typical, trimmed_low, trimmed_high and both model rows are held
-with the kit's stated res_xhigh_po temperature coefficient restored in a
-run-time copy of its resistor model. The other rows use the kit as ngspice
+The tc, tc_typical, trimmed_low, trimmed_high, both model rows, the two
+lockout rows marked with the kit's TC and the start-up row at low passives
+are held with the kit's stated res_xhigh_po temperature coefficient
+restored in a run-time copy of its resistor model. The other rows use the kit as ngspice
 reads it, which drops that coefficient, and tc_kit is the tc row on that
 view, kept for comparison as a stretch row. The model rows compare the
 Verilog-A model, fitted in the same run, with the extracted core. The one
@@ -152,10 +154,10 @@ the text of the pending list only.
 | from the return of the supply after 50 us dips to 1.4 V and to 0.9 V until vref stays within 1% of its settled value, longer of the two | at most 50 | 33.331 | us | ss_cold temp=-40 | 6.5736 | 33.331 | met on the schematic | extracted | as ngspice reads it |
 | highest vref above its settled value after 50 us supply dips to 1.4 V and to 0.9 V with returns to 1.98 V, 125 C, larger of the two | at most 10 | 1.4864 | mV | ss_cold temp=125 vret=1.98 | 1.1036 | 1.4864 | met on the schematic | extracted | as ngspice reads it |
 | from the return of the supply to 1.98 V after 50 us dips to 1.4 V and to 0.9 V until vref stays within 1% of its settled value, 125 C, longer of the two | at most 50 | 10.894 | us | ss_cold temp=125 vret=1.98 | 6.5736 | 10.894 | met on the schematic | extracted | as ngspice reads it |
-| supply at which the lockout releases the loops on a slow rise | at most 1.59 | 1.5499 | V | ff_hot temp=-40 | 1.3885 | 1.5499 | met on the schematic | none, the lockout alone | as ngspice reads it |
-| release threshold less assert threshold of the lockout | at least 20 | 29.793 | mV | ff_hot temp=125 | 29.793 | 36.276 | met on the schematic | none, the lockout alone | as ngspice reads it |
-| supply at which the lockout releases on a slow rise, the kit's resistor TC restored | at most 1.59 | 1.5469 | V | ff_hot temp=-40 vdd=1.98 | 1.3984 | 1.5469 | met on the schematic | none, the lockout alone | stated by the kit |
-| supply at which the lockout releases on a slow rise, ss with low resistors and capacitors, the kit's resistor TC restored | at most 1.59 | 1.5469 | V | ss_cold passives=low temp=-40 vdd=1.98 | 1.3984 | 1.5469 | met on the schematic | none, the lockout alone | stated by the kit |
+| supply at which the lockout releases the loops on a slow rise | at most 1.59 | 1.5499 | V | ff_hot temp=-40 | 1.3885 | 1.5499 | met on the schematic | schematic of the lockout alone | as ngspice reads it |
+| release threshold less assert threshold of the lockout | at least 20 | 29.793 | mV | ff_hot temp=125 | 29.793 | 36.276 | met on the schematic | schematic of the lockout alone | as ngspice reads it |
+| supply at which the lockout releases on a slow rise, the kit's resistor TC restored | at most 1.59 | 1.5469 | V | ff_hot temp=-40 vdd=1.98 | 1.3984 | 1.5469 | met on the schematic | schematic of the lockout alone | stated by the kit |
+| supply at which the lockout releases on a slow rise, ss with low resistors and capacitors, the kit's resistor TC restored | at most 1.59 | 1.5469 | V | ss_cold passives=low temp=-40 vdd=1.98 | 1.3984 | 1.5469 | met on the schematic | schematic of the lockout alone | stated by the kit |
 | start-up from a 10 us ramp to 1.62 V, ss with low resistors and capacitors, 125 C, the kit's resistor TC restored | at most 50 | 31.138 | us | ss_cold passives=low temp=125 | 31.138 | 31.138 | met on the schematic | extracted | stated by the kit |
 
 The drawn core's own configuration, signoff/pheref_core.toml, holds zero DRC
