@@ -11,6 +11,7 @@ import re
 import sys
 from pathlib import Path
 
+from pheref.tc import corner_supply
 from pheref.trimmed import RUN_TIMEOUT, BenchError, bench_setup, run_ngspice
 
 PASSIVE_LEVELS = ("low", "high")
@@ -53,14 +54,14 @@ def deck_body(deck_text, root):
     return lines[0], "\n".join(lines[1:])
 
 
-def corner_setting(name, low, high):
-    text = os.environ.get(name, "")
+def corner_temperature():
+    text = os.environ.get("SIGNOFF_TEMP", "")
     try:
         value = float(text)
     except ValueError:
-        raise BenchError(f"{name} {text!r} is not a number") from None
-    if not low <= value <= high:
-        raise BenchError(f"{name} {text!r} is outside {low} to {high}")
+        raise BenchError(f"SIGNOFF_TEMP {text!r} is not a temperature") from None
+    if not -60 <= value <= 160:
+        raise BenchError(f"SIGNOFF_TEMP {text!r} is outside -60 to 160 C")
     return value
 
 
@@ -75,8 +76,8 @@ def run_text(title, header, netlist, leaves, body, temp, vdd):
 # ----------------------------------------------------------------------
 def run(deck, post):
     folder, header, netlist, leaves, _ = bench_setup()
-    temp = corner_setting("SIGNOFF_TEMP", -60, 160)
-    vdd  = corner_setting("SIGNOFF_VDD", 0.5, 3.0)
+    temp = corner_temperature()
+    vdd  = corner_supply()
 
     passives = os.environ.get("SIGNOFF_PASSIVES")
     if passives is not None:

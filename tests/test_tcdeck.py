@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from pheref import tcdeck
-from pheref.tcdeck import BenchError, corner_setting, deck_body, run_text, with_passives
+from pheref.tcdeck import BenchError, corner_temperature, deck_body, run_text, with_passives
 
 CASES  = Path(__file__).resolve().parent / "cases"
 HEADER = (CASES / "tcdeck_header.spice").read_text()
@@ -74,10 +74,16 @@ def test_run_text_sets_temperature_supply_and_cells():
 
 
 @pytest.mark.parametrize("value", ["", "hot", "1.9e", "200"])
-def test_garbled_corner_setting_fails(monkeypatch, value):
+def test_garbled_temperature_fails(monkeypatch, value):
     monkeypatch.setenv("SIGNOFF_TEMP", value)
     with pytest.raises(BenchError):
-        corner_setting("SIGNOFF_TEMP", -60, 160)
+        corner_temperature()
+
+
+@pytest.mark.parametrize("value, expected", [("-40", -40.0), ("125.0", 125.0)])
+def test_temperature_known_answer(monkeypatch, value, expected):
+    monkeypatch.setenv("SIGNOFF_TEMP", value)
+    assert corner_temperature() == expected
 
 
 # ----------------------------------------------------------------------
