@@ -104,17 +104,17 @@ view, kept for comparison as a stretch row. The model rows compare the
 Verilog-A model, fitted in the same run, with the extracted core. The one
 missed row, a stretch row, stands in signoff/pending with its reason.
 
-The run was `git clone . /tmp/ci6/main && cd /tmp/ci6/main &&
-HOME=/tmp/ci6/home CI=true bash .ci/run` at commit 7b8b70b, with the HOME
+The run was `git clone . /tmp/ci7/main && cd /tmp/ci7/main &&
+HOME=/tmp/ci7/home CI=true bash .ci/run` at commit 94ff79a, with the HOME
 folder empty and a copy of the shared folder beside the clone, so the lock
 was compared. It ended in SIGNOFF PASS for signoff/pheref.toml and for
-signoff/pheref_core.toml after 19.7 minutes on 8 cores, with the four
+signoff/pheref_core.toml after 19.9 minutes on 8 cores, with the five
 planted faults caught (the start-up injector, A2 left out of the reset, the
-1:7 pnp pair and the open via). The lockout rows simulate pheref_uvlo
+lockout's divider typo, the 1:7 pnp pair and the open via). The lockout rows simulate pheref_uvlo
 alone. The rows marked with the kit's TC restored run their deck on a copy
 of the kit that puts back the body TC of res_xhigh_po, one of them at ss
-with low resistors and capacitors. The later commits change documents and
-the text of the pending list only.
+with low resistors and capacitors. The later commits change documents
+only.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core | Resistor TC |
 |---|---|---|---|---|---|---|---|---|---|
