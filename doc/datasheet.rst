@@ -584,34 +584,19 @@ section 6.5 prevents it.
 6.4 Resistor temperature coefficient
 ------------------------------------
 
-The kit states a body TC for res_xhigh_po (tc1 = -2.47e-3 /K,
-tc2 = 2.7e-6 /K2), but its body is an expression resistor, and ngspice drops
-the TC of the model line. The TC does not drop out of VREF, because R1 sets
-the core current and so the VBE of Q1. pheref is centred on the stated TC.
-The tc, trimmed and model benches restore it through a copy of the kit's
-resistor model, written at run time by pheref/restc.py, whose body instance
-carries the kit's own tc1 and tc2. The other benches use the kit as ngspice
-reads it.
-
-The two views give the following temperature coefficients at code 16
-(run 1).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - View
-     - tt
-     - ss_cold
-     - ff_hot
-   * - kit TC restored
-     - 8.33
-     - 5.78
-     - 10.94
-   * - kit as ngspice reads it
-     - 50.74
-     - 54.81
-     - 47.56
+The kit's combined models state a body TC for res_xhigh_po of
+tc1 = -1.47e-3 - 5e-7 rs /K (-2.47e-3 at the typical 2000 ohm/sq) and
+tc2 = 2.7e-6 /K2, with rs the sheet resistance of the corner, but the body
+is an expression resistor, and ngspice drops the TC of the model line. The
+TC does not drop out of VREF, because R1 sets the core current and so the
+VBE of Q1. pheref is centred on the stated TC. The tc, trimmed and model
+benches, and the lockout and start-up benches run by pheref/tcdeck.py,
+restore it through a copy of the kit's resistor model, written at run time
+by pheref/restc.py, whose body instance carries the kit's own tc1 and tc2
+expressions. ngspice ignores tnom on an instance, so the copy takes the TC
+about the circuit's 27 C rather than the kit's 25 C. The other benches use
+the kit as ngspice reads it. Section 3 gives the temperature coefficient
+at code 16 in both views.
 
 If a later ngspice applies the stated TC, tests/test_res_tc.py fails, and
 the benches that restore it must drop the copy.
@@ -831,9 +816,12 @@ checks how the blocks combine, not the amplifiers. The last row runs the
 same fitted card with the resistor TC set to zero against a second circuit
 sweep on the kit as ngspice reads it, which tests the TC part of the model
 with the rest fitted on the other view. The box TC of that model output is
-53.0, 56.7 and 49.6 ppm/C at tt, ss_cold and ff_hot, against 50.74, 54.81
-and 47.56 ppm/C of the transistors (run 1), since the box method turns the
-0.2 mV difference at the ends into about 2 ppm/C.
+53.0, 56.7 and 49.6 ppm/C at tt, ss_cold and ff_hot (run 2). The model
+bench does not report the box TC of its own circuit sweep; the tc_kit row
+of the sign-off run on the same commit (run 8) gave 50.74, 54.81 and
+47.56 ppm/C for the transistors, at the corner's own supply of 1.8, 1.62
+and 1.98 V, where the model runs at 1.8 V at every corner. The box method
+turns the 0.2 mV difference at the ends into about 2 ppm/C.
 
 8. Layout
 =========
@@ -1001,6 +989,13 @@ cap high) and ff_hot (1.98 V, 125 C, res and cap low).
        temp=-40 --samples 20``
      - 7d63ba4
      - the start-up over 20 mismatch samples (section 3)
+   * - 8
+     - ``git clone . /tmp/ci/pheref && cd /tmp/ci/pheref && bash
+       .ci/run``, HOME an empty folder, SIGNOFF PASS for both
+       configurations, the lock not compared
+     - 1f0c24a
+     - the transistors' box TC as ngspice reads the kit, beside the model
+       of run 2 (section 7.3), on the design before the lockout
 
 The power-up and supply-history curves of run 4 and runs 6 and 7 were
 made on commits whose netlists and benches are those of run 1; the

@@ -135,9 +135,11 @@ def test_body_tc_dropped(sweep):
 
     assert 1.5e3 < body[27.0] < 3.5e3
 
-    # The kit's TC (tc1 -2.47e-3, tc2 2.7e-6) would put R(125)/R(27) near 0.78.
-    # The design is centred on the body without it; if ngspice starts to
-    # apply it, this fails and the design must be re-centred.
+    # The kit's TC (tc1 -2.47e-3 at the typical sheet resistance, tc2 2.7e-6)
+    # would put R(125)/R(27) near 0.78. The design is centred on that TC,
+    # which the tc, trimmed, model and tcdeck benches restore through a copy;
+    # if ngspice starts to apply it, this fails and those benches must drop
+    # the copy.
     assert body_hot == pytest.approx(1.0, abs=0.005)
     assert body_cold == pytest.approx(1.0, abs=0.005)
 
