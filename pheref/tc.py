@@ -11,8 +11,8 @@ from pheref.measure import MeasureError
 from pheref.trim import MID_CODE
 from pheref.trimmed import (TEMPS_C as SWEEP_TEMPS_C, TRIM_TEMP_C, VREF, BenchError, Chain,
                             Leg, Reference, STATE, Step, bench_setup, check_points, check_repeat,
-                            check_smooth, circuit_text, join_legs, mend_leg, mend_sweep,
-                            run_bench, run_chain, sweep_legs, write_mended)
+                            check_smooth, circuit_text, corner_number, join_legs, mend_leg,
+                            mend_sweep, run_bench, run_chain, sweep_legs, write_mended)
 
 TEMPS_C   = tuple(sorted({*SWEEP_TEMPS_C, TRIM_TEMP_C}))
 WINDOW_MV = tuple(volts * 1e3 for volts in VREF_WINDOW_V)
@@ -22,14 +22,7 @@ COLD_STEM = "tc_cold"
 
 
 def corner_supply():
-    text = os.environ.get("SIGNOFF_VDD", "")
-    try:
-        supply = float(text)
-    except ValueError:
-        raise BenchError(f"SIGNOFF_VDD {text!r} is not a supply voltage") from None
-    if not 0 < supply < 5:
-        raise BenchError(f"SIGNOFF_VDD {text!r} is not a supply voltage")
-    return supply
+    return corner_number("SIGNOFF_VDD", "a supply voltage", 0, 5)
 
 
 def point_labels(supply):

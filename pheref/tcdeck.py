@@ -12,7 +12,7 @@ import sys
 from pathlib import Path
 
 from pheref.tc import corner_supply
-from pheref.trimmed import RUN_TIMEOUT, BenchError, bench_setup, run_ngspice
+from pheref.trimmed import RUN_TIMEOUT, BenchError, bench_setup, corner_number, run_ngspice
 
 PASSIVE_LEVELS = ("low", "high")
 STEM = "run"
@@ -55,14 +55,7 @@ def deck_body(deck_text, root):
 
 
 def corner_temperature():
-    text = os.environ.get("SIGNOFF_TEMP", "")
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"SIGNOFF_TEMP {text!r} is not a temperature") from None
-    if not -60 <= value <= 160:
-        raise BenchError(f"SIGNOFF_TEMP {text!r} is outside -60 to 160 C")
-    return value
+    return corner_number("SIGNOFF_TEMP", "a temperature in C", -60, 160)
 
 
 def run_text(title, header, netlist, leaves, body, temp, vdd):

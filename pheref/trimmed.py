@@ -340,6 +340,19 @@ def format_figures(values):
 # ----------------------------------------------------------------------
 # Sign-off inputs
 # ----------------------------------------------------------------------
+def corner_number(name, what, low, high):
+    """A number that signoff passes in an environment variable, strictly
+    between low and high."""
+    text = os.environ.get(name, "")
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"{name} {text!r} is not {what}") from None
+    if not low < value < high:
+        raise BenchError(f"{name} {text!r} is outside {low:g} to {high:g}, so not {what}")
+    return value
+
+
 def input_file(name):
     """Path held by an environment variable, which must name a readable file."""
     value = os.environ.get(name, "")

@@ -935,3 +935,24 @@ def test_check_smooth_names_the_point():
     labels = [f"{temp} C" for temp in CURVE_TEMPS]
     with pytest.raises(trimmed.BenchError, match="-15 C: vref"):
         trimmed.check_smooth(CURVE_TEMPS, vref, labels)
+
+
+# ----------------------------------------------------------------------
+# Numbers that signoff passes in the environment
+# ----------------------------------------------------------------------
+def test_corner_number_known_answer(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_X", "-39.5")
+    assert trimmed.corner_number("SIGNOFF_X", "a temperature", -60, 160) == -39.5
+
+
+@pytest.mark.parametrize("text", ["-60", "160", "1e3", "nan", "", "27 C"])
+def test_corner_number_rejects(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_X", text)
+    with pytest.raises(trimmed.BenchError, match="SIGNOFF_X"):
+        trimmed.corner_number("SIGNOFF_X", "a temperature", -60, 160)
+
+
+def test_corner_number_unset(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_X", raising=False)
+    with pytest.raises(trimmed.BenchError, match="SIGNOFF_X"):
+        trimmed.corner_number("SIGNOFF_X", "a temperature", -60, 160)
