@@ -954,8 +954,8 @@ cap high) and ff_hot (1.98 V, 125 C, res and cap low).
    * - 1
      - ``bash .ci/run`` in a clean clone beside a copy of the shared
        folder, HOME an empty folder, SIGNOFF PASS for both configurations
-       (the run at 94ff79a gave the same figures)
-     - e81e968
+       (the runs at e81e968 and 94ff79a gave the same figures)
+     - 91416e6
      - every row of the sign-off at the three corners, the layout checks
        and the planted faults
    * - 2
@@ -1001,8 +1001,8 @@ cap high) and ff_hot (1.98 V, 125 C, res and cap low).
 The power-up and supply-history curves of run 4 and runs 6 and 7 were
 made on commits whose netlists and benches are those of run 1; the
 commits between them and run 1 change plots, the curve script, a
-planted fault, the parsing of the corner supply in pheref/tcdeck.py, a
-comment in a test and documents only. The other
+planted fault, the parsing of the corner's supply and temperature in
+pheref/tc.py and pheref/tcdeck.py, their tests and documents only. The other
 curves of run 4 come from 45ba9f2, whose netlists differ from run 1 in
 pheref_uvlo alone, which holds still in those benches. The commits after
 run 1 change documents only.

@@ -1145,11 +1145,12 @@ schematic alone.
      - Result
    * - ``bash .ci/run`` in a clean clone beside a copy of the shared
        folder, HOME an empty folder
-     - e81e968
+     - 91416e6
      - SIGNOFF PASS for signoff/pheref.toml (38 of 38 rows) and
-       signoff/pheref_core.toml, 18.4 min on 8 cores, all five planted
-       faults caught, the lock compared, pytest 960 passed. The same
-       figures came from the run at 94ff79a (19.9 min), and the same table
+       signoff/pheref_core.toml, 20.2 min on 8 cores, all five planted
+       faults caught, the lock compared, pytest 968 passed. The same
+       figures came from the runs at e81e968 (18.4 min) and 94ff79a
+       (19.9 min), and the same table
        from the run at 7b8b70b (19.7 min, before the divider fault).
        Later commits change documents only
    * - ``make floor``

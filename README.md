@@ -104,12 +104,12 @@ view, kept for comparison as a stretch row. The model rows compare the
 Verilog-A model, fitted in the same run, with the extracted core. The one
 missed row, a stretch row, stands in signoff/pending with its reason.
 
-The run was `git clone . /tmp/ci8/main && cd /tmp/ci8/main &&
-HOME=/tmp/ci8/home CI=true bash .ci/run` at commit e81e968, with the HOME
+The run was `git clone . /tmp/ci9/main && cd /tmp/ci9/main &&
+HOME=/tmp/ci9/home CI=true bash .ci/run` at commit 91416e6, with the HOME
 folder empty and a copy of the shared folder beside the clone, so the lock
 was compared. It ended in SIGNOFF PASS for signoff/pheref.toml and for
-signoff/pheref_core.toml after 18.4 minutes on 8 cores (the run at 94ff79a
-gave the same figures in 19.9 minutes), with the five
+signoff/pheref_core.toml after 20.2 minutes on 8 cores (the runs at e81e968
+and 94ff79a gave the same figures in 18.4 and 19.9 minutes), with the five
 planted faults caught (the start-up injector, A2 left out of the reset, the
 lockout's divider typo, the 1:7 pnp pair and the open via). The lockout rows simulate pheref_uvlo
 alone. The rows marked with the kit's TC restored run their deck on a copy
